@@ -1,0 +1,452 @@
+# ----------------------------------------------------------------------------
+# generate.py  stick description to GDS on the crest row
+# ----------------------------------------------------------------------------
+"""python -m crest.layout.generate CELL [CELL ...] [--sticks DIR] [--cells DIR] [--out DIR]"""
+
+import argparse
+import math
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from crest import row
+from crest.layout import stick as sticks
+from crest.netlists import read as schematic
+
+R = row.RULES
+HALF_CONT = R["Cnt.a"] / 2
+COLUMN_HALF = HALF_CONT + R["Cnt.c"]              # Activ around a diffusion contact
+GATE_TO_COLUMN = round(HALF_CONT + R["Cnt.f"], 3)  # contact centre to gate edge
+CONTACT_PITCH = round(R["Cnt.a"] + R["Cnt.b"], 3)
+POLY_PAD = round(R["Cnt.a"] + 2 * R["Cnt.d"], 3)   # 0.30
+M1_PAD = round(R["Cnt.a"] + 2 * R["M1.c1"], 3)     # 0.26
+GUARD_PAD = (M1_PAD, 0.36)
+BAR_TO_PAD = R["M1.b"]                             # diffusion bar to the gate-contact row
+
+
+class LayoutError(ValueError):
+    pass
+
+
+@dataclass
+class Column:
+    net: str
+    x: float
+    contacted: bool
+    kind: str
+    ranges: list = field(default_factory=list)     # y ranges of the devices beside it
+
+
+@dataclass
+class Placed:
+    device: sticks.Device
+    x: float
+    bottom: float
+    top: float
+    left: Column = None
+    right: Column = None
+
+
+def snap(value):
+    return round(value * 1000) / 1000
+
+
+def outward(value, grid=0.005):
+    """Round a length up to the manufacturing grid."""
+    return round(math.ceil(round(value / grid, 6)) * grid, 3)
+
+
+def device_span(device):
+    """Activ bottom and top of a device inside its band."""
+    if device.kind == "nmos":
+        bottom = row.NMOS_ACTIV_BOTTOM if device.anchor is None else device.anchor
+        top = snap(bottom + device.width)
+        if bottom < row.NMOS_ACTIV_BOTTOM - 1e-9 or top > row.NMOS_ACTIV_TOP_MAX + 1e-9:
+            raise LayoutError(f"NMOS {device.name} Activ {bottom}..{top} um leaves the band's {row.NMOS_ACTIV_BOTTOM}..{row.NMOS_ACTIV_TOP_MAX} um")
+        return bottom, top
+    top = row.PMOS_ACTIV_TOP if device.anchor is None else device.anchor
+    bottom = snap(top - device.width)
+    if bottom < row.PMOS_ACTIV_BOTTOM_MIN - 1e-9 or top > row.PMOS_ACTIV_TOP + 1e-9:
+        raise LayoutError(f"PMOS {device.name} Activ {bottom}..{top} um leaves the band's {row.PMOS_ACTIV_BOTTOM_MIN}..{row.PMOS_ACTIV_TOP} um")
+    return bottom, top
+
+
+# ----------------------------------------------------------------------------
+# Coordinates
+# ----------------------------------------------------------------------------
+class Scope:
+    def __init__(self):
+        self.names = {"ngc": row.NMOS_GATE_CONTACT, "pgc": row.PMOS_GATE_CONTACT, "H": row.ROW_HEIGHT}
+
+    def value(self, text, where=""):
+        terms = re.findall(r"[+-]?[^+-]+", text.replace(" ", ""))
+        if "".join(terms) != text.replace(" ", ""):
+            raise LayoutError(f"{where}coordinate {text!r} cannot be read")
+        total = 0.0
+        for term in terms:
+            sign = -1.0 if term.startswith("-") else 1.0
+            word = term.lstrip("+-")
+            if re.fullmatch(r"\d+(\.\d+)?", word):
+                total += sign * float(word)
+            elif re.fullmatch(r"t\d+", word):
+                total += sign * row.horizontal_track(int(word[1:]))
+            elif re.fullmatch(r"v\d+", word):
+                total += sign * row.vertical_track(int(word[1:]))
+            elif word in self.names:
+                total += sign * self.names[word]
+            else:
+                raise LayoutError(f"{where}unknown name {word!r} in {text!r}")
+        return snap(total)
+
+
+# ----------------------------------------------------------------------------
+# Cell
+# ----------------------------------------------------------------------------
+class CellLayout:
+    def __init__(self, stick):
+        self.stick = stick
+        self.scope = Scope()
+        self.placed = {}
+        self.columns = []
+        self.shapes = {name: db.Region() for name in row.LAYERS}
+        self.texts = []                       # (layer, text, x, y)
+        self.pins = []                        # (net, box)
+        self.width = 0.0
+        self.where = f"{stick.source}: "
+
+    # units
+    def box(self, left, bottom, right, top):
+        return db.Box(round(left * 1000), round(bottom * 1000), round(right * 1000), round(top * 1000))
+
+    def add(self, layer, left, bottom, right, top):
+        if right - left < 1e-6 or top - bottom < 1e-6:
+            raise LayoutError(f"{self.where}empty {layer} shape at ({left}, {bottom})")
+        self.shapes[layer].insert(self.box(left, bottom, right, top))
+
+    def value(self, text, line):
+        return self.scope.value(text, f"{self.stick.source}:{line}: ")
+
+    # ------------------------------------------------------------------------
+    # Strips
+    # ------------------------------------------------------------------------
+    def place_strips(self):
+        for strip in self.stick.strips:
+            x = self.value(strip.x0, strip.line)
+            previous, extra, pending = None, 0.0, None
+            for item in strip.items:
+                if item[0] == "space":
+                    extra += item[1]
+                elif item[0] == "break":
+                    pending = "break"
+                elif item[0] == "net":
+                    _, net, contacted = item
+                    if previous is None:
+                        x = x + extra
+                    elif pending == "break":
+                        x = snap(x + 2 * COLUMN_HALF + R["Act.b"] + extra)
+                    else:
+                        step = GATE_TO_COLUMN + previous.device.length / 2 if contacted else (R["Gat.b"] / 2 + previous.device.length / 2)
+                        x = snap(previous.x + step + extra)
+                    column = Column(net, x, contacted, strip.kind)
+                    if previous is not None and pending != "break":
+                        previous.right = column
+                        column.ranges.append((previous.bottom, previous.top))
+                    self.columns.append(column)
+                    last_column, previous, extra, pending = column, column, 0.0, None
+                    continue
+                else:
+                    device = item[1]
+                    if device.name in self.placed:
+                        raise LayoutError(f"{self.where}device {device.name} is drawn twice")
+                    column = previous
+                    step = (GATE_TO_COLUMN if column.contacted else R["Gat.b"] / 2) + device.length / 2
+                    gate_x = snap(column.x + step + extra)
+                    try:
+                        bottom, top = device_span(device)
+                    except LayoutError as error:
+                        raise LayoutError(f"{self.stick.source}:{device.line}: {error}") from None
+                    placed = Placed(device, gate_x, bottom, top, left=column)
+                    column.ranges.append((bottom, top))
+                    self.placed[device.name] = placed
+                    self.scope.names[device.name] = gate_x
+                    self.scope.names[device.name + ".left"] = column.x
+                    previous, extra = placed, 0.0
+                    continue
+            for placed in self.placed.values():
+                if placed.right is None:
+                    raise LayoutError(f"{self.where}device {placed.device.name} has no right-hand diffusion")
+                self.scope.names[placed.device.name + ".right"] = placed.right.x
+
+    def draw_strips(self):
+        for placed in self.placed.values():
+            device = placed.device
+            half = device.length / 2
+            left = min(placed.left.x, snap(placed.x - half - R["Act.c"]))
+            right = max(placed.right.x, snap(placed.x + half + R["Act.c"]))
+            self.add("Activ", left, placed.bottom, right, placed.top)
+            self.add("GatPoly", placed.x - half, snap(placed.bottom - R["Gat.c"]), placed.x + half, snap(placed.top + R["Gat.c"]))
+        for column in self.columns:
+            bottom = max(low for low, _ in column.ranges)
+            top = min(high for _, high in column.ranges)
+            if top - bottom < R["Act.a"] - 1e-9:
+                raise LayoutError(f"{self.where}column {column.net} at x = {column.x} has no common Activ")
+            if not column.contacted:
+                continue
+            self.add("Activ", column.x - COLUMN_HALF, bottom, column.x + COLUMN_HALF, top)
+            self.diffusion_contacts(column, bottom, top)
+
+    def diffusion_contacts(self, column, bottom, top):
+        low, high = bottom + R["Cnt.c"], top - R["Cnt.c"]
+        if column.kind == "nmos":
+            high = min(high, row.NMOS_GATE_CONTACT - HALF_CONT - R["M1.c1"] - BAR_TO_PAD - R["M1.c1"])
+        else:
+            low = max(low, row.PMOS_GATE_CONTACT + HALF_CONT + R["M1.c1"] + BAR_TO_PAD + R["M1.c1"])
+        count = int((high - low + R["Cnt.b"]) / CONTACT_PITCH + 1e-6)
+        if count < 1:
+            raise LayoutError(f"{self.where}column {column.net} at x = {column.x} has no room for a contact")
+        span = count * R["Cnt.a"] + (count - 1) * R["Cnt.b"]
+        start = snap((low + high - span) / 2)
+        for index in range(count):
+            y = snap(start + index * CONTACT_PITCH)
+            self.add("Cont", column.x - HALF_CONT, y, column.x + HALF_CONT, snap(y + R["Cnt.a"]))
+        bar_bottom, bar_top = snap(start - R["M1.c1"]), snap(start + span + R["M1.c1"])
+        half = R["M1.a"] / 2
+
+        # a lone bar is grown away from the gate-contact row to reach M1.d
+        short = R["M1.d"] / R["M1.a"] - (bar_top - bar_bottom)
+        if short > 0:
+            if column.kind == "nmos":
+                bar_bottom = max(snap(bar_bottom - outward(short + 0.001)), row.VSS_RAIL.top + R["M1.b"])
+            else:
+                bar_top = min(snap(bar_top + outward(short + 0.001)), row.VDD_RAIL.bottom - R["M1.b"])
+        if column.net == "VSS" and column.kind == "nmos":
+            bar_bottom = 0.0
+        if column.net == "VDD" and column.kind == "pmos":
+            bar_top = row.ROW_HEIGHT
+        self.add("Metal1", column.x - half, bar_bottom, column.x + half, bar_top)
+
+    # ------------------------------------------------------------------------
+    # Routing
+    # ------------------------------------------------------------------------
+    def draw_gates(self):
+        for name, target, line in self.stick.gates:
+            if name not in self.placed:
+                raise LayoutError(f"{self.stick.source}:{line}: gate of unknown device {name}")
+            placed, y = self.placed[name], self.value(target, line)
+            half = placed.device.length / 2
+            if y >= placed.top:
+                self.add("GatPoly", placed.x - half, placed.top, placed.x + half, max(y, placed.top + R["Gat.c"]))
+            elif y <= placed.bottom:
+                self.add("GatPoly", placed.x - half, min(y, placed.bottom - R["Gat.c"]), placed.x + half, placed.bottom)
+            else:
+                raise LayoutError(f"{self.stick.source}:{line}: gate of {name} extended to y = {y}, inside its own Activ")
+
+    def path(self, layer, wire):
+        points = [(self.value(x, wire.line), self.value(y, wire.line)) for x, y in wire.points]
+        half = wire.width / 2
+        for (x1, y1), (x2, y2) in zip(points, points[1:]):
+            if x1 != x2 and y1 != y2:
+                raise LayoutError(f"{self.stick.source}:{wire.line}: {wire.layer} segment is not Manhattan")
+            self.add(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+    def draw_wires(self):
+        for wire in self.stick.wires:
+            self.path("GatPoly" if wire.layer == "poly" else "Metal1", wire)
+        for net, xtext, ytext, line in self.stick.contacts:
+            x, y = self.value(xtext, line), self.value(ytext, line)
+            self.add("Cont", x - HALF_CONT, y - HALF_CONT, x + HALF_CONT, y + HALF_CONT)
+            self.add("GatPoly", x - POLY_PAD / 2, y - POLY_PAD / 2, x + POLY_PAD / 2, y + POLY_PAD / 2)
+            self.add("Metal1", x - M1_PAD / 2, y - M1_PAD / 2, x + M1_PAD / 2, y + M1_PAD / 2)
+
+    def draw_pins(self):
+        for net, xtext, y1text, y2text, width, line in self.stick.pins:
+            x = self.value(xtext, line)
+            bottom, top = sorted((self.value(y1text, line), self.value(y2text, line)))
+            try:
+                row.check_pin(width, bottom, top, x)
+            except ValueError as error:
+                raise LayoutError(f"{self.stick.source}:{line}: pin {net}: {error}") from None
+            self.add("Metal1", x - width / 2, bottom, x + width / 2, top)
+            self.add("Metal1.pin", x - width / 2, bottom, x + width / 2, top)
+            self.pins.append((net, (x - width / 2, bottom, x + width / 2, top)))
+            self.texts.append(("Metal1.text", net, x, snap((bottom + top) / 2)))
+        for net, xtext, ytext, line in self.stick.labels:
+            self.texts.append(("Metal1.text", net, self.value(xtext, line), self.value(ytext, line)))
+
+    def draw_guards(self):
+        for which, xtext, line in self.stick.guards:
+            x = self.value(xtext, line)
+            bands = {"guard": (row.P_GUARD, row.N_GUARD), "pguard": (row.P_GUARD,), "nguard": (row.N_GUARD,)}[which]
+            for band in bands:
+                self.guard_contact(x, band)
+        for xtext, line in self.stick.ties:
+            x = self.value(xtext, line)
+            for band in (row.P_GUARD, row.N_GUARD):
+                self.guard_contact(x, band)
+            half = M1_PAD / 2
+            self.add("Metal1", x - half, 0.0, x + half, row.P_GUARD.centre)
+            self.add("Metal1", x - half, row.N_GUARD.centre, x + half, row.ROW_HEIGHT)
+
+    def guard_contact(self, x, band):
+        y = band.centre
+        self.add("Cont", x - HALF_CONT, y - HALF_CONT, x + HALF_CONT, y + HALF_CONT)
+        self.add("Metal1", x - GUARD_PAD[0] / 2, y - GUARD_PAD[1] / 2, x + GUARD_PAD[0] / 2, y + GUARD_PAD[1] / 2)
+
+    # ------------------------------------------------------------------------
+    # Row furniture
+    # ------------------------------------------------------------------------
+    def size_cell(self):
+        extent = 0.0
+        for layer, keep in row.EDGE_KEEP.items():
+            region = self.shapes[layer]
+            if region.is_empty():
+                continue
+            bbox = region.bbox()
+            extent = max(extent, bbox.right / 1000 + keep)
+            if bbox.left / 1000 < keep - 1e-9:
+                raise LayoutError(f"{self.where}{layer} comes {bbox.left / 1000:.3f} um from the left edge, under {keep} um")
+        sites = max(row.sites_for(extent), self.stick.sites)
+        self.width = snap(sites * row.SITE_WIDTH)
+        self.scope.names["W"] = self.width
+        return sites
+
+    def draw_row(self):
+        width, height = self.width, row.ROW_HEIGHT
+        self.add("prBoundary", 0, 0, width, height)
+
+        # rails and rail stripes
+        for rail, stripe, net in ((row.VSS_RAIL, row.VSS_STRIPE, "VSS"), (row.VDD_RAIL, row.VDD_STRIPE, "VDD")):
+            self.add("Metal1", 0, rail.bottom, width, rail.top)
+            self.add("Metal1.pin", 0, rail.bottom, width, rail.top)
+            self.pins.append((net, (0, rail.bottom, width, rail.top)))
+            self.texts.append(("Metal1.text", net, snap(width / 2), snap((rail.bottom + rail.top) / 2)))
+            self.add("Activ", 0, stripe.bottom, width, stripe.top)
+            centre = 0.0 if net == "VSS" else height
+            for k in range(int(round(width / row.SITE_WIDTH))):
+                x = snap(row.STRIPE_CONTACT_OFFSET + k * row.SITE_WIDTH)
+                self.add("Cont", x - HALF_CONT, centre - HALF_CONT, x + HALF_CONT, centre + HALF_CONT)
+
+        # guard stripes
+        for band in (row.P_GUARD, row.N_GUARD):
+            self.add("Activ", 0, band.bottom, width, band.top)
+
+        # wells and implants
+        self.add("NWell", -row.NWELL_OVERHANG, row.NWELL.bottom, width + row.NWELL_OVERHANG, row.NWELL.top)
+        margin, overhang = row.PSD_STRIPE_MARGIN, row.PSD_OVERHANG
+        for band in (row.VSS_STRIPE, row.P_GUARD):
+            self.add("pSD", -overhang, band.bottom - margin, width + overhang, band.top + margin)
+        self.add("pSD", -overhang, row.PMOS_PSD.bottom, width + overhang, row.PMOS_PSD.top)
+
+    def check_guards(self):
+        for band in (row.P_GUARD, row.N_GUARD):
+            xs = sorted(self.value(x, line) for which, x, line in self.stick.guards
+                        if which == "guard" or (which == "pguard") == (band is row.P_GUARD))
+            xs += [self.value(x, line) for x, line in self.stick.ties]
+            if not xs:
+                raise LayoutError(f"{self.where}no contact on the {band.name} stripe")
+            xs.sort()
+            reach = max(xs[0], self.width - xs[-1], *[(b - a) / 2 for a, b in zip(xs, xs[1:])])
+            if reach > row.GUARD_CONTACT_REACH + 1e-9:
+                raise LayoutError(f"{self.where}a point of the {band.name} stripe is {reach:.2f} um from its nearest contact, over {row.GUARD_CONTACT_REACH} um")
+
+    def build(self):
+        self.place_strips()
+        self.draw_strips()
+        self.draw_gates()
+        self.draw_wires()
+        self.draw_pins()
+        self.draw_guards()
+        self.size_cell()
+        self.draw_row()
+        self.check_guards()
+        return self
+
+    # ------------------------------------------------------------------------
+    # Output
+    # ------------------------------------------------------------------------
+    def write_gds(self, path):
+        layout = db.Layout()
+        layout.dbu = 0.001
+        cell = layout.create_cell(self.stick.cell)
+        for name, region in self.shapes.items():
+            if region.is_empty():
+                continue
+            index = layout.layer(*row.LAYERS[name])
+            merged = region if name == "prBoundary" else region.merged()
+            cell.shapes(index).insert(merged)
+        for name, text, x, y in self.texts:
+            index = layout.layer(*row.LAYERS[name])
+            cell.shapes(index).insert(db.Text(text, db.Trans(db.Vector(round(x * 1000), round(y * 1000)))))
+        Path(path).parent.mkdir(parents=True, exist_ok=True)
+        options = db.SaveLayoutOptions()
+        options.gds2_write_timestamps = False
+        layout.write(str(path), options)
+
+
+# ----------------------------------------------------------------------------
+# Schematic check
+# ----------------------------------------------------------------------------
+MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+
+
+def check_devices(stick, subckt):
+    """Refuse a stick whose devices differ from the schematic's."""
+    problems = []
+    drawn = {device.name.lower(): device for device in stick.devices}
+    wanted = {device.name.lower(): device for device in subckt.devices}
+    for name in sorted(set(wanted) - set(drawn)):
+        problems.append(f"device {name} of the schematic is not drawn")
+    for name in sorted(set(drawn) - set(wanted)):
+        problems.append(f"device {name} is drawn but not in the schematic")
+    for name in sorted(set(drawn) & set(wanted)):
+        mine, theirs = drawn[name], wanted[name]
+        kind = MODELS.get(theirs.model)
+        if kind != mine.kind:
+            problems.append(f"device {name} is drawn as {mine.kind}, the schematic has {theirs.model}")
+        if abs(mine.width - theirs.w * theirs.m) > 1e-6 or theirs.ng != 1 or abs(mine.length - theirs.l) > 1e-6:
+            problems.append(f"device {name} is drawn {mine.width}/{mine.length} um, the schematic has {theirs.w}/{theirs.l} um")
+        if mine.gate != theirs.g:
+            problems.append(f"device {name} gate is {mine.gate}, the schematic has {theirs.g}")
+        if sorted((mine.left, mine.right)) != sorted((theirs.d, theirs.s)):
+            problems.append(f"device {name} joins {mine.left} and {mine.right}, the schematic has {theirs.d} and {theirs.s}")
+        bulk = "VSS" if mine.kind == "nmos" else "VDD"
+        if theirs.b != bulk:
+            problems.append(f"device {name} bulk is {theirs.b}, the row ties it to {bulk}")
+    if problems:
+        raise LayoutError(f"{stick.source}: differs from the schematic:\n  " + "\n  ".join(problems))
+
+
+def generate(cell, stick_dir="sticks", cells_dir="cells", out_dir="build/gds"):
+    stick = sticks.read(Path(stick_dir) / f"{cell}.stick")
+    if stick.cell != cell:
+        raise LayoutError(f"{stick.source}: names cell {stick.cell}, not {cell}")
+    subckt = schematic.read_subckt(Path(cells_dir) / f"{cell}.spice", cell)
+    check_devices(stick, subckt)
+    layout = CellLayout(stick).build()
+    layout.write_gds(Path(out_dir) / f"{cell}.gds")
+    return layout
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="crest.layout.generate")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--sticks", default="sticks")
+    parser.add_argument("--cells", dest="cells_dir", default="cells")
+    parser.add_argument("--out", default="build/gds")
+    args = parser.parse_args(argv)
+    failed = 0
+    for cell in args.cells:
+        try:
+            layout = generate(cell, args.sticks, args.cells_dir, args.out)
+            print(f"{cell}: {layout.width / row.SITE_WIDTH:.0f} sites, {args.out}/{cell}.gds")
+        except (ValueError, OSError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            failed += 1
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
