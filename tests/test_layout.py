@@ -241,3 +241,8 @@ def test_lef_refuses_a_part_site(tmp_path):
 def test_lef_input_and_output_directions():
     ports = lef.directions(INV)
     assert ports == {"A": "INPUT", "Y": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
+
+
+def test_row_datasheet_is_current():
+    from crest import rowdoc
+    assert (ROOT / "doc" / "row.rst").read_text() == rowdoc.text(), "run python3 -m crest.rowdoc doc/row.rst"

@@ -1,0 +1,216 @@
+=============
+Design review
+=============
+
+The first-release plan was reviewed in one round before design work, by three
+reviewers who held only the requirements and the plan. A second review of the
+plan and the specification followed, by reading alone. Each finding below gives
+the failing case, its severity, the fix or the reason for none, and the test or
+run that covers it. "signoff run" means ``signoff run signoff/crest.toml`` from
+the project root, and a row that is still open names the part that is missing.
+
+1. Serious findings of the first review
+=======================================
+
+The table below keeps the serious findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - A 2-site fill drawn to the first plan gave NW.e markers (the VDD stripe
+       ran past the NWell) and pSD.c1 markers where the p+ stripes ended flush
+       with pSD at the side edges.
+     - NWell to 7.14 um and 0.24 um past each side, pSD over each p+ stripe
+       0.07 um past the sides in its own band, PMOS pSD edge to edge.
+     - signoff run: drc on every drawn cell between taps, and abutment on 78
+       junctions in 12 rows, both with no violation. Routed is open until the
+       block exists.
+   * - R2
+     - ``abc -liberty`` stops on a crest Liberty with a statetable C-element,
+       and on a library of inverter and buffer alone.
+     - No abc in the crest mapping. C-elements are techmapped by module name.
+     - Not run yet. Comes with the block (signoff/pending, plan:study:hs_ctrl).
+   * - R3
+     - A pipeline of behavioural C2 models stays X, and in silicon a stage can
+       power up high.
+     - crest_c2rn_1 with active-low reset in every pipeline stage.
+     - Not run yet. The cell and the block are on signoff/pending.
+   * - R4
+     - A per-cell area goal at the kit's gate loop cannot be met on a 6.72 um
+       row.
+     - Area is recorded without a bound and compared at block level.
+     - signoff run: goals record crest_inv_1 at 12.90 um2 and crest_c2_1 at
+       41.93 um2, with no bound.
+   * - R5
+     - Under a layout fault signoff probes only labelled nets, and zb had no
+       label, so a bench on it would crash.
+     - Metal1 text labels on zb and every stack and keeper node.
+     - crest_c2_1 carries labels zb, n1, n2, kn1, kn2, p1, p2, kp1 and kp2
+       (tests/test_layout.py), and signoff run passes lvs and lef with them.
+       The fault run itself waits for crest_c24_1.
+   * - R6
+     - The first fault patch also cut the keepers, two changes in one.
+     - The patch replaces only the stacks. A fault the glitch row misses stays
+       in as a listed miss.
+     - Not run yet. The faults are on signoff/pending.
+   * - R7
+     - At 0.81 V the lv devices are slower cold, and a pseudo-dynamic C2 never
+       switched at ss, 0.81 V, -40 C.
+     - Reduced-supply slow corner at -40 C, ratio benches also at 125 C,
+       overdrive row with mismatch.
+     - The corner is in the locked limits. The C2 glitch rows of the project
+       run at slow_0p81V_m40C at -40 C and 125 C and pass (section 3). The
+       overdrive row waits for crest_c2pd_1.
+   * - R8
+     - The feasibility deck loaded zb instead of Z and ran its ss decks at
+       27 C.
+     - The sizing study uses the real bench with the load on Z at every
+       corner.
+     - doc/sizing.rst, schematic. benches/charge_sharing_c2.sp carries one
+       crest_inv_1 on Z, and signoff runs it on the extracted cell.
+   * - R9
+     - CI built the routed block before the views it needs.
+     - The block is built after every row cell's layout and Liberty.
+     - Not run yet. The block is on signoff/pending.
+   * - R10
+     - The step budgets summed to 60 minutes on 8 cores.
+     - Budget in core-minutes, critical charge by 10 bisection steps.
+     - The closing note of each issue gives its measured core-minutes.
+
+2. Minor findings of the first review
+=====================================
+
+The table below keeps the minor findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - #
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - M1
+     - A 0.16 um pin is narrower than the Via1 landing.
+     - Pins at least 0.21 um wide.
+     - The generator refuses a 0.20 um pin (tests/test_layout.py). Every drawn
+       pin is 0.21 um wide. Routed waits for the block.
+   * - M2
+     - crest_c2_1 and crest_c2pd_1 share a function, so a techmap by function
+       cannot choose.
+     - Techmap by module name.
+     - Not run yet. Comes with the block.
+   * - M3
+     - A 3-site crest_inv_1 leaves no room for a guard contact pad.
+     - None. The inverter is drawn on 4 sites.
+     - signoff run: drc and abutment pass on the 4-site crest_inv_1, 12.90 um2
+       against 5.44 um2 for the kit's sg13g2_inv_1.
+   * - M4
+     - One run of the kit's rules on a 3-cell skeleton took 116 s.
+     - None. DRC time is measured.
+     - signoff run: drc of the six drawn cells took 15 to 25 s wall. The kit's
+       deck run directly on a row of eight cells in both flips took 65 s wall
+       and 3.5 CPU-minutes.
+   * - M5
+     - A run of fill longer than 12 um with no guard contact breaks LU.d.
+     - Every cell, fill included, contacts both guard stripes.
+     - The generator refuses a cell with a guard point more than 4.8 um from a
+       contact, and one with none (tests/test_layout.py). signoff run: drc and
+       abutment pass on the fills.
+   * - M6
+     - An ngspice run that hangs is only ended by the CI time limit.
+     - None. Limits are counts, and a run that prints no measure is an error.
+     - crest/sizing.py fails on an empty, garbled or short log
+       (tests/test_sizing.py).
+   * - M7
+     - Metal1 0.10 um from each side gives 0.20 um across an abutment.
+     - Metal1 keeps 0.11 um from a side edge.
+     - The generator refuses a shape closer than its keep. signoff run:
+       abutment passes.
+   * - M8
+     - Gates on adjacent 0.48 um columns break Cnt.f.
+     - Gates spaced by rule, 0.51 um with a contact between them.
+     - signoff run: drc passes on every drawn cell.
+   * - M9
+     - The horizontal tracks next to the rails are 0.10 um from the rail edge.
+     - 13 of the 16 tracks are stated as free for pin access.
+     - The generator refuses a pin that spans fewer than three free tracks
+       (tests/test_layout.py). Routed waits for the block.
+
+3. Second review
+================
+
+The cases below were found by reading the plan and the specification. Each was
+then probed by the shortest schematic simulation that could show it. The decks
+are in benches/probes and run with ``bash benches/probes/run.sh``.
+
+Each row gives the rule that the part must follow when it is built. None of
+the three cells has a layout yet, so each case also stands on signoff/pending.
+The figures are schematic, with the model's default diffusion areas, which
+count about twice the stack-node capacitance of a shared contacted diffusion.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Result and rule for the part
+     - Covered by
+   * - S1
+     - crest_c2rn_1 has no charge-sharing row. With its second NMOS half
+       reversed, RN sits next to zb. RN low with A = B = 1 drains the nodes
+       below it, A falls, and RN rising joins them to zb, which only the
+       keeper holds.
+     - minor
+     - The dip is real but small: 2.62 % of VDD on zb at tt 1.2 V 25 C, at
+       most 2.8 % over seven more points, with no false token, because the
+       reset pull-up is still partly on while RN rises. With RN at the ground
+       end of both halves it is 0.0008 %. Rule: crest_c2rn_1 places RN at the
+       ground end of both NMOS halves and reverses only A and B. Its bench
+       replays the reset release after A falls and after B falls, under rows
+       of its own at 10 %.
+     - benches/probes/review2_case1_c2rn.sp. The cell and its rows are on
+       signoff/pending (plan:review2:case1_c2rn_glitch).
+   * - S2
+     - The C2.4 sequences of the paper leave the reversed stack cut off in
+       sequence 1 and leave C and D unstated in sequence 2, so a permitted
+       sequence may glitch more than the rows read.
+     - serious
+     - Partly held. No sequence passed 10 %, but the mirrored sequence 2
+       reads 7.04 % at ss 0.81 V -40 C where the paper's order reads 0.24 %,
+       and the mirrored sequence 1 reads 4.80 % against 3.90 % at tt 1.2 V.
+       Rule: benches/charge_sharing_c24.sp reports, for each row, the larger
+       of the paper's sequence and its mirror, and runs sequence 2 with
+       C = D = 0 and with C = D = 1.
+     - benches/probes/review2_case2_c24.sp at tt 1.2 V 25 C and ss 0.81 V
+       -40 C. The bench is on signoff/pending
+       (plan:review2:case2_c24_sequences).
+   * - S3
+     - The overdrive row of crest_c2pd_1 runs only at tt and ss, where the
+       NMOS stack and the PMOS keeper are slow together. At sf and fs one
+       side is fast.
+     - serious
+     - Held, and worse than filed. Sized to 127 / 139 mV at ss 0.81 V -40 C,
+       the gate has -56 mV at sf -40 C and -123 mV at fs -40 C, and at fs it
+       never clears. The margin alone does not predict switching either.
+       Rule: the overdrive bench simulates the extracted cell at the corner's
+       process and at sf and fs, at -40 C and 125 C, and prints the least
+       margin. A second row requires Z to switch within the vector at the
+       same points, and the keeper is sized at the worst skewed point.
+     - benches/probes/review2_case3_c2pd.sp at ss, sf and fs, 0.81 V, -40 C
+       and 125 C. The bench is on signoff/pending
+       (plan:review2:case3_c2pd_skew).
+
+The same probe did not reproduce the figure of the plan's section 4.2, where a
+stack of two 0.30/0.13 um NMOS against a 0.30/0.30 um PMOS keeper settled zb at
+0.426 V at ss, 0.81 V, -40 C. This deck gives 0.083 V against a trip point of
+0.409 V, and the gate sets in 1.2 ns. The sizing of crest_c2pd_1 must start from
+its own run, not from that figure.
