@@ -1,0 +1,626 @@
+# =============================================================================
+#  crest/sizing.py    schematic sizing sweep of the static C2
+# =============================================================================
+
+import argparse
+import csv
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import FIRST_EXCEPTION, ProcessPoolExecutor, wait
+from dataclasses import dataclass
+from pathlib import Path
+
+from crest.netlists import read
+from crest.row import KIT, NMOS_MAX_WIDTH, PMOS_MAX_WIDTH
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "benches" / "charge_sharing_c2.sp"
+WORKERS = os.cpu_count() or 1
+LENGTH = 0.13
+
+# -----------------------------------------------------------------------------
+#  Targets and limit, % of VDD
+# -----------------------------------------------------------------------------
+LIMIT_PCT = 10.0
+TARGET_ZB_PCT = 7.0
+TARGET_Z_PCT = 3.0
+
+FIGURES = ("seq1_zb_pct", "seq2_zb_pct", "seq1_z_pct", "seq2_z_pct")
+SEQUENCES = ("dip1", "dip2", "bump1", "bump2")
+PER_SEQUENCE = tuple(f"{sequence}_{node}_pct" for sequence in SEQUENCES for node in ("zb", "z"))
+STATE_CHECKS = tuple(f"{sequence}_{moment}_z_pct" for sequence in SEQUENCES for moment in ("start", "end"))
+BENCH_NAMES = FIGURES + PER_SEQUENCE + STATE_CHECKS
+
+
+class SizingError(Exception):
+    pass
+
+
+# -----------------------------------------------------------------------------
+#  Corner and temperature points
+# -----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Point:
+    process: str
+    vdd: float
+    temp: float
+
+    @property
+    def name(self):
+        volts = f"{self.vdd:.2f}".replace(".", "p")
+        degrees = f"{self.temp:g}".replace("-", "m")
+        return f"{self.process}_{volts}V_{degrees}C"
+
+
+POINTS = (
+    Point("tt", 1.20, -40), Point("tt", 1.20, 25), Point("tt", 1.20, 125),
+    Point("ss", 1.08, -40), Point("ss", 1.08, 125),
+    Point("tt", 0.90, -40), Point("tt", 0.90, 25), Point("tt", 0.90, 125),
+    Point("ss", 0.81, -40), Point("ss", 0.81, 125),
+)
+
+QCRIT_POINTS = (Point("tt", 1.20, 25), Point("tt", 0.90, 25))
+
+
+# -----------------------------------------------------------------------------
+#  Schematic of the static C2
+# -----------------------------------------------------------------------------
+# The topology is the drawn cell's own schematic, so the sweep and the layout
+# can never size two different circuits. Each device takes its width by role.
+ROLES = (
+    ("mnk", "wnk"), ("mpk", "wpk"),
+    ("mna", "wns"), ("mnb", "wns"), ("mpa", "wps"), ("mpb", "wps"),
+    ("mnz", "wnz"), ("mpz", "wpz"),
+)
+
+
+def role(name):
+    for prefix, size in ROLES:
+        if name.startswith(prefix):
+            return size
+    raise SizingError(f"device {name} of crest_c2_1 has no sizing role")
+
+
+def schematic_devices(path=ROOT / "cells" / "crest_c2_1.spice"):
+    """(name, nodes, role) of every device of the drawn C2, from its schematic."""
+    try:
+        subckt = read.read_subckt(path, "crest_c2_1")
+    except ValueError as error:
+        raise SizingError(str(error)) from None
+    return tuple((device.name, f"{device.d} {device.g} {device.s} {device.b}", role(device.name))
+                 for device in subckt.devices)
+
+
+def inverter_widths(path=ROOT / "cells" / "crest_inv_1.spice"):
+    try:
+        subckt = read.read_subckt(path, "crest_inv_1")
+    except ValueError as error:
+        raise SizingError(str(error)) from None
+    widths = {device.name: device.w for device in subckt.devices}
+    return widths["mn"], widths["mp"]
+
+
+C2_DEVICES = schematic_devices()
+
+# Widest single finger that the drawn C2 row arrangement holds, by role. NMOS
+# gates clear the B and Z poly buses, PMOS gates clear the buses and the A bar.
+DRAWABLE = {"wns": 0.60, "wnk": 0.60, "wnz": 0.60, "wps": 1.45, "wpk": 1.45, "wpz": 1.45}
+
+
+def fingers(name, width):
+    limit = NMOS_MAX_WIDTH if name.startswith("mn") else PMOS_MAX_WIDTH
+    return math.ceil(round(width / limit, 6))
+
+
+# -----------------------------------------------------------------------------
+#  Candidate sizes, um
+# -----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Sizes:
+    name: str
+    wns: float
+    wps: float
+    wnk: float
+    wpk: float
+    wnz: float
+    wpz: float
+
+    def widths(self):
+        return [(name, getattr(self, size)) for name, _, size in C2_DEVICES]
+
+    def extra_fingers(self):
+        return sum(fingers(name, width) - 1 for name, width in self.widths())
+
+    def drawable(self):
+        return all(getattr(self, size) <= DRAWABLE[size] + 1e-9 for size in DRAWABLE)
+
+    def total_width(self):
+        return round(sum(width for _, width in self.widths()), 3)
+
+
+CANDIDATES = (
+    #     name                     wns   wps   wnk   wpk   wnz   wpz
+    Sizes("drawn",                 0.60, 0.90, 0.60, 1.35, 0.60, 1.12),
+    Sizes("keeper_p",              0.60, 0.90, 0.60, 1.45, 0.60, 1.12),
+    Sizes("keeper_small",          0.60, 0.90, 0.45, 0.90, 0.60, 1.12),
+    Sizes("stack_n",               0.45, 0.90, 0.60, 1.35, 0.60, 1.12),
+    Sizes("stack_p",               0.60, 0.60, 0.60, 1.35, 0.60, 1.12),
+    Sizes("stack_narrow",          0.45, 0.60, 0.60, 1.35, 0.60, 1.12),
+    Sizes("stack_narrow_keeper_p", 0.45, 0.60, 0.60, 1.45, 0.60, 1.12),
+    Sizes("inverter_p",            0.60, 0.90, 0.60, 1.35, 0.60, 1.45),
+    Sizes("inverter_small",        0.60, 0.90, 0.60, 1.35, 0.45, 0.75),
+    Sizes("keeper_n_wide",         0.60, 0.90, 0.90, 1.35, 0.74, 1.12),
+)
+
+# The first candidates that meet the glitch targets all fit the same 13
+# sites, so the choice among them rests on the critical charge of zb.
+CHOSEN = "drawn"
+
+
+def candidate(name):
+    for sizes in CANDIDATES:
+        if sizes.name == name:
+            return sizes
+    raise SizingError(f"no candidate named {name!r}; choose from {', '.join(s.name for s in CANDIDATES)}")
+
+
+# -----------------------------------------------------------------------------
+#  Wrapper subcircuits
+# -----------------------------------------------------------------------------
+INVERTER_WIDTHS = inverter_widths()
+
+
+def device(name, nodes, width):
+    kind = "nmos" if name.startswith("mn") else "pmos"
+    return f"X{name} {nodes} sg13_lv_{kind} w={width:g}u l={LENGTH:g}u ng={fingers(name, width)} m=1"
+
+
+def subcircuits(sizes, injection=""):
+    lines = [".subckt crest_c2_1 A B Z VDD VSS"]
+    lines += [device(name, nodes, getattr(sizes, size)) for name, nodes, size in C2_DEVICES]
+    lines += [injection] if injection else []
+    lines += [".ends", "", ".subckt crest_inv_1 A Y VDD VSS"]
+    lines += [device("mn", "Y A VSS VSS", INVERTER_WIDTHS[0]), device("mp", "Y A VDD VDD", INVERTER_WIDTHS[1])]
+    lines += [".ends"]
+    return "\n".join(lines)
+
+
+# -----------------------------------------------------------------------------
+#  Wrapper decks and runs
+# -----------------------------------------------------------------------------
+def kit_folder():
+    if "PDK_ROOT" not in os.environ:
+        raise SizingError("PDK_ROOT is not set")
+    folder = Path(os.environ["PDK_ROOT"]) / KIT / "libs.tech" / "ngspice"
+    if not (folder / "models" / "cornerMOSlv.lib").is_file():
+        raise SizingError(f"no cornerMOSlv.lib under {folder}")
+    return folder
+
+
+def bench_body(path=BENCH):
+    """The bench less its title line and .end, as signoff reads it."""
+    lines = path.read_text().splitlines()[1:]
+    return "\n".join(line for line in lines if line.strip().lower() != ".end")
+
+
+def wrapper(title, point, cells, body):
+    models = kit_folder() / "models" / "cornerMOSlv.lib"
+    return "\n".join([
+        f"* {title}",
+        f".lib {models} mos_{point.process}",
+        f".temp {point.temp:g}",
+        "",
+        cells,
+        "",
+        body,
+        "",
+        f".param vdd={point.vdd:g}",
+        ".end",
+        "",
+    ])
+
+
+def run_deck(folder, text):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(text)
+
+    # ngspice reads .spiceinit from the working folder; the copy also pins one thread
+    spiceinit = (kit_folder() / ".spiceinit").read_text()
+    (folder / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
+
+    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                          capture_output=True, text=True)
+    (folder / "run.log").write_text(done.stdout)
+    (folder / "run.err").write_text(done.stderr)
+    check_errors(done.stdout + "\n" + done.stderr, folder)
+    if done.returncode != 0:
+        raise SizingError(f"{folder}: ngspice exited with code {done.returncode}")
+    return done.stdout
+
+
+# -----------------------------------------------------------------------------
+#  Log parsing
+# -----------------------------------------------------------------------------
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)(.*)$")
+ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+                   r"no such command|unable to open|undefined parameter|too (few|many) parameters|\bfailed!", re.I)
+TEMPERATURE = re.compile(r"Doing analysis at TEMP = (\S+)")
+
+
+def check_errors(text, where="run"):
+    errors = [line.strip() for line in text.splitlines() if ERROR.search(line)]
+    if errors:
+        raise SizingError(f"{where}: ngspice: {errors[0]}")
+
+
+def parse_log(text, names, where="run"):
+    """The figures named, from the lines 'name = number' of an ngspice log."""
+    if not text.strip():
+        raise SizingError(f"{where}: the run printed nothing")
+    check_errors(text, where)
+
+    values = {}
+    for line in text.splitlines():
+        match = VALUE.match(line)
+        if not match or match[1].lower() not in names:
+            continue
+        name, word = match[1].lower(), match[2]
+        if word.lower() == "failed":
+            raise SizingError(f"{where}: the measure {name} failed")
+        try:
+            value = float(word)
+        except ValueError:
+            raise SizingError(f"{where}: garbled figure line: {line.strip()}") from None
+        if not math.isfinite(value) or match[3].strip() and not match[3].strip().startswith(("at=", "from=")):
+            raise SizingError(f"{where}: garbled figure line: {line.strip()}")
+        values[name] = value
+
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise SizingError(f"{where}: missing figure {', '.join(missing)}")
+    return values
+
+
+def check_temperature(text, temp, where="run"):
+    found = {float(value) for value in TEMPERATURE.findall(text)}
+    if not found:
+        raise SizingError(f"{where}: the deck ran no analysis")
+    if any(abs(value - temp) > 0.01 for value in found):
+        raise SizingError(f"{where}: ran at {sorted(found)} C, not {temp:g} C")
+
+
+# -----------------------------------------------------------------------------
+#  Verdicts
+# -----------------------------------------------------------------------------
+def worst(entries):
+    """The (value, where) pair with the greatest value; a NaN counts as worst."""
+    entries = list(entries)
+    if not entries:
+        raise SizingError("no figures to compare")
+    for entry in entries:
+        if math.isnan(entry[0]):
+            return entry
+    return max(entries, key=lambda entry: entry[0])
+
+
+def grade(value, limit):
+    return "pass" if value <= limit else "fail"
+
+
+def state_faults(values):
+    """Sequences whose set or reset vector did not take, or whose state did not hold."""
+    faults = []
+    for sequence in SEQUENCES:
+        for moment in ("start", "end"):
+            level = values[f"{sequence}_{moment}_z_pct"]
+            low = sequence.startswith("dip")
+            if (level > LIMIT_PCT) if low else (level < 100 - LIMIT_PCT):
+                faults.append(f"{sequence}_{moment}")
+    return faults
+
+
+# -----------------------------------------------------------------------------
+#  Process pool
+# -----------------------------------------------------------------------------
+def run_all(function, jobs):
+    """Run the jobs on at most WORKERS processes; the first failure stops the rest."""
+    with ProcessPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [pool.submit(function, *job) for job in jobs]
+        done, _ = wait(futures, return_when=FIRST_EXCEPTION)
+        for future in futures:
+            if future in done and future.exception():
+                pool.shutdown(cancel_futures=True)
+                raise future.exception()
+        return [future.result() for future in futures]
+
+
+# -----------------------------------------------------------------------------
+#  Charge-sharing sweep
+# -----------------------------------------------------------------------------
+def sweep_run(sizes, point, out):
+    folder = out / "runs" / sizes.name / point.name
+    title = f"crest_c2_1 charge-sharing replay, {sizes.name} at {point.name}"
+    log = run_deck(folder, wrapper(title, point, subcircuits(sizes), bench_body()))
+    check_temperature(log, point.temp, folder)
+    values = parse_log(log, BENCH_NAMES, folder)
+    return sizes, point, values, state_faults(values)
+
+
+def summarise(results, candidates=CANDIDATES):
+    rows = []
+    for sizes in candidates:
+        mine = [result for result in results if result[0] == sizes]
+        zb = worst((max(values["seq1_zb_pct"], values["seq2_zb_pct"]), point.name) for _, point, values, _ in mine)
+        z = worst((max(values["seq1_z_pct"], values["seq2_z_pct"]), point.name) for _, point, values, _ in mine)
+        lost = sorted({f"{point.name}:{fault}" for _, point, _, faults in mine for fault in faults})
+        if lost or grade(zb[0], LIMIT_PCT) == "fail" or grade(z[0], LIMIT_PCT) == "fail":
+            verdict = "fails limit"
+        elif grade(zb[0], TARGET_ZB_PCT) == "pass" and grade(z[0], TARGET_Z_PCT) == "pass":
+            verdict = "meets targets"
+        else:
+            verdict = "within limit"
+        rows.append(dict(sizes=sizes, zb=zb, z=z, lost=lost, verdict=verdict))
+    return rows
+
+
+def lightest(rows):
+    """Least total width among the drawable candidates that meet the targets."""
+    meeting = [row for row in rows if row["verdict"] == "meets targets" and row["sizes"].drawable()]
+    if not meeting:
+        return None
+    return min(meeting, key=lambda row: row["sizes"].total_width())
+
+
+def sweep_table(rows):
+    head = (f"{'candidate':<28} {'wns':>5} {'wps':>5} {'wnk':>5} {'wpk':>5} {'wnz':>5} {'wpz':>5} "
+            f"{'drawn':>5} {'width':>6}  {'zb %':>6} {'at':<14} {'Z %':>6} {'at':<14} verdict")
+    lines = [head, "-" * len(head)]
+    for row in rows:
+        sizes = row["sizes"]
+        lines.append(
+            f"{sizes.name:<28} {sizes.wns:5.2f} {sizes.wps:5.2f} {sizes.wnk:5.2f} {sizes.wpk:5.2f} "
+            f"{sizes.wnz:5.2f} {sizes.wpz:5.2f} {'yes' if sizes.drawable() else 'no':>5} {sizes.total_width():6.2f}  "
+            f"{row['zb'][0]:6.2f} {row['zb'][1]:<14} {row['z'][0]:6.2f} {row['z'][1]:<14} {row['verdict']}")
+        if row["lost"]:
+            lines.append(f"{'':<28} state lost: {', '.join(row['lost'])}")
+    return "\n".join(lines)
+
+
+def write_csv(path, results):
+    fields = ["candidate", "wns", "wps", "wnk", "wpk", "wnz", "wpz", "point", "process", "vdd", "temp",
+              *BENCH_NAMES, "state"]
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(fields)
+        for sizes, point, values, faults in results:
+            writer.writerow([sizes.name, sizes.wns, sizes.wps, sizes.wnk, sizes.wpk, sizes.wnz, sizes.wpz,
+                             point.name, point.process, point.vdd, point.temp,
+                             *(f"{values[name]:.4f}" for name in BENCH_NAMES), " ".join(faults) or "held"])
+
+
+def sweep(out):
+    shutil.rmtree(out / "runs", ignore_errors=True)
+    out.mkdir(parents=True, exist_ok=True)
+
+    jobs = [(sizes, point, out) for sizes in CANDIDATES for point in POINTS]
+    results = run_all(sweep_run, jobs)
+    write_csv(out / "results.csv", results)
+
+    rows = summarise(results)
+    text = [sweep_table(rows), ""]
+    meeting = sum(row["verdict"] == "meets targets" for row in rows)
+    text.append(f"meeting the glitch targets: {meeting} of {len(rows)}")
+    best = lightest(rows)
+    if best is None:
+        text.append("no drawable candidate meets the glitch targets")
+    else:
+        text.append(f"lightest meeting them: {best['sizes'].name}")
+    text.append(f"chosen: {CHOSEN}")
+    text += ["", f"runs: {len(results)}, bench {BENCH.relative_to(ROOT)}, figures in % of VDD"]
+    (out / "table.txt").write_text("\n".join(text) + "\n")
+    print("\n".join(text))
+
+
+# -----------------------------------------------------------------------------
+#  Critical charge of zb
+# -----------------------------------------------------------------------------
+# Double-exponential pulse, 5 ps rise and 50 ps fall; its charge is
+# amplitude x (50 ps - 5 ps).
+RISE_TAU = 5e-12
+FALL_TAU = 50e-12
+INJECT_AT = 3e-9
+STOP = 6e-9
+QCRIT_HIGH_FC = 102.4
+QCRIT_STEPS = 10
+
+# stored state: (level of zb, set vector, hold vectors)
+STATES = {
+    "zb_high": ("high", (0, 0), ((1, 0), (0, 1))),
+    "zb_low": ("low", (1, 1), ((1, 0), (0, 1))),
+}
+
+
+def qcrit_deck(sizes, point, state, hold, charge_fc):
+    level, start, _ = STATES[state]
+    amplitude = charge_fc * 1e-15 / (FALL_TAU - RISE_TAU)
+    pulse = f"EXP(0 {amplitude:.6e} {INJECT_AT:g} {RISE_TAU:g} {INJECT_AT:g} {FALL_TAU:g})"
+
+    # The pulse source sits inside the cell, because ngspice cannot attach an
+    # element to a node of a subcircuit from the top level.
+    injection = f"Iinject zb VSS {pulse}" if level == "high" else f"Iinject VDD zb {pulse}"
+
+    def source(name, first, second):
+        return f"V{name} {name} 0 PWL(0 {{{first}*vdd}} 1n {{{first}*vdd}} 1.05n {{{second}*vdd}})"
+
+    z_peak = "max" if level == "high" else "min"
+    body = "\n".join([
+        "VDD VDD 0 {vdd}",
+        "VSS VSS 0 0",
+        source("A", start[0], hold[0]),
+        source("B", start[1], hold[1]),
+        "xdut  A B Z VDD VSS crest_c2_1",
+        "xload Z y VDD VSS crest_inv_1",
+        ".options method=gear",
+        f".tran 1p {STOP:g} 0 2p",
+        f".meas tran z_peak {z_peak} v(z) from={INJECT_AT:g} to={STOP:g}",
+        f".meas tran zb_end find v(xdut.zb) at={STOP:g}",
+        f".meas tran z_before find v(z) at={INJECT_AT:g}",
+    ])
+    title = f"crest_c2_1 critical charge of zb, {sizes.name} at {point.name}, {state}, {charge_fc:.2f} fC"
+    return wrapper(title, point, subcircuits(sizes, injection), body)
+
+
+def flipped(values, point, state):
+    half = point.vdd / 2
+    if STATES[state][0] == "high":
+        if values["z_before"] > 0.1 * point.vdd:
+            raise SizingError(f"{point.name} {state}: Z is not low before the pulse")
+        return values["z_peak"] > half or values["zb_end"] < half
+    if values["z_before"] < 0.9 * point.vdd:
+        raise SizingError(f"{point.name} {state}: Z is not high before the pulse")
+    return values["z_peak"] < half or values["zb_end"] > half
+
+
+def bisect(sizes, point, state, hold, out):
+    """Least charge that flips the cell, to QCRIT_HIGH_FC / 2**QCRIT_STEPS."""
+    low, high, seen = 0.0, QCRIT_HIGH_FC, False
+    vector = f"{hold[0]}{hold[1]}"
+    for step in range(QCRIT_STEPS):
+        middle = (low + high) / 2
+        folder = out / "runs" / sizes.name / point.name / f"{state}_{vector}" / f"step{step:02d}"
+        log = run_deck(folder, qcrit_deck(sizes, point, state, hold, middle))
+        check_temperature(log, point.temp, folder)
+        if flipped(parse_log(log, ("z_peak", "zb_end", "z_before"), folder), point, state):
+            high, seen = middle, True
+        else:
+            low = middle
+    return point, state, vector, round(high, 2), seen
+
+
+def qcrit(out, names):
+    chosen = [candidate(name) for name in names]
+    shutil.rmtree(out / "runs", ignore_errors=True)
+    out.mkdir(parents=True, exist_ok=True)
+
+    jobs = [(sizes, point, state, hold, out) for sizes in chosen
+            for point in QCRIT_POINTS for state, (_, _, holds) in STATES.items() for hold in holds]
+    results = run_all(bisect, jobs)
+
+    with open(out / "qcrit.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["candidate", "point", "state", "hold", "qcrit_fc", "flipped"])
+        for sizes, (point, state, vector, charge, seen) in zip((job[0] for job in jobs), results):
+            writer.writerow([sizes.name, point.name, state, vector, f"{charge:.2f}", int(seen)])
+
+    # least over the hold vectors, weakest state last
+    columns = [(point, state) for point in QCRIT_POINTS for state in STATES]
+    head = f"{'candidate':<28} " + " ".join(f"{point.name + ' ' + state:>22}" for point, state in columns)
+    lines = [head, "-" * len(head)]
+    for sizes in chosen:
+        cells = []
+        for point, state in columns:
+            found = [(charge, seen) for job, (where, which, _, charge, seen) in zip(jobs, results)
+                     if job[0] == sizes and where == point and which == state]
+            charge = min(charge for charge, _ in found)
+            cells.append(f"{charge:22.1f}" if all(seen for _, seen in found) else f"{'>' + format(charge, '.1f'):>22}")
+        lines.append(f"{sizes.name:<28} " + " ".join(cells))
+    lines += ["", f"fC, bisection over 0 to {QCRIT_HIGH_FC:g} fC in {QCRIT_STEPS} steps, least charge that flipped"]
+    (out / "qcrit.txt").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+
+
+# -----------------------------------------------------------------------------
+#  Second simulation of one critical charge
+# -----------------------------------------------------------------------------
+CHECK_POINT = Point("tt", 1.20, 25)
+CHECK_SPAN_FC = 1.0
+CHECK_STEP_FC = 0.1
+
+
+def first_flip(charges, flips):
+    """Least charge of a linear sweep that flips, where every greater one flips too."""
+    if len(charges) != len(flips) or not charges:
+        raise SizingError("the charge sweep is empty or short")
+    pairs = sorted(zip(charges, flips))
+    flipping = [charge for charge, flip in pairs if flip]
+    if not flipping:
+        raise SizingError(f"no charge up to {pairs[-1][0]:.2f} fC flipped the cell")
+    first = flipping[0]
+    if any(not flip for charge, flip in pairs if charge > first):
+        raise SizingError(f"the sweep flips at {first:.2f} fC but not at every greater charge")
+    if pairs[0][1]:
+        raise SizingError(f"the sweep already flips at its least charge, {pairs[0][0]:.2f} fC")
+    return first
+
+
+def agree(bisected, swept, step):
+    """The bisection's result lies within one resolution and one sweep step of the sweep's."""
+    resolution = QCRIT_HIGH_FC / 2 ** QCRIT_STEPS
+    if abs(bisected - swept) > resolution + step + 1e-9:
+        raise SizingError(f"bisection gives {bisected:.2f} fC, the linear sweep {swept:.2f} fC")
+    return round(bisected - swept, 2)
+
+
+def sweep_one(sizes, point, state, hold, charge, out):
+    folder = out / "runs" / "sweep" / state / f"{charge:06.2f}"
+    log = run_deck(folder, qcrit_deck(sizes, point, state, hold, charge))
+    check_temperature(log, point.temp, folder)
+    return flipped(parse_log(log, ("z_peak", "zb_end", "z_before"), folder), point, state)
+
+
+def qcrit_check(out, name):
+    sizes = candidate(name)
+    shutil.rmtree(out / "runs", ignore_errors=True)
+    out.mkdir(parents=True, exist_ok=True)
+    lines = [f"{'state':<8} {'hold':>4} {'bisection fC':>13} {'linear sweep fC':>16} {'difference':>10}"]
+    for state, (_, _, holds) in STATES.items():
+        hold = holds[0]
+        _, _, vector, bisected, seen = bisect(sizes, CHECK_POINT, state, hold, out)
+        if not seen:
+            raise SizingError(f"{state}: no charge up to {QCRIT_HIGH_FC} fC flipped the cell")
+        count = int(round(2 * CHECK_SPAN_FC / CHECK_STEP_FC)) + 1
+        charges = [round(bisected - CHECK_SPAN_FC + index * CHECK_STEP_FC, 2) for index in range(count)]
+        flips = run_all(sweep_one, [(sizes, CHECK_POINT, state, hold, charge, out) for charge in charges])
+        swept = first_flip(charges, flips)
+        lines.append(f"{state:<8} {vector:>4} {bisected:13.2f} {swept:16.2f} {agree(bisected, swept, CHECK_STEP_FC):10.2f}")
+    lines += ["", f"{sizes.name} at {CHECK_POINT.name}, linear sweep in {CHECK_STEP_FC} fC steps"]
+    (out / "check.txt").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+
+
+# -----------------------------------------------------------------------------
+#  Command line
+# -----------------------------------------------------------------------------
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m crest.sizing")
+    commands = parser.add_subparsers(dest="command", required=True)
+    sweep_parser = commands.add_parser("c2", help="charge-sharing sweep of crest_c2_1")
+    sweep_parser.add_argument("--out", type=Path, default=ROOT / "build" / "sizing" / "c2")
+    qcrit_parser = commands.add_parser("qcrit-c2", help="critical charge of zb in crest_c2_1")
+    qcrit_parser.add_argument("--out", type=Path, default=ROOT / "build" / "sizing" / "qcrit_c2")
+    qcrit_parser.add_argument("--candidate", nargs="+", default=[CHOSEN])
+    check_parser = commands.add_parser("qcrit-check", help="one critical charge by bisection and by a linear sweep")
+    check_parser.add_argument("--out", type=Path, default=ROOT / "build" / "sizing" / "qcrit_check")
+    check_parser.add_argument("--candidate", default=CHOSEN)
+    arguments = parser.parse_args(argv)
+
+    try:
+        if arguments.command == "c2":
+            sweep(arguments.out)
+        elif arguments.command == "qcrit-c2":
+            qcrit(arguments.out, arguments.candidate)
+        else:
+            qcrit_check(arguments.out, arguments.candidate)
+    except SizingError as error:
+        print(f"crest.sizing: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
