@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 """python -m crest.layout.generate CELL [CELL ...] [--sticks DIR] [--cells DIR] [--out DIR]"""
 
-import argparse
 import math
 import re
 import sys
@@ -13,6 +12,7 @@ from pathlib import Path
 import klayout.db as db
 
 from crest import row
+from crest.layout import each_cell
 from crest.layout import stick as sticks
 from crest.netlists import read as schematic
 
@@ -431,21 +431,11 @@ def generate(cell, stick_dir="sticks", cells_dir="cells", out_dir="build/gds"):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="crest.layout.generate")
-    parser.add_argument("cells", nargs="+")
-    parser.add_argument("--sticks", default="sticks")
-    parser.add_argument("--cells", dest="cells_dir", default="cells")
-    parser.add_argument("--out", default="build/gds")
-    args = parser.parse_args(argv)
-    failed = 0
-    for cell in args.cells:
-        try:
-            layout = generate(cell, args.sticks, args.cells_dir, args.out)
-            print(f"{cell}: {layout.width / row.SITE_WIDTH:.0f} sites, {args.out}/{cell}.gds")
-        except (ValueError, OSError) as error:
-            print(f"error: {error}", file=sys.stderr)
-            failed += 1
-    return 1 if failed else 0
+    def action(cell, stick_dir, cells_dir, out_dir):
+        layout = generate(cell, stick_dir, cells_dir, out_dir)
+        return f"{cell}: {layout.width / row.SITE_WIDTH:.0f} sites, {out_dir}/{cell}.gds"
+
+    return each_cell("crest.layout.generate", "sticks", "sticks", "build/gds", action, argv)
 
 
 if __name__ == "__main__":

@@ -3,13 +3,13 @@
 # ----------------------------------------------------------------------------
 """python -m crest.layout.lef CELL [CELL ...] [--gds DIR] [--cells DIR] [--out DIR]"""
 
-import argparse
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
 from crest import row
+from crest.layout import each_cell
 from crest.netlists import read as schematic
 
 CLASSES = {"tap": "CORE WELLTAP", "fill": "CORE SPACER"}
@@ -156,20 +156,11 @@ def write(cell, gds_dir="build/gds", cells_dir="cells", out_dir="build/lef"):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="crest.layout.lef")
-    parser.add_argument("cells", nargs="+")
-    parser.add_argument("--gds", default="build/gds")
-    parser.add_argument("--cells", dest="cells_dir", default="cells")
-    parser.add_argument("--out", default="build/lef")
-    args = parser.parse_args(argv)
-    failed = 0
-    for cell in args.cells:
-        try:
-            write(cell, args.gds, args.cells_dir, args.out)
-        except (ValueError, OSError) as error:
-            print(f"error: {error}", file=sys.stderr)
-            failed += 1
-    return 1 if failed else 0
+    def action(cell, gds_dir, cells_dir, out_dir):
+        write(cell, gds_dir, cells_dir, out_dir)
+        return f"{cell}: {out_dir}/{cell}.lef"
+
+    return each_cell("crest.layout.lef", "gds", "build/gds", "build/lef", action, argv)
 
 
 if __name__ == "__main__":
