@@ -41,15 +41,17 @@ def test_plan_bands_are_clear():
     assert [band.name for band in row.check_bands()][0] == "vss_stripe"
 
 
+@pytest.mark.parametrize("order", [1, -1])
 @pytest.mark.parametrize("gap, ok", [(0.21, True), (0.20, False), (-0.01, False)])
-def test_band_spacing_limit(gap, ok):
+def test_band_spacing_limit(gap, ok, order):
     lower = row.Band("lower", 0.0, 1.0)
     upper = row.Band("upper", round(1.0 + gap, 3), 2.0)
+    bands = (lower, upper)[::order]
     if ok:
-        assert row.check_bands((lower, upper))
+        assert row.check_bands(bands)
     else:
         with pytest.raises(ValueError, match="upper"):
-            row.check_bands((upper, lower))
+            row.check_bands(bands)
 
 
 def test_band_overlap_named():
@@ -163,6 +165,18 @@ def test_guard_contact_reach(name, ok):
             build(name)
 
 
+@pytest.mark.parametrize("name, ok", [
+    ("stick_edge_keep_ok.stick", True),        # guard pad 0.110 um from the left edge
+    ("stick_edge_keep_close.stick", False),    # 0.105 um
+])
+def test_metal_edge_keep(name, ok):
+    if ok:
+        assert build(name).width == 0.96
+    else:
+        with pytest.raises(generate.LayoutError, match="Metal1 comes 0.105 um from the left edge"):
+            build(name)
+
+
 # ----------------------------------------------------------------------------
 # Built cells
 # ----------------------------------------------------------------------------
@@ -236,6 +250,12 @@ def test_lef_refuses_a_part_site(tmp_path):
     subckt = read.read_subckt(ROOT / "cells" / "crest_fill_1.spice", "crest_fill_1")
     with pytest.raises(lef.LefError, match="whole number"):
         lef.abstract(small_gds(tmp_path, 490, ("VDD", "VSS")), "crest_fill_1", subckt)
+
+
+def test_lef_refuses_pins_that_are_not_ports(tmp_path):
+    subckt = read.read_subckt(ROOT / "cells" / "crest_inv_1.spice", "crest_inv_1")
+    with pytest.raises(lef.LefError, match="differ from the schematic"):
+        lef.abstract(small_gds(tmp_path, 480, ("VDD", "VSS")), "crest_fill_1", subckt)
 
 
 def test_lef_input_and_output_directions():
