@@ -68,7 +68,9 @@ twice the area of the kit cell of the same function.
 =======
 
 Every signal pin is a vertical Metal1 bar 0.21 um wide on a vertical track. The
-pins and the internal nets that carry a text label are listed below.
+LEF gives each input its gate area, from the schematic, and each output its
+drain area, from the layout, for the router's antenna repair. The pins and the
+internal nets that carry a text label are listed below.
 
 .. list-table::
    :header-rows: 1

@@ -266,3 +266,11 @@ def test_lef_input_and_output_directions():
 def test_row_datasheet_is_current():
     from crest import rowdoc
     assert (ROOT / "doc" / "row.rst").read_text() == rowdoc.text(), "run python3 -m crest.rowdoc doc/row.rst"
+
+
+def test_lef_antenna_areas_of_the_inverter():
+    # hand values: gate 0.13 x (0.74 + 1.12); drain 0.34 um of Activ past each gate
+    subckt = read.read_subckt(ROOT / "cells" / "crest_inv_1.spice", "crest_inv_1")
+    text = lef.abstract(ROOT / "build" / "gds" / "crest_inv_1.gds", "crest_inv_1", subckt)
+    assert "ANTENNAGATEAREA 0.2418 LAYER Metal1" in text
+    assert f"ANTENNADIFFAREA {round(0.34 * 0.74 + 0.34 * 1.12, 4)} LAYER Metal1" in text

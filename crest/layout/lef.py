@@ -48,6 +48,18 @@ def directions(subckt):
     return result
 
 
+def gate_areas(subckt):
+    """Gate area in um2 on each net, from the schematic."""
+    totals = {}
+    for device in subckt.devices:
+        totals[device.g] = totals.get(device.g, 0.0) + device.w * device.l * device.m
+    return totals
+
+
+def area(value):
+    return f"{value:.4f}".rstrip("0").rstrip(".")
+
+
 def cell_class(name):
     for key, value in CLASSES.items():
         if name.startswith(f"crest_{key}_"):
@@ -93,6 +105,11 @@ def abstract(gds, cell, subckt):
         pins[name] += touching
         used += touching
 
+    # source and drain Activ, split at the gates, under each pin's contacts
+    diffusion = (region("Activ") - region("GatPoly")).merged()
+    contacts = region("Cont")
+    gates = gate_areas(subckt)
+
     ports = directions(subckt)
     missing = [port for port in ports if port not in pins]
     extra = [name for name in pins if name not in ports]
@@ -112,6 +129,13 @@ def abstract(gds, cell, subckt):
         lines += [f"  PIN {name}", f"    DIRECTION {ports[name]} ;", f"    USE {POWER.get(name, 'SIGNAL')} ;"]
         if name in POWER:
             lines.append("    SHAPE ABUTMENT ;")
+        else:
+            lines.append("    ANTENNAMODEL OXIDE1 ;")
+            if gates.get(name):
+                lines.append(f"      ANTENNAGATEAREA {area(gates[name])} LAYER Metal1 ;")
+            drains = diffusion.interacting(contacts.interacting(pins[name]))
+            if not drains.is_empty():
+                lines.append(f"      ANTENNADIFFAREA {area(drains.area() * dbu * dbu)} LAYER Metal1 ;")
         lines += ["    PORT", "      LAYER Metal1 ;"]
         lines += [f"        RECT {' '.join(number(v) for v in box)} ;" for box in rects(pins[name], dbu)]
         lines += ["    END", f"  END {name}"]
