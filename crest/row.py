@@ -63,6 +63,10 @@ VDD_STRIPE = Band("vdd_stripe", 6.54, 6.90)
 
 BANDS = (VSS_STRIPE, NMOS, P_GUARD, NWELL, N_GUARD, PMOS, PMOS_PSD, VDD_STRIPE)
 
+# Poly may run between the guard stripes as a jumper, clear of both by Gat.d
+GUARD_GAP = Band("guard_gap", round(P_GUARD.top + 0.07, 3), round(N_GUARD.bottom - 0.07, 3))
+POLY_BANDS = (NMOS, GUARD_GAP, PMOS)
+
 # Bands that hold Activ, in order; each must keep Act.b from the next
 ACTIV_BANDS = (VSS_STRIPE, NMOS, P_GUARD, N_GUARD, PMOS, VDD_STRIPE)
 

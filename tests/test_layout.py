@@ -274,3 +274,17 @@ def test_lef_antenna_areas_of_the_inverter():
     text = lef.abstract(ROOT / "build" / "gds" / "crest_inv_1.gds", "crest_inv_1", subckt)
     assert "ANTENNAGATEAREA 0.2418 LAYER Metal1" in text
     assert f"ANTENNADIFFAREA {round(0.34 * 0.74 + 0.34 * 1.12, 4)} LAYER Metal1" in text
+
+
+@pytest.mark.parametrize("name, ok", [
+    ("stick_poly_gap_ok.stick", True),        # 2.785 to 2.915 um, inside the 2.78 to 3.12 um gap
+    ("stick_poly_gap_low.stick", False),      # bottom at 2.775 um
+    ("stick_poly_gap_high.stick", False),     # top at 3.125 um
+    ("stick_poly_on_guard.stick", False),
+])
+def test_poly_stays_in_its_bands(name, ok):
+    if ok:
+        assert build(name).width > 0
+    else:
+        with pytest.raises(generate.LayoutError, match="GatPoly"):
+            build(name)

@@ -352,11 +352,23 @@ class CellLayout:
             if reach > row.GUARD_CONTACT_REACH + 1e-9:
                 raise LayoutError(f"{self.where}a point of the {band.name} stripe is {reach:.2f} um from its nearest contact, over {row.GUARD_CONTACT_REACH} um")
 
+    def check_poly(self):
+        """Gate poly never crosses a guard stripe; it stays in its bands or the gap between the guards."""
+        allowed = db.Region()
+        for band in row.POLY_BANDS:
+            allowed.insert(self.box(-1.0, band.bottom, 1000.0, band.top))
+        outside = self.shapes["GatPoly"] - allowed
+        if not outside.is_empty():
+            box = outside.bbox()
+            raise LayoutError(f"{self.where}GatPoly at y = {box.bottom / 1000:.3f} to {box.top / 1000:.3f} um "
+                              "leaves the NMOS band, the guard gap and the PMOS band")
+
     def build(self):
         self.place_strips()
         self.draw_strips()
         self.draw_gates()
         self.draw_wires()
+        self.check_poly()
         self.draw_pins()
         self.draw_guards()
         self.size_cell()
