@@ -65,7 +65,8 @@ The table below keeps the serious findings.
      - Reduced-supply slow corner at -40 C, ratio benches also at 125 C,
        overdrive row with mismatch.
      - The corner is in the locked limits. The C2 glitch rows of the project
-       run at slow_0p81V_m40C at -40 C and 125 C and pass (section 3). The
+       run at slow_0p81V_m40C at -40 C and 125 C and pass (doc/cells.rst,
+       section 3). The
        overdrive row waits for crest_c2pd_1.
    * - R8
      - The feasibility deck loaded zb instead of Z and ran its ss decks at
@@ -114,9 +115,8 @@ The table below keeps the minor findings.
    * - M4
      - One run of the kit's rules on a 3-cell skeleton took 116 s.
      - None. DRC time is measured.
-     - signoff run: drc of the six drawn cells took 15 to 25 s wall. The kit's
-       deck run directly on a row of eight cells in both flips took 65 s wall
-       and 3.5 CPU-minutes.
+     - signoff run: drc of the six drawn cells took 15 to 25 s wall, and the
+       whole run 34 s wall and 2.6 core-minutes on 8 cores.
    * - M5
      - A run of fill longer than 12 um with no guard contact breaks LU.d.
      - Every cell, fill included, contacts both guard stripes.
