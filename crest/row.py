@@ -1,6 +1,6 @@
-# ----------------------------------------------------------------------------
-# row.py  crest row, site, bands, tracks and tap policy
-# ----------------------------------------------------------------------------
+# =============================================================================
+#  crest/row.py    crest row, site, bands, tracks and tap policy
+# =============================================================================
 """The crest row. Every layout, LEF and check takes its numbers from here."""
 
 from dataclasses import dataclass

@@ -1,6 +1,6 @@
-# ----------------------------------------------------------------------------
-# generate.py  stick description to GDS on the crest row
-# ----------------------------------------------------------------------------
+# =============================================================================
+#  crest/layout/generate.py    stick description to GDS on the crest row
+# =============================================================================
 """python -m crest.layout.generate CELL [CELL ...] [--sticks DIR] [--cells DIR] [--out DIR]"""
 
 import math

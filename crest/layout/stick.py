@@ -1,6 +1,6 @@
-# ----------------------------------------------------------------------------
-# stick.py  parser for crest stick descriptions
-# ----------------------------------------------------------------------------
+# =============================================================================
+#  crest/layout/stick.py    parser for crest stick descriptions
+# =============================================================================
 """Read sticks/CELL.stick into a Stick.
 
 A stick holds one command a line; '#' starts a comment.
