@@ -97,6 +97,7 @@ def test_widest_fingers_follow_bands():
     ("stick_no_cell.stick", "no cell line"),
     ("stick_twice.stick", "drawn twice"),
     ("stick_bad_coordinate.stick", "cannot be read"),
+    ("stick_strip_short.stick", "takes X0 : ITEM"),
 ])
 def test_stick_refused(name, message):
     with pytest.raises(stick.StickError, match=message):
@@ -288,3 +289,23 @@ def test_poly_stays_in_its_bands(name, ok):
     else:
         with pytest.raises(generate.LayoutError, match="GatPoly"):
             build(name)
+
+
+def test_stacked_gates_without_a_contact():
+    layout = build("stick_stacked_ok.stick")
+    first, second = layout.placed["ma"], layout.placed["mb"]
+    assert round(second.x - first.x, 3) == row.UNCONTACTED_PITCH
+    activ = layout.shapes["Activ"].merged()
+    gate = layout.box(second.x - 0.065, second.bottom - 0.18, second.x + 0.065, second.top + 0.18)
+    crossing = (activ & db.Region(gate)).bbox()
+    assert crossing.height() == 600, "the first device's Activ must not widen the second gate"
+
+
+def test_stacked_gates_of_unequal_width_refused():
+    with pytest.raises(generate.LayoutError, match="share one Activ range"):
+        build("stick_stacked_unequal.stick")
+
+
+def test_strip_without_device_refused():
+    with pytest.raises(stick.StickError, match="no device"):
+        stick.read(CASES / "stick_strip_without_device.stick")

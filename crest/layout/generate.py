@@ -155,7 +155,7 @@ class CellLayout:
                         previous.right = column
                         column.ranges.append((previous.bottom, previous.top))
                     self.columns.append(column)
-                    last_column, previous, extra, pending = column, column, 0.0, None
+                    previous, extra, pending = column, 0.0, None
                     continue
                 else:
                     device = item[1]
@@ -184,8 +184,14 @@ class CellLayout:
         for placed in self.placed.values():
             device = placed.device
             half = device.length / 2
-            left = min(placed.left.x, snap(placed.x - half - R["Act.c"]))
-            right = max(placed.right.x, snap(placed.x + half + R["Act.c"]))
+
+            # Act.c holds at a contacted column; a shared uncontacted node
+            # ends at its centre, or the box would run over the next gate
+            left, right = placed.left.x, placed.right.x
+            if placed.left.contacted:
+                left = min(left, snap(placed.x - half - R["Act.c"]))
+            if placed.right.contacted:
+                right = max(right, snap(placed.x + half + R["Act.c"]))
             self.add("Activ", left, placed.bottom, right, placed.top)
             self.add("GatPoly", placed.x - half, snap(placed.bottom - R["Gat.c"]), placed.x + half, snap(placed.top + R["Gat.c"]))
         for column in self.columns:
@@ -194,6 +200,8 @@ class CellLayout:
             if top - bottom < R["Act.a"] - 1e-9:
                 raise LayoutError(f"{self.where}column {column.net} at x = {column.x} has no common Activ")
             if not column.contacted:
+                if len(set(column.ranges)) > 1:
+                    raise LayoutError(f"{self.where}devices beside the uncontacted node {column.net} must share one Activ range")
                 continue
             self.add("Activ", column.x - COLUMN_HALF, bottom, column.x + COLUMN_HALF, top)
             self.diffusion_contacts(column, bottom, top)

@@ -167,6 +167,8 @@ def _strip_items(kind, words, source, line):
         _error(source, line, "a strip must end on a diffusion net")
     if items[0][0] != "net":
         _error(source, line, "a strip must start on a diffusion net")
+    if not any(item[0] == "device" for item in items):
+        _error(source, line, "a strip holds no device")
     return items
 
 
