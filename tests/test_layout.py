@@ -309,3 +309,13 @@ def test_stacked_gates_of_unequal_width_refused():
 def test_strip_without_device_refused():
     with pytest.raises(stick.StickError, match="no device"):
         stick.read(CASES / "stick_strip_without_device.stick")
+
+
+def test_fingered_schematic_device_refused(tmp_path):
+    netlist = tmp_path / "crest_inv_1.spice"
+    netlist.write_text(".subckt crest_inv_1 A Y VDD VSS\n"
+                       "Xmn Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=2 m=1\n"
+                       "Xmp Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1\n.ends\n")
+    parsed = stick.read(CASES / "stick_inv_good.stick")
+    with pytest.raises(generate.LayoutError, match="ng = 2"):
+        generate.check_devices(parsed, read.read_subckt(netlist, "crest_inv_1"))

@@ -426,7 +426,9 @@ def check_devices(stick, subckt):
         kind = MODELS.get(theirs.model)
         if kind != mine.kind:
             problems.append(f"device {name} is drawn as {mine.kind}, the schematic has {theirs.model}")
-        if abs(mine.width - theirs.w * theirs.m) > 1e-6 or theirs.ng != 1 or abs(mine.length - theirs.l) > 1e-6:
+        if theirs.ng != 1:
+            problems.append(f"device {name} has ng = {theirs.ng} in the schematic; sticks draw one finger a device")
+        elif abs(mine.width - theirs.w * theirs.m) > 1e-6 or abs(mine.length - theirs.l) > 1e-6:
             problems.append(f"device {name} is drawn {mine.width}/{mine.length} um, the schematic has {theirs.w}/{theirs.l} um")
         if mine.gate != theirs.g:
             problems.append(f"device {name} gate is {mine.gate}, the schematic has {theirs.g}")
