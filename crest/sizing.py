@@ -132,9 +132,6 @@ class Sizes:
     def widths(self):
         return [(name, getattr(self, size)) for name, _, size in C2_DEVICES]
 
-    def extra_fingers(self):
-        return sum(fingers(name, width) - 1 for name, width in self.widths())
-
     def drawable(self):
         return all(getattr(self, size) <= DRAWABLE[size] + 1e-9 for size in DRAWABLE)
 

@@ -19,6 +19,14 @@ def build(name):
     return generate.CellLayout(stick.read(CASES / name)).build()
 
 
+def builds_or_refuses(name, ok, message):
+    if ok:
+        assert build(name).width > 0
+    else:
+        with pytest.raises(generate.LayoutError, match=message):
+            build(name)
+
+
 def checked(name):
     parsed = stick.read(CASES / name)
     generate.check_devices(parsed, INV)
@@ -159,11 +167,7 @@ def test_layout_refused(name, message):
     ("stick_guard_none.stick", False),
 ])
 def test_guard_contact_reach(name, ok):
-    if ok:
-        assert build(name).width > 0
-    else:
-        with pytest.raises(generate.LayoutError, match="guard|contact"):
-            build(name)
+    builds_or_refuses(name, ok, "guard|contact")
 
 
 @pytest.mark.parametrize("name, ok", [
@@ -284,11 +288,7 @@ def test_lef_antenna_areas_of_the_inverter():
     ("stick_poly_on_guard.stick", False),
 ])
 def test_poly_stays_in_its_bands(name, ok):
-    if ok:
-        assert build(name).width > 0
-    else:
-        with pytest.raises(generate.LayoutError, match="GatPoly"):
-            build(name)
+    builds_or_refuses(name, ok, "GatPoly")
 
 
 def test_stacked_gates_without_a_contact():
