@@ -1,5 +1,5 @@
 # =============================================================================
-#  crest/sizing.py    schematic sizing sweep of the static C2
+#  crest/sizing.py    sizing sweep and glitch split of the static C2
 # =============================================================================
 
 import argparse
@@ -26,14 +26,16 @@ LENGTH = 0.13
 #  Targets and limit, % of VDD
 # -----------------------------------------------------------------------------
 LIMIT_PCT = 10.0
-TARGET_ZB_PCT = 7.0
+TARGET_ZB_PCT = 9.0
 TARGET_Z_PCT = 3.0
 
 FIGURES = ("seq1_zb_pct", "seq2_zb_pct", "seq1_z_pct", "seq2_z_pct")
-SEQUENCES = ("dip1", "dip2", "bump1", "bump2")
+SEQUENCES = ("dip1", "dip2", "dip_swap", "dip_lead", "bump1", "bump2", "bump_swap", "bump_lead")
 PER_SEQUENCE = tuple(f"{sequence}_{node}_pct" for sequence in SEQUENCES for node in ("zb", "z"))
-STATE_CHECKS = tuple(f"{sequence}_{moment}_z_pct" for sequence in SEQUENCES for moment in ("start", "end"))
-BENCH_NAMES = FIGURES + PER_SEQUENCE + STATE_CHECKS
+STATE_CHECKS = ("low_start_z_pct", "low_end_z_pct", "high_start_z_pct", "high_end_z_pct")
+DELAYS = ("z_rise_ps", "z_fall_ps")
+DRIVEN = tuple(f"driven_{figure}" for figure in FIGURES)
+BENCH_NAMES = FIGURES + PER_SEQUENCE + STATE_CHECKS + DELAYS + DRIVEN
 
 
 class SizingError(Exception):
@@ -141,21 +143,26 @@ class Sizes:
 
 CANDIDATES = (
     #     name                     wns   wps   wnk   wpk   wnz   wpz
-    Sizes("drawn",                 0.60, 0.90, 0.60, 1.35, 0.60, 1.12),
+    Sizes("first",                 0.60, 0.90, 0.60, 1.35, 0.60, 1.12),
     Sizes("keeper_p",              0.60, 0.90, 0.60, 1.45, 0.60, 1.12),
+    Sizes("inverter_p",            0.60, 0.90, 0.60, 1.35, 0.60, 1.45),
     Sizes("keeper_small",          0.60, 0.90, 0.45, 0.90, 0.60, 1.12),
+    Sizes("inverter_small",        0.60, 0.90, 0.60, 1.35, 0.45, 0.75),
     Sizes("stack_n",               0.45, 0.90, 0.60, 1.35, 0.60, 1.12),
     Sizes("stack_p",               0.60, 0.60, 0.60, 1.35, 0.60, 1.12),
     Sizes("stack_narrow",          0.45, 0.60, 0.60, 1.35, 0.60, 1.12),
-    Sizes("stack_narrow_keeper_p", 0.45, 0.60, 0.60, 1.45, 0.60, 1.12),
-    Sizes("inverter_p",            0.60, 0.90, 0.60, 1.35, 0.60, 1.45),
-    Sizes("inverter_small",        0.60, 0.90, 0.60, 1.35, 0.45, 0.75),
+    Sizes("stack_n040",            0.40, 0.60, 0.60, 1.35, 0.60, 1.12),
+    Sizes("stack_n035",            0.35, 0.60, 0.60, 1.35, 0.60, 1.12),
+    Sizes("stack_n030",            0.30, 0.60, 0.60, 1.35, 0.60, 1.12),
+    Sizes("stack_square",          0.45, 0.45, 0.60, 1.35, 0.60, 1.12),
+    Sizes("stack_small",           0.30, 0.45, 0.60, 1.35, 0.60, 1.12),
+    Sizes("stack_small_wide",      0.30, 0.45, 0.60, 1.45, 0.60, 1.45),
     Sizes("keeper_n_wide",         0.60, 0.90, 0.90, 1.35, 0.74, 1.12),
 )
 
-# The first candidates that meet the glitch targets all fit the same 13
-# sites, so the choice among them rests on the critical charge of zb.
-CHOSEN = "drawn"
+# The fastest candidate that stays under the zb target on the extracted cell
+# at ss, 0.81 V, -40 C, where wiring adds to the schematic figure.
+CHOSEN = "stack_n030"
 
 
 def candidate(name):
@@ -284,7 +291,10 @@ def parse_log(text, names, where="run"):
 
 
 def check_temperature(text, temp, where="run"):
-    found = {float(value) for value in TEMPERATURE.findall(text)}
+    try:
+        found = {float(value) for value in TEMPERATURE.findall(text)}
+    except ValueError:
+        raise SizingError(f"{where}: garbled temperature line") from None
     if not found:
         raise SizingError(f"{where}: the deck ran no analysis")
     if any(abs(value - temp) > 0.01 for value in found):
@@ -310,14 +320,12 @@ def grade(value, limit):
 
 
 def state_faults(values):
-    """Sequences whose set or reset vector did not take, or whose state did not hold."""
+    """Held intervals whose setting vector did not take, or whose state did not hold."""
     faults = []
-    for sequence in SEQUENCES:
-        for moment in ("start", "end"):
-            level = values[f"{sequence}_{moment}_z_pct"]
-            low = sequence.startswith("dip")
-            if (level > LIMIT_PCT) if low else (level < 100 - LIMIT_PCT):
-                faults.append(f"{sequence}_{moment}")
+    for name in STATE_CHECKS:
+        level = values[name]
+        if (level > LIMIT_PCT) if name.startswith("low") else (level < 100 - LIMIT_PCT):
+            faults.append(name.removesuffix("_z_pct"))
     return faults
 
 
@@ -354,6 +362,7 @@ def summarise(results, candidates=CANDIDATES):
         mine = [result for result in results if result[0] == sizes]
         zb = worst((max(values["seq1_zb_pct"], values["seq2_zb_pct"]), point.name) for _, point, values, _ in mine)
         z = worst((max(values["seq1_z_pct"], values["seq2_z_pct"]), point.name) for _, point, values, _ in mine)
+        delay = worst((max(values[name] for name in DELAYS), point.name) for _, point, values, _ in mine)
         lost = sorted({f"{point.name}:{fault}" for _, point, _, faults in mine for fault in faults})
         if lost or grade(zb[0], LIMIT_PCT) == "fail" or grade(z[0], LIMIT_PCT) == "fail":
             verdict = "fails limit"
@@ -361,28 +370,29 @@ def summarise(results, candidates=CANDIDATES):
             verdict = "meets targets"
         else:
             verdict = "within limit"
-        rows.append(dict(sizes=sizes, zb=zb, z=z, lost=lost, verdict=verdict))
+        rows.append(dict(sizes=sizes, zb=zb, z=z, delay=delay, lost=lost, verdict=verdict))
     return rows
 
 
-def lightest(rows):
-    """Least total width among the drawable candidates that meet the targets."""
+def fastest(rows):
+    """Least worst-edge delay among the drawable candidates that meet the targets."""
     meeting = [row for row in rows if row["verdict"] == "meets targets" and row["sizes"].drawable()]
     if not meeting:
         return None
-    return min(meeting, key=lambda row: row["sizes"].total_width())
+    return min(meeting, key=lambda row: row["delay"][0])
 
 
 def sweep_table(rows):
     head = (f"{'candidate':<28} {'wns':>5} {'wps':>5} {'wnk':>5} {'wpk':>5} {'wnz':>5} {'wpz':>5} "
-            f"{'drawn':>5} {'width':>6}  {'zb %':>6} {'at':<14} {'Z %':>6} {'at':<14} verdict")
+            f"{'drawn':>5} {'width':>6}  {'zb %':>6} {'at':<14} {'Z %':>6} {'at':<14} {'ps':>6} {'at':<14} verdict")
     lines = [head, "-" * len(head)]
     for row in rows:
         sizes = row["sizes"]
         lines.append(
             f"{sizes.name:<28} {sizes.wns:5.2f} {sizes.wps:5.2f} {sizes.wnk:5.2f} {sizes.wpk:5.2f} "
             f"{sizes.wnz:5.2f} {sizes.wpz:5.2f} {'yes' if sizes.drawable() else 'no':>5} {sizes.total_width():6.2f}  "
-            f"{row['zb'][0]:6.2f} {row['zb'][1]:<14} {row['z'][0]:6.2f} {row['z'][1]:<14} {row['verdict']}")
+            f"{row['zb'][0]:6.2f} {row['zb'][1]:<14} {row['z'][0]:6.2f} {row['z'][1]:<14} "
+            f"{row['delay'][0]:6.1f} {row['delay'][1]:<14} {row['verdict']}")
         if row["lost"]:
             lines.append(f"{'':<28} state lost: {', '.join(row['lost'])}")
     return "\n".join(lines)
@@ -412,13 +422,14 @@ def sweep(out):
     text = [sweep_table(rows), ""]
     meeting = sum(row["verdict"] == "meets targets" for row in rows)
     text.append(f"meeting the glitch targets: {meeting} of {len(rows)}")
-    best = lightest(rows)
+    best = fastest(rows)
     if best is None:
         text.append("no drawable candidate meets the glitch targets")
     else:
-        text.append(f"lightest meeting them: {best['sizes'].name}")
+        text.append(f"fastest meeting them: {best['sizes'].name}")
     text.append(f"chosen: {CHOSEN}")
-    text += ["", f"runs: {len(results)}, bench {BENCH.relative_to(ROOT)}, figures in % of VDD"]
+    text += ["", f"runs: {len(results)}, bench {BENCH.relative_to(ROOT)}, glitches in % of VDD, "
+                 "worst-edge delay A to Z in ps"]
     (out / "table.txt").write_text("\n".join(text) + "\n")
     print("\n".join(text))
 
@@ -591,6 +602,164 @@ def qcrit_check(out, name):
 
 
 # -----------------------------------------------------------------------------
+#  Coupling and charge sharing apart, on the extracted cell
+# -----------------------------------------------------------------------------
+# The control run closes an ideal switch from each stack node to zb's held
+# rail in the vector before every edge that joins the node to zb, and opens it
+# 10 ps before that edge. The node then meets zb at zb's own level, so what
+# is left of the glitch is coupling, and the difference is charge sharing.
+SPLIT_POINT = Point("ss", 0.81, -40)
+EXTRACTED = ROOT / "build" / "extracted"
+
+# node, held rail, preset vectors (start ns), then the joining windows (ns)
+PRESETS = (
+    ("n1", "VDD", (20, 70, 90)),
+    ("n2", "VDD", (60, 80, 100)),
+    ("p1", "VSS", (140, 190, 210)),
+    ("p2", "VSS", (180, 200, 220)),
+)
+JOINS = (
+    ("dip1", "n1", 30), ("dip2", "n2", 70),
+    ("dip_swap", "n1", 80), ("dip_swap", "n2", 90),
+    ("dip_lead", "n1", 100), ("dip_lead", "n2", 110),
+    ("bump1", "p1", 150), ("bump2", "p2", 190),
+    ("bump_swap", "p1", 200), ("bump_swap", "p2", 210),
+    ("bump_lead", "p1", 220), ("bump_lead", "p2", 230),
+)
+JOIN_NAMES = tuple(f"join_{sequence}_{node}_zb_pct" for sequence, node, _ in JOINS)
+
+
+def join_measures():
+    lines = []
+    for (sequence, node, start), name in zip(JOINS, JOIN_NAMES):
+        depth = "100*(vdd-v(xdut.zb))/vdd" if sequence.startswith("dip") else "100*v(xdut.zb)/vdd"
+        lines.append(f".meas tran {name} max par('{depth}') from={start}n to={start + 10}n")
+    return "\n".join(lines)
+
+
+def preset_lines():
+    lines = [".model crest_preset sw vt=0.5 vh=0 ron=1 roff=1e15"]
+    for node, rail, starts in PRESETS:
+        points = ["0 0"]
+        for start in starts:
+            points.append(f"{start + 0.5:g}n 0 {start + 0.51:g}n 1 {start + 9.98:g}n 1 {start + 9.99:g}n 0")
+        lines.append(f"Vpreset_{node} preset_{node} VSS PWL({' '.join(points)})")
+        lines.append(f"Spreset_{node} {node} {rail} preset_{node} VSS crest_preset")
+    return lines
+
+
+def extracted_cells(folder=EXTRACTED):
+    """The extracted crest_c2_1 and crest_inv_1, and the same C2 with the preset switches."""
+    texts = []
+    for cell in ("crest_c2_1", "crest_inv_1"):
+        path = folder / f"{cell}.spice"
+        if not path.is_file():
+            raise SizingError(f"{path}: no extracted netlist; run signoff extract signoff/crest.toml first")
+        texts.append(path.read_text())
+    lines = texts[0].splitlines()
+    ends = [index for index, line in enumerate(lines) if line.strip().lower().startswith(".ends")]
+    if len(ends) != 1:
+        raise SizingError(f"{folder / 'crest_c2_1.spice'}: expected one .ends, found {len(ends)}")
+    nodes = {word for line in lines if line[:1] in "XxCc" for word in line.split()[1:]}
+    missing = [node for node, _, _ in PRESETS if node not in nodes]
+    if missing:
+        raise SizingError(f"{folder / 'crest_c2_1.spice'}: no net {', '.join(missing)}")
+    controlled = lines[:ends[0]] + preset_lines() + lines[ends[0]:]
+    plain = "\n".join([texts[0], texts[1]])
+    return plain, "\n".join(["\n".join(controlled), texts[1]])
+
+
+def split_run(kind, cells, out):
+    folder = out / kind
+    body = bench_body() + "\n" + join_measures()
+    title = f"crest_c2_1 extracted, {kind} run at {SPLIT_POINT.name}"
+    log = run_deck(folder, wrapper(title, SPLIT_POINT, cells, body))
+    check_temperature(log, SPLIT_POINT.temp, folder)
+    return parse_log(log, FIGURES + PER_SEQUENCE + JOIN_NAMES, folder)
+
+
+def split_parts(plain, control):
+    """(window, glitch, coupling, charge sharing) of every joining window, in % of VDD."""
+    rows = []
+    for (sequence, node, start), name in zip(JOINS, JOIN_NAMES):
+        if name not in plain or name not in control:
+            raise SizingError(f"no figure {name} in both runs")
+        coupling = max(control[name], 0.0)
+        rows.append((f"{sequence} {node} {start}-{start + 10} ns", plain[name], coupling, plain[name] - coupling))
+    return rows
+
+
+# Second simulation of the coupling part: the small-signal gain from A to zb
+# at 100 GHz, where the keepers cannot answer, is the capacitive divider that
+# an instant A edge sees. ngspice runs an AC analysis only with a .print, and
+# its measures need a point either side of the one they find. The A fall of dip2 (B low, Z low) is compared with
+# the divider before and after the edge; the 50 ps edge lets the keepers win
+# back part of it, so it must lie between half the lesser and the greater.
+DIVIDER_HZ = 100e9
+
+
+def divider_deck(level, cells):
+    body = "\n".join([
+        "VDD VDD 0 {vdd}",
+        "VSS VSS 0 0",
+        f"VA A 0 DC {{{level}*vdd}} AC 1",
+        "VB B 0 DC 0",
+        "xdut A B Z VDD VSS crest_c2_1",
+        "xload Z y VDD VSS crest_inv_1",
+        ".nodeset v(xdut.zb)={vdd} v(z)=0",
+        f".ac lin 3 {0.9 * DIVIDER_HZ:g} {1.1 * DIVIDER_HZ:g}",
+        ".print ac vm(xdut.zb) vp(xdut.zb)",
+        f".meas ac divider_size find vm(xdut.zb) at={DIVIDER_HZ:g}",
+        f".meas ac divider_phase find vp(xdut.zb) at={DIVIDER_HZ:g}",
+        ".meas ac divider_pct param='100*divider_size*cos(divider_phase)'",
+    ])
+    title = f"crest_c2_1 extracted, A to zb divider with A at {level} x VDD, {SPLIT_POINT.name}"
+    return wrapper(title, SPLIT_POINT, cells, body)
+
+
+def divider_run(level, cells, out):
+    folder = out / f"divider_a{level}"
+    log = run_deck(folder, divider_deck(level, cells))
+    check_temperature(log, SPLIT_POINT.temp, folder)
+    return parse_log(log, ("divider_pct",), folder)["divider_pct"]
+
+
+def check_divider(coupling, dividers):
+    """The coupling part of an A edge against the capacitive divider of both A levels."""
+    if len(dividers) != 2 or not all(math.isfinite(value) for value in (coupling, *dividers)):
+        raise SizingError("the divider needs one finite figure for each A level")
+    least, greatest = min(dividers), max(dividers)
+    if least <= 0:
+        raise SizingError(f"A couples into zb with the wrong sense ({least:.2f} %)")
+    if not least / 2 <= coupling <= greatest:
+        raise SizingError(f"coupling part {coupling:.2f} % lies outside {least / 2:.2f} % to {greatest:.2f} %")
+    return least, greatest
+
+
+def split(out):
+    shutil.rmtree(out, ignore_errors=True)
+    out.mkdir(parents=True, exist_ok=True)
+    plain_cells, control_cells = extracted_cells()
+    plain, control = run_all(split_run, [("plain", plain_cells, out), ("preset", control_cells, out)])
+    dividers = run_all(divider_run, [(1, plain_cells, out), (0, plain_cells, out)])
+    check_divider(control["dip2_zb_pct"], dividers)
+
+    lines = [f"{'window':<26} {'glitch %':>9} {'coupling %':>11} {'sharing %':>10}"]
+    for window, glitch, coupling, sharing in split_parts(plain, control):
+        lines.append(f"{window:<26} {glitch:9.2f} {coupling:11.2f} {sharing:10.2f}")
+    lines += ["", f"{'figure':<26} {'glitch %':>9} {'preset %':>11}"]
+    for name in FIGURES + PER_SEQUENCE:
+        if "_zb_" in name:
+            lines.append(f"{name:<26} {plain[name]:9.2f} {control[name]:11.2f}")
+    lines += ["", f"A fall of dip2 with the nodes preset: {control['dip2_zb_pct']:.2f} %; capacitive divider "
+              f"A to zb at {DIVIDER_HZ / 1e9:g} GHz: {dividers[0]:.2f} % (A high), {dividers[1]:.2f} % (A low)"]
+    lines += ["", f"extracted crest_c2_1 at {SPLIT_POINT.name}, zb in % of VDD; coupling is the glitch left",
+              "with the joined node preset to zb's held rail, never taken below zero"]
+    (out / "split.txt").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+
+
+# -----------------------------------------------------------------------------
 #  Command line
 # -----------------------------------------------------------------------------
 def main(argv=None):
@@ -604,6 +773,8 @@ def main(argv=None):
     check_parser = commands.add_parser("qcrit-check", help="one critical charge by bisection and by a linear sweep")
     check_parser.add_argument("--out", type=Path, default=ROOT / "build" / "sizing" / "qcrit_check")
     check_parser.add_argument("--candidate", default=CHOSEN)
+    split_parser = commands.add_parser("split-c2", help="coupling and charge sharing apart on the extracted C2")
+    split_parser.add_argument("--out", type=Path, default=ROOT / "build" / "sizing" / "split_c2")
     arguments = parser.parse_args(argv)
 
     try:
@@ -611,6 +782,8 @@ def main(argv=None):
             sweep(arguments.out)
         elif arguments.command == "qcrit-c2":
             qcrit(arguments.out, arguments.candidate)
+        elif arguments.command == "split-c2":
+            split(arguments.out)
         else:
             qcrit_check(arguments.out, arguments.candidate)
     except SizingError as error:

@@ -6,8 +6,10 @@ from pathlib import Path
 
 import pytest
 
-from crest.sizing import (BENCH_NAMES, LIMIT_PCT, Point, Sizes, SizingError, agree, candidate, first_flip, grade, lightest,
-                          main, parse_log, schematic_devices, summarise, worst)
+from crest.sizing import (BENCH_NAMES, FIGURES, JOIN_NAMES, JOINS, LIMIT_PCT, PRESETS, STATE_CHECKS, TARGET_Z_PCT,
+                          TARGET_ZB_PCT, Point, Sizes, SizingError, agree, candidate, check_divider, check_temperature,
+                          extracted_cells, fastest, first_flip, flipped, grade, main, parse_log, schematic_devices,
+                          split_parts, state_faults, summarise, worst)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -22,8 +24,10 @@ def read(name):
 def test_good_log_gives_every_figure():
     values = parse_log(read("sizing_good.log"), BENCH_NAMES)
     assert set(values) == set(BENCH_NAMES)
-    assert values["seq2_zb_pct"] == pytest.approx(0.357743)
-    assert values["bump1_zb_pct"] == pytest.approx(0.3577433)
+    assert values["seq2_zb_pct"] == pytest.approx(4.67380)
+    assert values["bump_lead_zb_pct"] == pytest.approx(4.673804)
+    assert values["z_fall_ps"] == pytest.approx(137.077)
+    assert values["driven_seq2_z_pct"] == pytest.approx(1.461836)
 
 
 def test_garbled_line_raises():
@@ -32,8 +36,8 @@ def test_garbled_line_raises():
 
 
 def test_trailing_text_after_number_raises():
-    text = read("sizing_good.log").replace("seq1_z_pct          =  8.07319e-01",
-                                           "seq1_z_pct          =  8.07319e-0 1")
+    text = read("sizing_good.log").replace("seq1_z_pct          =  2.04606e+00",
+                                           "seq1_z_pct          =  2.04606e+0 0")
     with pytest.raises(SizingError, match="garbled"):
         parse_log(text, BENCH_NAMES)
 
@@ -60,6 +64,32 @@ def test_ngspice_error_raises():
 
 
 # -----------------------------------------------------------------------------
+#  Temperature of the run
+# -----------------------------------------------------------------------------
+def test_log_at_the_point_temperature_is_taken():
+    check_temperature(read("sizing_good.log"), 25)
+
+
+@pytest.mark.parametrize("temp", ["125.000000", "25.020000"])
+def test_log_at_another_temperature_refused(temp):
+    text = read("sizing_good.log").replace("TEMP = 25.000000", f"TEMP = {temp}")
+    with pytest.raises(SizingError, match="not 25 C"):
+        check_temperature(text, 25)
+
+
+def test_garbled_temperature_refused():
+    text = read("sizing_good.log").replace("TEMP = 25.000000", "TEMP = 25.0.0")
+    with pytest.raises(SizingError, match="garbled temperature"):
+        check_temperature(text, 25)
+
+
+def test_log_without_an_analysis_refused():
+    lines = [line for line in read("sizing_good.log").splitlines() if not line.startswith("Doing analysis")]
+    with pytest.raises(SizingError, match="ran no analysis"):
+        check_temperature("\n".join(lines), 25)
+
+
+# -----------------------------------------------------------------------------
 #  Worst value
 # -----------------------------------------------------------------------------
 def test_worst_picks_greater_in_either_order():
@@ -68,25 +98,73 @@ def test_worst_picks_greater_in_either_order():
     assert worst([high, low]) == high
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_takes_a_nan_in_either_order(order):
+    lost, high = (float("nan"), "tt_0p90V_125C"), (2.5, "ss_0p81V_m40C")
+    assert worst([lost, high][::order])[1] == "tt_0p90V_125C"
+
+
 # -----------------------------------------------------------------------------
-#  Limit
+#  Limit, targets and held state
 # -----------------------------------------------------------------------------
 def test_grade_either_side_of_limit():
     assert grade(LIMIT_PCT + 0.01, LIMIT_PCT) == "fail"
     assert grade(LIMIT_PCT - 0.01, LIMIT_PCT) == "pass"
 
 
-def figures(zb_pct):
+def figures(**changes):
     values = parse_log(read("sizing_good.log"), BENCH_NAMES)
-    values["seq1_zb_pct"] = zb_pct
+    values.update(changes)
     return values
 
 
-@pytest.mark.parametrize("zb_pct, verdict", [(LIMIT_PCT + 0.01, "fails limit"), (LIMIT_PCT - 0.01, "within limit")])
-def test_verdict_either_side_of_limit(zb_pct, verdict):
-    sizes = candidate("drawn")
-    results = [(sizes, Point("ss", 0.81, -40), figures(zb_pct), [])]
-    assert summarise(results, [sizes])[0]["verdict"] == verdict
+def test_good_log_holds_its_state():
+    assert state_faults(figures()) == []
+
+
+@pytest.mark.parametrize("name", STATE_CHECKS)
+@pytest.mark.parametrize("margin, lost", [(0.01, True), (0.0, False)])
+def test_state_either_side_of_limit(name, margin, lost):
+    level = LIMIT_PCT + margin if name.startswith("low") else 100 - LIMIT_PCT - margin
+    faults = state_faults(figures(**{name: level}))
+    assert faults == ([name.removesuffix("_z_pct")] if lost else [])
+
+
+def verdict(values, faults=()):
+    sizes = candidate("first")
+    return summarise([(sizes, Point("ss", 0.81, -40), values, list(faults))], [sizes])[0]["verdict"]
+
+
+def test_good_log_meets_targets():
+    assert verdict(figures()) == "meets targets"
+
+
+@pytest.mark.parametrize("figure", FIGURES)
+@pytest.mark.parametrize("margin, expected", [(0.01, "fails limit"), (0.0, "within limit")])
+def test_verdict_either_side_of_limit(figure, margin, expected):
+    assert verdict(figures(**{figure: LIMIT_PCT + margin})) == expected
+
+
+@pytest.mark.parametrize("figure", FIGURES)
+@pytest.mark.parametrize("margin, expected", [(0.01, "within limit"), (0.0, "meets targets")])
+def test_verdict_either_side_of_target(figure, margin, expected):
+    target = TARGET_ZB_PCT if "_zb_" in figure else TARGET_Z_PCT
+    assert verdict(figures(**{figure: target + margin})) == expected
+
+
+def test_lost_state_fails_limit():
+    assert verdict(figures(), ["low_end"]) == "fails limit"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_takes_worst_point_and_edge(order):
+    sizes = candidate("first")
+    cool = (sizes, Point("tt", 1.20, 25), figures(seq1_zb_pct=4.0, seq2_z_pct=2.5, z_fall_ps=150.0), [])
+    hot = (sizes, Point("ss", 0.81, 125), figures(seq2_zb_pct=6.0, seq1_z_pct=1.0, z_rise_ps=300.0), [])
+    row = summarise([cool, hot][::order], [sizes])[0]
+    assert row["zb"] == (6.0, "ss_0p81V_125C")
+    assert row["z"] == (2.5, "tt_1p20V_25C")
+    assert row["delay"] == (300.0, "ss_0p81V_125C")
 
 
 # -----------------------------------------------------------------------------
@@ -100,31 +178,66 @@ def test_unknown_candidate_exits_non_zero(tmp_path, capsys):
 # -----------------------------------------------------------------------------
 #  Choice among candidates
 # -----------------------------------------------------------------------------
-def summary(sizes):
-    return dict(sizes=sizes, verdict="meets targets")
+NARROW = Sizes("narrow", 0.45, 0.60, 0.60, 1.35, 0.60, 1.12)
+WIDE = Sizes("wide", 0.60, 0.90, 0.60, 1.35, 0.60, 1.12)
+
+
+def summary(sizes, delay, verdict="meets targets"):
+    return dict(sizes=sizes, delay=(delay, "ss_0p81V_m40C"), verdict=verdict)
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_lightest_skips_what_the_row_cannot_draw(order):
-    light_but_wide = Sizes("wide_keeper", 0.30, 0.30, 0.90, 0.30, 0.30, 0.30)
-    drawable = Sizes("narrow", 0.45, 0.60, 0.60, 1.35, 0.60, 1.12)
-    assert not light_but_wide.drawable() and drawable.drawable()
-    rows = [summary(light_but_wide), summary(drawable)][::order]
-    assert lightest(rows)["sizes"].name == "narrow"
+def test_fastest_skips_what_the_row_cannot_draw(order):
+    fast_but_wide = Sizes("wide_keeper", 0.30, 0.30, 0.90, 0.30, 0.30, 0.30)
+    assert not fast_but_wide.drawable() and NARROW.drawable()
+    rows = [summary(fast_but_wide, 100.0), summary(NARROW, 200.0)][::order]
+    assert fastest(rows)["sizes"].name == "narrow"
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_lightest_takes_least_width(order):
-    small = Sizes("small", 0.45, 0.60, 0.60, 1.35, 0.60, 1.12)
-    large = Sizes("large", 0.60, 0.90, 0.60, 1.35, 0.60, 1.12)
-    assert lightest([summary(small), summary(large)][::order])["sizes"].name == "small"
+def test_fastest_takes_least_delay(order):
+    rows = [summary(NARROW, 180.0), summary(WIDE, 140.0)][::order]
+    assert fastest(rows)["sizes"].name == "wide"
 
 
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("short", ["within limit", "fails limit"])
+def test_fastest_takes_only_what_meets_targets(order, short):
+    rows = [summary(NARROW, 180.0), summary(WIDE, 140.0, short)][::order]
+    assert fastest(rows)["sizes"].name == "narrow"
+
+
+def test_fastest_of_none_meeting_targets():
+    assert fastest([summary(NARROW, 180.0, "within limit")]) is None
+
+
+# -----------------------------------------------------------------------------
+#  Schematic roles
+# -----------------------------------------------------------------------------
 def test_schematic_without_a_role_is_refused(tmp_path):
     netlist = tmp_path / "crest_c2_1.spice"
     netlist.write_text(".subckt crest_c2_1 A B Z VDD VSS\nXmq1 Z A VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1\n.ends\n")
     with pytest.raises(SizingError, match="no sizing role"):
         schematic_devices(netlist)
+
+
+# -----------------------------------------------------------------------------
+#  Flip after a pulse, either side of VDD/2
+# -----------------------------------------------------------------------------
+@pytest.mark.parametrize("state, z_peak, zb_end, expected", [
+    ("zb_high", 0.01,  0.601, False),
+    ("zb_high", 0.01,  0.599, True),
+    ("zb_high", 0.599, 1.19,  False),
+    ("zb_high", 0.601, 1.19,  True),
+    ("zb_low",  1.19,  0.599, False),
+    ("zb_low",  1.19,  0.601, True),
+    ("zb_low",  0.601, 0.01,  False),
+    ("zb_low",  0.599, 0.01,  True),
+])
+def test_flip_by_z_or_by_zb(state, z_peak, zb_end, expected):
+    z_before = 0.0 if state == "zb_high" else 1.2
+    values = dict(z_peak=z_peak, zb_end=zb_end, z_before=z_before)
+    assert flipped(values, Point("tt", 1.20, 25), state) is expected
 
 
 # -----------------------------------------------------------------------------
@@ -162,3 +275,90 @@ def test_bisection_agrees_with_sweep(bisected, swept, ok):
     else:
         with pytest.raises(SizingError, match="linear sweep"):
             agree(bisected, swept, 0.1)
+
+
+# -----------------------------------------------------------------------------
+#  Coupling and charge sharing apart
+# -----------------------------------------------------------------------------
+def test_split_parts_of_each_window():
+    plain = {name: 5.0 for name in JOIN_NAMES}
+    control = {name: 3.0 for name in JOIN_NAMES}
+    control[JOIN_NAMES[0]] = -0.4
+    rows = split_parts(plain, control)
+    assert len(rows) == len(JOINS)
+    assert rows[0][1:] == (5.0, 0.0, 5.0)
+    assert rows[1][1:] == (5.0, 3.0, 2.0)
+
+
+@pytest.mark.parametrize("side", ["plain", "control"])
+def test_split_without_a_window_refused(side):
+    runs = {"plain": {name: 5.0 for name in JOIN_NAMES}, "control": {name: 3.0 for name in JOIN_NAMES}}
+    del runs[side][JOIN_NAMES[-1]]
+    with pytest.raises(SizingError, match=JOIN_NAMES[-1]):
+        split_parts(runs["plain"], runs["control"])
+
+
+def extracted_folder(tmp_path, c2_text):
+    (tmp_path / "crest_c2_1.spice").write_text(c2_text)
+    (tmp_path / "crest_inv_1.spice").write_text(".subckt crest_inv_1 A Y VDD VSS\n.ends crest_inv_1\n")
+    return tmp_path
+
+
+C2_EXTRACTED = (".subckt crest_c2_1 A B Z VDD VSS\n"
+                "X0 zb A n1 VSS sg13_lv_nmos w=0.3u l=0.13u\n"
+                "X1 zb B n2 VSS sg13_lv_nmos w=0.3u l=0.13u\n"
+                "X2 zb A p1 VDD sg13_lv_pmos w=0.6u l=0.13u\n"
+                "Cw0 p2 zb 1e-17\n"
+                ".ends crest_c2_1\n")
+
+
+def test_preset_switches_go_inside_the_cell(tmp_path):
+    plain, controlled = extracted_cells(extracted_folder(tmp_path, C2_EXTRACTED))
+    assert "Spreset" not in plain
+    cell = controlled.split(".ends crest_c2_1")[0]
+    for node, rail, _ in PRESETS:
+        assert f"Spreset_{node} {node} {rail} preset_{node} VSS crest_preset" in cell
+
+
+def test_preset_of_a_missing_net_refused(tmp_path):
+    with pytest.raises(SizingError, match="no net p2"):
+        extracted_cells(extracted_folder(tmp_path, C2_EXTRACTED.replace("Cw0 p2 zb", "Cw0 p3 zb")))
+
+
+def test_split_without_an_extracted_netlist_refused(tmp_path):
+    with pytest.raises(SizingError, match="no extracted netlist"):
+        extracted_cells(tmp_path)
+
+
+def test_preset_opens_before_each_joining_edge():
+    for node, _, starts in PRESETS:
+        joins = [start for _, joined, start in JOINS if joined == node]
+        assert [start + 10 for start in starts] == joins
+
+
+# -----------------------------------------------------------------------------
+#  Coupling part against the capacitive divider
+# -----------------------------------------------------------------------------
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("coupling, ok", [
+    (6.0, True), (5.99, False),      # half the lesser divider, and just under
+    (14.0, True), (14.01, False),    # the greater divider, and just over
+])
+def test_coupling_within_the_divider(order, coupling, ok):
+    dividers = [12.0, 14.0][::order]
+    if ok:
+        assert check_divider(coupling, dividers) == (12.0, 14.0)
+    else:
+        with pytest.raises(SizingError, match="outside"):
+            check_divider(coupling, dividers)
+
+
+def test_divider_of_the_wrong_sense_refused():
+    with pytest.raises(SizingError, match="wrong sense"):
+        check_divider(8.0, [-12.0, 14.0])
+
+
+@pytest.mark.parametrize("coupling, dividers", [(float("nan"), [12.0, 14.0]), (8.0, [12.0]), (8.0, [12.0, float("inf")])])
+def test_garbled_divider_refused(coupling, dividers):
+    with pytest.raises(SizingError, match="one finite figure"):
+        check_divider(coupling, dividers)
