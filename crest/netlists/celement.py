@@ -11,8 +11,8 @@ from crest.netlists.devices import nmos, pmos
 #  Sizes
 # -----------------------------------------------------------------------------
 
-WNS = 0.60 * u    # switching NMOS, each half stack
-WPS = 0.90 * u    # switching PMOS, each half stack
+WNS = 0.30 * u    # switching NMOS, each half stack
+WPS = 0.60 * u    # switching PMOS, each half stack
 WNK = 0.60 * u    # NMOS keeper
 WPK = 1.35 * u    # PMOS keeper
 WNZ = 0.60 * u    # output inverter NMOS
