@@ -1,6 +1,7 @@
 # =============================================================================
 #  tests/test_layout.py    row numbers, stick parser, generator and LEF
 # =============================================================================
+import os
 from pathlib import Path
 
 import klayout.db as db
@@ -37,7 +38,11 @@ def checked(name):
 # Row
 # ----------------------------------------------------------------------------
 def test_kit_on_machine_is_taken():
-    assert row.check_kit("ihp-sg13g2") == "ihp-sg13g2"
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set"
+    models = Path(root) / row.KIT / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+    assert models.is_file(), f"{models} is not on this machine"
+    assert row.check_kit(row.KIT) == row.KIT
 
 
 def test_kit_not_on_machine_is_refused():
@@ -138,11 +143,23 @@ def test_good_inverter_builds_on_four_sites():
     ("stick_wrong_width.stick", "drawn 0.7/0.13"),
     ("stick_wrong_net.stick", "joins VSS and Z"),
     ("stick_wrong_gate.stick", "gate is Y"),
+    ("stick_wrong_kind.stick", "mp is drawn as nmos, the schematic has sg13_lv_pmos"),
+    ("stick_wrong_length.stick", "drawn 0.74/0.135 um"),
 ])
 def test_device_mismatch_refused(name, message):
     parsed = stick.read(CASES / name)
     with pytest.raises(generate.LayoutError, match=message):
         generate.check_devices(parsed, INV)
+
+
+def test_wrong_bulk_refused(tmp_path):
+    netlist = tmp_path / "crest_inv_1.spice"
+    netlist.write_text(".subckt crest_inv_1 A Y VDD VSS\n"
+                       "Xmn Y A VSS Y sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1\n"
+                       "Xmp Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1\n.ends\n")
+    parsed = stick.read(CASES / "stick_inv_good.stick")
+    with pytest.raises(generate.LayoutError, match="mn bulk is Y, the row ties it to VSS"):
+        generate.check_devices(parsed, read.read_subckt(netlist, "crest_inv_1"))
 
 
 @pytest.mark.parametrize("name, message", [
@@ -224,7 +241,7 @@ def test_fills_are_whole_sites():
 # ----------------------------------------------------------------------------
 # LEF writer
 # ----------------------------------------------------------------------------
-def small_gds(tmp_path, width, labels):
+def small_gds(tmp_path, width, labels, extra=()):
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell("crest_fill_1")
@@ -234,6 +251,8 @@ def small_gds(tmp_path, width, labels):
         cell.shapes(layout.layer(*row.LAYERS["Metal1.pin"])).insert(box)
         if net in labels:
             cell.shapes(layout.layer(*row.LAYERS["Metal1.text"])).insert(db.Text(net, db.Trans(box.center() - db.Point(0, 0))))
+    for points in extra:
+        cell.shapes(layout.layer(*row.LAYERS["Metal1"])).insert(db.Polygon([db.Point(x, y) for x, y in points]))
     path = tmp_path / "crest_fill_1.gds"
     layout.write(str(path))
     return path
@@ -261,6 +280,16 @@ def test_lef_refuses_pins_that_are_not_ports(tmp_path):
     subckt = read.read_subckt(ROOT / "cells" / "crest_inv_1.spice", "crest_inv_1")
     with pytest.raises(lef.LefError, match="differ from the schematic"):
         lef.abstract(small_gds(tmp_path, 480, ("VDD", "VSS")), "crest_fill_1", subckt)
+
+
+@pytest.mark.parametrize("points", [
+    [(100, 1000), (300, 1000), (100, 1200)],
+    [(100, 1000), (300, 1000), (301, 1200), (100, 1200)],
+])
+def test_lef_refuses_a_slanted_shape(tmp_path, points):
+    subckt = read.read_subckt(ROOT / "cells" / "crest_fill_1.spice", "crest_fill_1")
+    with pytest.raises(lef.LefError, match="not Manhattan"):
+        lef.abstract(small_gds(tmp_path, 480, ("VDD", "VSS"), [points]), "crest_fill_1", subckt)
 
 
 def test_lef_input_and_output_directions():
