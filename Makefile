@@ -14,7 +14,7 @@ VENV_PACKAGES := klayout==0.30.12 pytest==9.2.0
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all layouts lef signoff test unit sizing clean
+.PHONY: all layouts lef signoff test unit sizing split clean
 
 all: signoff
 
@@ -55,10 +55,14 @@ test: check-netlists unit
 	signoff run signoff/crest.toml
 
 # ----------------------------------------------------------------------------
-# Sizing study (schematic, not part of the test run)
+# Sizing study and glitch split (not part of the test run)
 # ----------------------------------------------------------------------------
 sizing:
 	$(PYTHON) -m crest.sizing c2 --out build/sizing/c2
+
+split: layouts
+	signoff extract signoff/crest.toml crest_c2_1 crest_inv_1
+	$(PYTHON) -m crest.sizing split-c2 --out build/sizing/split_c2
 
 clean:
 	rm -rf build/gds build/lef build/signoff build/extracted build/sizing

@@ -121,4 +121,10 @@ VB B 0 PWL(0 0 10n 0 10.05n {vdd} 20n {vdd} 20.05n 0 70n 0 70.05n {vdd}
 .meas tran driven_seq1_z_pct  max par('100*v(zd)/vdd')            from=10n  to=120n
 .meas tran driven_seq2_z_pct  max par('100*(vdd-v(zd))/vdd')      from=130n to=240n
 
+* driven A edges at 40 ns and 50 ns, 20 % to 80 %; the 50 ps ramp takes 30 ps
+.meas tran a_fall_slew trig v(ad) val='0.8*vdd' td=39n fall=1 targ v(ad) val='0.2*vdd' td=39n fall=1
+.meas tran a_rise_slew trig v(ad) val='0.2*vdd' td=49n rise=1 targ v(ad) val='0.8*vdd' td=49n rise=1
+.meas tran driven_a_fall_ps param='1e12*a_fall_slew'
+.meas tran driven_a_rise_ps param='1e12*a_rise_slew'
+
 .end

@@ -34,7 +34,7 @@ SEQUENCES = ("dip1", "dip2", "dip_swap", "dip_lead", "bump1", "bump2", "bump_swa
 PER_SEQUENCE = tuple(f"{sequence}_{node}_pct" for sequence in SEQUENCES for node in ("zb", "z"))
 STATE_CHECKS = ("low_start_z_pct", "low_end_z_pct", "high_start_z_pct", "high_end_z_pct")
 DELAYS = ("z_rise_ps", "z_fall_ps")
-DRIVEN = tuple(f"driven_{figure}" for figure in FIGURES)
+DRIVEN = tuple(f"driven_{figure}" for figure in FIGURES) + ("driven_a_fall_ps", "driven_a_rise_ps")
 BENCH_NAMES = FIGURES + PER_SEQUENCE + STATE_CHECKS + DELAYS + DRIVEN
 
 

@@ -164,7 +164,7 @@ count about twice the stack-node capacitance of a shared contacted diffusion.
      - Severity
      - Result and rule for the part
      - Covered by
-   * - S1
+   * - C1
      - crest_c2rn_1 has no charge-sharing row. With its second NMOS half
        reversed, RN sits next to zb. RN low with A = B = 1 drains the nodes
        below it, A falls, and RN rising joins them to zb, which only the
@@ -179,7 +179,7 @@ count about twice the stack-node capacitance of a shared contacted diffusion.
        of its own at 10 %.
      - benches/probes/review2_case1_c2rn.sp. The cell and its rows are on
        signoff/pending (plan:review2:case1_c2rn_glitch).
-   * - S2
+   * - C2
      - The C2.4 sequences of the paper leave the reversed stack cut off in
        sequence 1 and leave C and D unstated in sequence 2, so a permitted
        sequence may glitch more than the rows read.
@@ -193,7 +193,7 @@ count about twice the stack-node capacitance of a shared contacted diffusion.
      - benches/probes/review2_case2_c24.sp at tt 1.2 V 25 C and ss 0.81 V
        -40 C. The bench is on signoff/pending
        (plan:review2:case2_c24_sequences).
-   * - S3
+   * - C3
      - The overdrive row of crest_c2pd_1 runs only at tt and ss, where the
        NMOS stack and the PMOS keeper are slow together. At sf and fs one
        side is fast.
@@ -214,3 +214,95 @@ stack of two 0.30/0.13 um NMOS against a 0.30/0.30 um PMOS keeper settled zb at
 0.426 V at ss, 0.81 V, -40 C. This deck gives 0.083 V against a trip point of
 0.409 V, and the gate sets in 1.2 ns. The sizing of crest_c2pd_1 must start from
 its own run, not from that figure.
+
+4. Review of the plan changes after the first cells
+===================================================
+
+The first drawn cells showed that the C2 testbench measured only the last
+vector of each sequence, that the set-up stopped where python3 is 3.13, and
+that the stick format could not draw stepped stacks, fingers or the C2.4. The
+plan was changed and reviewed again by one reviewer who held only the
+requirements and the plan. The findings of that review are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - Stacked gates at 0.31 um with a width step between them gave one
+       Act.c marker in the kit's deck, so the stepped-stack fault would be
+       drawn illegally and with less node diffusion than a legal step.
+     - serious
+     - Gates at a stepped or jogged uncontacted node stand 0.43 um apart,
+       derived in crest/row.py.
+     - Not built yet. Comes with the stick format for stepped stacks
+       (signoff/pending, plan:review3:S1_stepped_pitch).
+   * - S2
+     - Measured over every held vector, the drawn crest_c2_1 read 11.48 % of
+       VDD on zb at slow_0p81V_m40C, -40 C, and 10.04 % at 125 C. In the last
+       vector alone the old testbench had read 0.04 % at the same point. An
+       A edge at a held vector couples zb through the A gate overlaps and
+       0.41 fF of A-to-zb wiring. Moving the A pin out from between the two
+       zb straps and taking zb off the A poly bars cut that wiring to
+       0.24 fF. The rest is the zb straps beside and across the A gates.
+     - serious
+     - The testbench measures every held vector and two input swaps (section
+       2 of doc/sizing.rst). The A pin moved to the left edge, zb was
+       rerouted between the guard stripes to the inverter gates, which cut
+       the A-to-zb wiring, and the switching stacks narrowed to
+       0.30 um (NMOS) and 0.60 um (PMOS). Edges stay at 50 ps, and the figure
+       with inputs driven through crest_inv_1 is printed beside it.
+     - signoff run: glitch_c2_seq1_zb and glitch_c2_seq2_zb at every corner,
+       at -40 C and 125 C, worst 8.91 % at slow_0p81V_m40C, -40 C.
+       ``python3 -m crest.sizing split-c2`` for coupling against charge
+       sharing (doc/sizing.rst, section 5).
+   * - S3
+     - The routed check wants every row cell placed, and the techmap sends
+       every inverter to crest_inv_1, so crest_inv_2 could never be placed.
+     - serious
+     - A cell that synthesis would not choose is instantiated through a named
+       module with its own techmap rule.
+     - Not built yet. Comes with crest_inv_2 and the block (signoff/pending,
+       plan:review3:S3_inv2_placed).
+   * - S4
+     - The fallback netlist path could never match the committed netlists
+       byte for byte, because the two writers differ.
+     - serious
+     - One writer for both paths, a klayout.db writer delegate.
+     - Not built yet. Comes with the netlist fallback (signoff/pending,
+       plan:review3:S4_one_writer).
+   * - S5
+     - Critical charge is asked per node, and a floating stack node is
+       exactly where a strike lifts zb.
+     - serious
+     - The critical-charge bench injects at every internal node by its
+       schematic name.
+     - Not built yet. Comes with the critical-charge bench (signoff/pending,
+       plan:bench:critical_charge).
+   * - s1
+     - "Excursion from the held rail" no longer said towards the other rail,
+       and the C2 overshoots past VDD on an input edge.
+     - minor
+     - Only the excursion towards the other rail counts. An overshoot is not
+       a glitch.
+     - benches/charge_sharing_c2.sp measures each figure towards the other
+       rail. tests/test_sizing.py holds the figures either side of the limit
+       and the target.
+   * - s2
+     - Schematic netlists carry no junction areas, so the schematic sweep
+       overstates charge sharing.
+     - minor
+     - None. Every pick is confirmed on the extracted cell.
+     - crest_c2_1: doc/sizing.rst, section 4, schematic against extracted.
+   * - s3
+     - A row's figure may come from a mirrored or preparation vector, not
+       from the sequence its description names.
+     - minor
+     - The testbench prints each sequence's figure beside the row's worst.
+     - benches/charge_sharing_c2.sp prints every sequence. The C2.4 testbench
+       is not built yet (signoff/pending, plan:review3:s3_c24_variants).

@@ -152,16 +152,6 @@ def test_device_mismatch_refused(name, message):
         generate.check_devices(parsed, INV)
 
 
-def test_wrong_bulk_refused(tmp_path):
-    netlist = tmp_path / "crest_inv_1.spice"
-    netlist.write_text(".subckt crest_inv_1 A Y VDD VSS\n"
-                       "Xmn Y A VSS Y sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1\n"
-                       "Xmp Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1\n.ends\n")
-    parsed = stick.read(CASES / "stick_inv_good.stick")
-    with pytest.raises(generate.LayoutError, match="mn bulk is Y, the row ties it to VSS"):
-        generate.check_devices(parsed, read.read_subckt(netlist, "crest_inv_1"))
-
-
 @pytest.mark.parametrize("name, message", [
     ("stick_pin_narrow.stick", "0.200 um wide, under 0.21"),
     ("stick_pin_offtrack.stick", "off the"),
@@ -340,11 +330,14 @@ def test_strip_without_device_refused():
         stick.read(CASES / "stick_strip_without_device.stick")
 
 
-def test_fingered_schematic_device_refused(tmp_path):
+@pytest.mark.parametrize("nmos, message", [
+    ("Xmn Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=2 m=1", "ng = 2"),
+    ("Xmn Y A VSS Y sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1", "mn bulk is Y, the row ties it to VSS"),
+])
+def test_schematic_variant_refused(tmp_path, nmos, message):
     netlist = tmp_path / "crest_inv_1.spice"
-    netlist.write_text(".subckt crest_inv_1 A Y VDD VSS\n"
-                       "Xmn Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=2 m=1\n"
+    netlist.write_text(".subckt crest_inv_1 A Y VDD VSS\n" + nmos + "\n"
                        "Xmp Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1\n.ends\n")
     parsed = stick.read(CASES / "stick_inv_good.stick")
-    with pytest.raises(generate.LayoutError, match="ng = 2"):
+    with pytest.raises(generate.LayoutError, match=message):
         generate.check_devices(parsed, read.read_subckt(netlist, "crest_inv_1"))
