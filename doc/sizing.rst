@@ -299,5 +299,9 @@ which extracts the drawn cell first, with four runs in about 2 minutes.
    make split
 
 The wrapper decks include the kit's models, the schematic subcircuits of the
-candidate and the testbench as signoff runs it. The figures of section 4 after
-the change come from ``signoff run signoff/crest.toml``.
+candidate and the testbench as signoff runs it. For stack_n030 at ss, 0.81 V,
+-40 C, ``signoff sim signoff/crest.toml charge_sharing_c2 --schematic --corner
+slow_0p81V_m40C --at temp=-40`` gives the same figures as the sweep to every
+printed digit (zb 8.5389 % and 7.5156 %, Z 3.3966 % and 3.0914 %, delays
+888.47 ps and 740.59 ps). The figures of section 4 after the change come from
+``signoff run signoff/crest.toml``.
