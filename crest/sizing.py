@@ -611,13 +611,14 @@ def qcrit_check(out, name):
 SPLIT_POINT = Point("ss", 0.81, -40)
 EXTRACTED = ROOT / "build" / "extracted"
 
-# node, held rail, preset vectors (start ns), then the joining windows (ns)
+# stack node, zb's held rail, start of each vector that presets it (ns)
 PRESETS = (
     ("n1", "VDD", (20, 70, 90)),
     ("n2", "VDD", (60, 80, 100)),
     ("p1", "VSS", (140, 190, 210)),
     ("p2", "VSS", (180, 200, 220)),
 )
+# sequence, joined node, start of the joining vector (ns)
 JOINS = (
     ("dip1", "n1", 30), ("dip2", "n2", 70),
     ("dip_swap", "n1", 80), ("dip_swap", "n2", 90),
@@ -691,10 +692,11 @@ def split_parts(plain, control):
 
 # Second simulation of the coupling part: the small-signal gain from A to zb
 # at 100 GHz, where the keepers cannot answer, is the capacitive divider that
-# an instant A edge sees. ngspice runs an AC analysis only with a .print, and
-# its measures need a point either side of the one they find. The A fall of dip2 (B low, Z low) is compared with
-# the divider before and after the edge; the 50 ps edge lets the keepers win
+# an instant A edge sees. The A fall of dip2 (B low, Z low) is compared with
+# the divider before and after the edge. The 50 ps edge lets the keepers win
 # back part of it, so it must lie between half the lesser and the greater.
+# ngspice runs an AC analysis only with a .print, and its measures need a
+# point either side of the one they find.
 DIVIDER_HZ = 100e9
 
 
