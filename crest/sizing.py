@@ -301,6 +301,13 @@ def check_temperature(text, temp, where="run"):
         raise SizingError(f"{where}: ran at {sorted(found)} C, not {temp:g} C")
 
 
+def simulate(folder, text, temp, names):
+    """Run one deck and return its figures, refusing a run at the wrong temperature."""
+    log = run_deck(folder, text)
+    check_temperature(log, temp, folder)
+    return parse_log(log, names, folder)
+
+
 # -----------------------------------------------------------------------------
 #  Verdicts
 # -----------------------------------------------------------------------------
@@ -350,9 +357,7 @@ def run_all(function, jobs):
 def sweep_run(sizes, point, out):
     folder = out / "runs" / sizes.name / point.name
     title = f"crest_c2_1 charge-sharing replay, {sizes.name} at {point.name}"
-    log = run_deck(folder, wrapper(title, point, subcircuits(sizes), bench_body()))
-    check_temperature(log, point.temp, folder)
-    values = parse_log(log, BENCH_NAMES, folder)
+    values = simulate(folder, wrapper(title, point, subcircuits(sizes), bench_body()), point.temp, BENCH_NAMES)
     return sizes, point, values, state_faults(values)
 
 
@@ -445,6 +450,7 @@ INJECT_AT = 3e-9
 STOP = 6e-9
 QCRIT_HIGH_FC = 102.4
 QCRIT_STEPS = 10
+QCRIT_NAMES = ("z_peak", "zb_end", "z_before")
 
 # stored state: (level of zb, set vector, hold vectors)
 STATES = {
@@ -501,9 +507,8 @@ def bisect(sizes, point, state, hold, out):
     for step in range(QCRIT_STEPS):
         middle = (low + high) / 2
         folder = out / "runs" / sizes.name / point.name / f"{state}_{vector}" / f"step{step:02d}"
-        log = run_deck(folder, qcrit_deck(sizes, point, state, hold, middle))
-        check_temperature(log, point.temp, folder)
-        if flipped(parse_log(log, ("z_peak", "zb_end", "z_before"), folder), point, state):
+        values = simulate(folder, qcrit_deck(sizes, point, state, hold, middle), point.temp, QCRIT_NAMES)
+        if flipped(values, point, state):
             high, seen = middle, True
         else:
             low = middle
@@ -576,9 +581,8 @@ def agree(bisected, swept, step):
 
 def sweep_one(sizes, point, state, hold, charge, out):
     folder = out / "runs" / "sweep" / state / f"{charge:06.2f}"
-    log = run_deck(folder, qcrit_deck(sizes, point, state, hold, charge))
-    check_temperature(log, point.temp, folder)
-    return flipped(parse_log(log, ("z_peak", "zb_end", "z_before"), folder), point, state)
+    values = simulate(folder, qcrit_deck(sizes, point, state, hold, charge), point.temp, QCRIT_NAMES)
+    return flipped(values, point, state)
 
 
 def qcrit_check(out, name):
@@ -674,9 +678,8 @@ def split_run(kind, cells, out):
     folder = out / kind
     body = bench_body() + "\n" + join_measures()
     title = f"crest_c2_1 extracted, {kind} run at {SPLIT_POINT.name}"
-    log = run_deck(folder, wrapper(title, SPLIT_POINT, cells, body))
-    check_temperature(log, SPLIT_POINT.temp, folder)
-    return parse_log(log, FIGURES + PER_SEQUENCE + JOIN_NAMES, folder)
+    return simulate(folder, wrapper(title, SPLIT_POINT, cells, body), SPLIT_POINT.temp,
+                    FIGURES + PER_SEQUENCE + JOIN_NAMES)
 
 
 def split_parts(plain, control):
@@ -721,9 +724,7 @@ def divider_deck(level, cells):
 
 def divider_run(level, cells, out):
     folder = out / f"divider_a{level}"
-    log = run_deck(folder, divider_deck(level, cells))
-    check_temperature(log, SPLIT_POINT.temp, folder)
-    return parse_log(log, ("divider_pct",), folder)["divider_pct"]
+    return simulate(folder, divider_deck(level, cells), SPLIT_POINT.temp, ("divider_pct",))["divider_pct"]
 
 
 def check_divider(coupling, dividers):
