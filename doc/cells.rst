@@ -135,8 +135,8 @@ pin, and reaches only from the NMOS to the PMOS gate-contact row. zb leaves its
 two diffusion columns on Metal1 straps, which are joined between the guard
 stripes and run from there to the output inverter gates. zb crosses the A poly
 bars but never runs over them. The A-to-zb wiring capacitance of the netlist
-that ``signoff extract`` writes is 0.24 fF, against 0.41 fF in the first
-drawing, where the A pin ran between the
+that ``signoff extract`` writes is 0.24 fF, against 0.41 fF that it wrote for
+the first drawing, where the A pin ran between the
 two zb straps and zb ran over the A poly bars.
 
 The charge-sharing replay of benches/charge_sharing_c2.sp, with one crest_inv_1

@@ -243,8 +243,9 @@ requirements and the plan. The findings of that review are listed below.
      - Not built yet. Comes with the stick format for stepped stacks
        (signoff/pending, plan:review3:S1_stepped_pitch).
    * - S2
-     - Measured over every held vector, the drawn crest_c2_1 read 11.48 % of
-       VDD on zb at slow_0p81V_m40C, -40 C, and 10.04 % at 125 C. In the last
+     - Measured over every held vector (signoff run, spec group, with the new
+       testbench), the drawn crest_c2_1 read 11.48 % of VDD on zb at
+       slow_0p81V_m40C, -40 C, and 10.04 % at 125 C. In the last
        vector alone the old testbench had read 0.04 % at the same point. An
        A edge at a held vector couples zb through the A gate overlaps and
        0.41 fF of A-to-zb wiring. Moving the A pin out from between the two

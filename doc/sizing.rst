@@ -78,9 +78,11 @@ limit, the A-to-Z delay of the setting edges at 120 ns and 240 ns, and the worst
 glitch of a second copy of the cell whose inputs are driven through two
 crest_inv_1 each.
 
-The transient runs with a maximum step of 2 ps. At 10 ps the coupled peak at
-the end of an edge read 11.07 % where 2 ps gave 11.48 % and 1 ps gave 11.50 %
-(first drawing, extracted, slow_0p81V_m40C at -40 C).
+The transient runs with a maximum step of 2 ps. On the extracted first drawing
+at slow_0p81V_m40C, -40 C, the coupled peak at the end of an edge read 11.07 %
+at 10 ps, 11.48 % at 2 ps and 11.50 % at 1 ps. The 2 ps figure is from
+``signoff sim``, and the other two are from the deck that signoff wrote for
+that run, run again by ngspice with only its maximum step changed.
 
 Each candidate runs at tt 1.20 V and tt 0.90 V at -40, 25 and 125 C, and at
 ss 1.08 V and ss 0.81 V at -40 and 125 C. The targets are 9 % of VDD on zb and
@@ -157,7 +159,8 @@ schematic figures of the same widths in section 3, and their delays lie below.
 The drawn cell was then run by ``signoff run signoff/crest.toml`` at every
 corner, at -40 C and 125 C. The worst figures before the change (first
 drawing, 0.60 um and 0.90 um stacks) and after it are listed below, both with
-the testbench of section 2.
+the testbench of section 2. The figures before come from ``signoff run
+signoff/crest.toml --only spec`` on the first drawing with that testbench.
 
 =========================  =========  =========  =========  =========
 Point                      zb before  zb after   Z before   Z after
