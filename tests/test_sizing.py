@@ -325,6 +325,13 @@ def test_preset_of_a_missing_net_refused(tmp_path):
         extracted_cells(extracted_folder(tmp_path, C2_EXTRACTED.replace("Cw0 p2 zb", "Cw0 p3 zb")))
 
 
+@pytest.mark.parametrize("text", [C2_EXTRACTED.replace(".ends crest_c2_1\n", ""),
+                                  C2_EXTRACTED + ".subckt other A\n.ends other\n"])
+def test_extracted_cell_without_one_end_refused(tmp_path, text):
+    with pytest.raises(SizingError, match="expected one .ends"):
+        extracted_cells(extracted_folder(tmp_path, text))
+
+
 def test_split_without_an_extracted_netlist_refused(tmp_path):
     with pytest.raises(SizingError, match="no extracted netlist"):
         extracted_cells(tmp_path)
