@@ -24,6 +24,8 @@ include mk/netlists.mk
 # Tool venv
 # ----------------------------------------------------------------------------
 $(VENV)/.done:
+	@$(PYTHON) -c 'import sys; sys.exit(sys.version_info < (3, 11))' || \
+	    { echo "make: $(PYTHON) is older than Python 3.11" >&2; exit 1; }
 	rm -rf $(VENV)
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check $(VENV_PACKAGES)
@@ -45,24 +47,24 @@ lef: $(LEF)
 # ----------------------------------------------------------------------------
 # Sign-off
 # ----------------------------------------------------------------------------
-signoff: check-netlists layouts lef
+signoff: built-netlists layouts lef
 	signoff run signoff/crest.toml
 
-unit: $(VENV)/.done layouts lef
-	$(VENV_PYTHON) -m pytest -q tests
+unit: $(VENV)/.done built-netlists layouts lef
+	$(VENV_PYTHON) -m pytest -q -rx tests
 
-test: check-netlists unit
+test: built-netlists unit
 	signoff run signoff/crest.toml
 
 # ----------------------------------------------------------------------------
 # Sizing study and glitch split (not part of the test run)
 # ----------------------------------------------------------------------------
-sizing:
-	$(PYTHON) -m crest.sizing c2 --out build/sizing/c2
+sizing: $(VENV)/.done
+	$(VENV_PYTHON) -m crest.sizing c2 --out build/sizing/c2
 
 split: layouts
 	signoff extract signoff/crest.toml crest_c2_1 crest_inv_1
-	$(PYTHON) -m crest.sizing split-c2 --out build/sizing/split_c2
+	$(VENV_PYTHON) -m crest.sizing split-c2 --out build/sizing/split_c2
 
 clean:
-	rm -rf build/gds build/lef build/signoff build/extracted build/sizing
+	rm -rf build/gds build/lef build/netlists build/signoff build/extracted build/sizing

@@ -274,9 +274,14 @@ requirements and the plan. The findings of that review are listed below.
      - The fallback netlist path could never match the committed netlists
        byte for byte, because the two writers differ.
      - serious
-     - One writer for both paths, a klayout.db writer delegate.
-     - Not built yet. Comes with the netlist fallback (signoff/pending,
-       plan:review3:S4_one_writer).
+     - One writer for both paths, a klayout.db writer delegate that emits X
+       lines with w, l, ng and m. The fallback elaborates the same cell
+       sources into klayout.db circuits.
+     - signoff run, rebuilt: cells/*.spice against build/netlists/*.spice,
+       on the hdl21 path in CI and on the fallback on a machine with Python
+       3.13 only. tests/test_netlists.py compares the fallback's circuits
+       with the committed netlists, and in CI the two paths with each other,
+       each with a case of one changed width that must be found.
    * - S5
      - Critical charge is asked per node, and a floating stack node is
        exactly where a strike lifts zb.

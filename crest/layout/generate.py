@@ -413,7 +413,7 @@ MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 
 
 def check_devices(stick, subckt):
-    """Refuse a stick whose devices differ from the schematic's."""
+    """Refuse a stick whose devices differ from the schematic's; net names compare as SPICE's do, in any case."""
     problems = []
     drawn = {device.name.lower(): device for device in stick.devices}
     wanted = {device.name.lower(): device for device in subckt.devices}
@@ -430,12 +430,12 @@ def check_devices(stick, subckt):
             problems.append(f"device {name} has ng = {theirs.ng} in the schematic; sticks draw one finger a device")
         elif abs(mine.width - theirs.w * theirs.m) > 1e-6 or abs(mine.length - theirs.l) > 1e-6:
             problems.append(f"device {name} is drawn {mine.width}/{mine.length} um, the schematic has {theirs.w}/{theirs.l} um")
-        if mine.gate != theirs.g:
+        if mine.gate.upper() != theirs.g.upper():
             problems.append(f"device {name} gate is {mine.gate}, the schematic has {theirs.g}")
-        if sorted((mine.left, mine.right)) != sorted((theirs.d, theirs.s)):
+        if sorted((mine.left.upper(), mine.right.upper())) != sorted((theirs.d.upper(), theirs.s.upper())):
             problems.append(f"device {name} joins {mine.left} and {mine.right}, the schematic has {theirs.d} and {theirs.s}")
         bulk = "VSS" if mine.kind == "nmos" else "VDD"
-        if theirs.b != bulk:
+        if theirs.b.upper() != bulk:
             problems.append(f"device {name} bulk is {theirs.b}, the row ties it to {bulk}")
     if problems:
         raise LayoutError(f"{stick.source}: differs from the schematic:\n  " + "\n  ".join(problems))

@@ -94,12 +94,16 @@ def abstract(gds, cell, subckt):
             if shape.is_text():
                 labels.append((shape.text_string, shape.text.trans.disp))
 
-    pins, used = {}, db.Region()
+    # SPICE names are read in upper case; the LEF keeps the layout's labels
+    pins, spelling, used = {}, {}, db.Region()
     for shape in pin_shapes.each():
         names = {text for text, point in labels if shape.bbox().contains(point)}
         if len(names) != 1:
             raise LefError(f"{cell}: pin shape at {shape.bbox().to_dtype(dbu)} carries {len(names)} labels")
-        name = names.pop()
+        label = names.pop()
+        name = label.upper()
+        if spelling.setdefault(name, label) != label:
+            raise LefError(f"{cell}: pin {name} is labelled both {spelling[name]} and {label}")
         touching = metal.interacting(db.Region(shape))
         pins.setdefault(name, db.Region())
         pins[name] += touching
@@ -114,7 +118,7 @@ def abstract(gds, cell, subckt):
     missing = [port for port in ports if port not in pins]
     extra = [name for name in pins if name not in ports]
     if missing or extra:
-        raise LefError(f"{cell}: pins {sorted(pins)} differ from the schematic's ports {subckt.ports}")
+        raise LefError(f"{cell}: pins {sorted(spelling.values())} differ from the schematic's ports {subckt.ports}")
 
     lines = [
         f"MACRO {cell}",
@@ -126,7 +130,7 @@ def abstract(gds, cell, subckt):
         f"  SITE {row.SITE_NAME} ;",
     ]
     for name in subckt.ports:
-        lines += [f"  PIN {name}", f"    DIRECTION {ports[name]} ;", f"    USE {POWER.get(name, 'SIGNAL')} ;"]
+        lines += [f"  PIN {spelling[name]}", f"    DIRECTION {ports[name]} ;", f"    USE {POWER.get(name, 'SIGNAL')} ;"]
         if name in POWER:
             lines.append("    SHAPE ABUTMENT ;")
         else:
@@ -138,7 +142,7 @@ def abstract(gds, cell, subckt):
                 lines.append(f"      ANTENNADIFFAREA {area(drains.area() * dbu * dbu)} LAYER Metal1 ;")
         lines += ["    PORT", "      LAYER Metal1 ;"]
         lines += [f"        RECT {' '.join(number(v) for v in box)} ;" for box in rects(pins[name], dbu)]
-        lines += ["    END", f"  END {name}"]
+        lines += ["    END", f"  END {spelling[name]}"]
     obstruction = metal - used
     if not obstruction.is_empty():
         lines += ["  OBS", "    LAYER Metal1 ;"]

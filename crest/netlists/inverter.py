@@ -2,31 +2,19 @@
 #  crest/netlists/inverter.py    Inverter schematics
 # =============================================================================
 
-import hdl21 as h
-from hdl21.prefix import u
-
-from crest.netlists.devices import nmos, pmos
+from crest.netlists.devices import Cell
 
 # -----------------------------------------------------------------------------
-#  Sizes
+#  Sizes, um
 # -----------------------------------------------------------------------------
-
-WN = 0.74 * u
-WP = 1.12 * u
+WN = 0.74
+WP = 1.12
 
 # -----------------------------------------------------------------------------
 #  Cells
 # -----------------------------------------------------------------------------
-
-
-@h.module
-class crest_inv_1:
-    A = h.Input()
-    Y = h.Output()
-    VDD, VSS = h.Port(), h.Port()
-
-    mn = nmos(WN)(d=Y, g=A, s=VSS, b=VSS)
-    mp = pmos(WP)(d=Y, g=A, s=VDD, b=VDD)
-
+crest_inv_1 = Cell("crest_inv_1", inputs=("A",), outputs=("Y",))
+crest_inv_1.nmos("mn", d="Y", g="A", s="VSS", w=WN)
+crest_inv_1.pmos("mp", d="Y", g="A", s="VDD", w=WP)
 
 CELLS = [crest_inv_1]

@@ -1,33 +1,23 @@
 # =============================================================================
-#  crest/netlists/read.py    Reads one cell's subcircuit from SPICE
+#  crest/netlists/read.py    Reads cell subcircuits with klayout.db
 # =============================================================================
 #
-# Plain Python, because the layout generator imports it outside the hdl21
-# venv. Sizes are returned in um.
+# klayout.db's SPICE reader does the parsing. The delegate turns calls of the
+# kit's MOS subcircuits into devices and refuses what the kit cannot bind.
+# SPICE names are case-insensitive and the reader returns nets and ports in
+# upper case; device names are returned in lower case. Sizes are in um.
 
 import re
 from dataclasses import dataclass
-from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
-MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
-TERMINALS = ("d", "g", "s", "b")
+import klayout.db as db
 
-LARGEST_SIZE_UM = Decimal(100)
+from crest.netlists import kit
 
-SCALES = {
-    "": Decimal(1),
-    "f": Decimal("1e-15"),
-    "p": Decimal("1e-12"),
-    "n": Decimal("1e-9"),
-    "u": Decimal("1e-6"),
-    "m": Decimal("1e-3"),
-    "k": Decimal("1e3"),
-    "meg": Decimal("1e6"),
-}
-
-NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumk])?", re.IGNORECASE)
-TOKEN = re.compile(r"""[^\s=]+\s*=\s*(?:'[^']*'|"[^"]*"|\{[^}]*\}|[^\s'"{=]+)|[^\s=]+""")
+MODELS = kit.MODELS
+LARGEST_SIZE_UM = 100.0
+EMPTY_VALUE = re.compile(r"=\s*(?:$|[^\s=]+\s*=)")
 
 
 @dataclass
@@ -52,166 +42,111 @@ class Subcircuit:
 
 
 # -----------------------------------------------------------------------------
-#  Lines
+#  Reader delegate
 # -----------------------------------------------------------------------------
+class Delegate(db.NetlistSpiceReaderDelegate):
+    def __init__(self):
+        super().__init__()
+        self.names = {}
 
+    def wants_subcircuit(self, name):
+        return name.lower() in MODELS
 
-def logical_lines(path, text):
-    """(line number, text) of each statement, with comments removed and continuations joined."""
-    lines = []
-    for number, raw in enumerate(text.splitlines(), start=1):
-        if raw.lstrip().startswith("*"):
-            continue
-        line = re.split(r";|(?:^|(?<=\s))\$", raw, maxsplit=1)[0].strip()
-        if not line:
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise ValueError(f"{path}:{number}: continuation line with nothing to continue")
-            first, joined = lines[-1]
-            lines[-1] = (first, f"{joined} {line[1:].strip()}")
-        else:
-            lines.append((number, line))
-    return lines
+    def size(self, name, key, params):
+        value = params.get(key)
+        if value is None:
+            self.error(f"{name} has no {key.lower()}, or one that cannot be read as a number")
+        um = value * 1e6
+        if not 0 < um <= LARGEST_SIZE_UM:
+            self.error(f"{name} {key.lower()} is {um:g} um, outside 0 to {LARGEST_SIZE_UM:g} um "
+                       "(a plain number is read in metres)")
+        return round(um, 6)
 
+    def count(self, name, key, params):
+        value = params.get(key, 1.0)
+        if value is None or value != int(value) or value < 1:
+            self.error(f"{name} {key.lower()}={value:g} is not a positive whole number")
+        return float(value)
 
-def tokens(path, number, line):
-    found = TOKEN.findall(line)
-    if re.sub(r"\s+", "", "".join(found)) != re.sub(r"\s+", "", line):
-        raise ValueError(f"{path}:{number}: cannot split into words: {line}")
-    return found
+    def element(self, circuit, element, name, model, value, nets, params):
+        name = name.lower()
+        if element != "X":
+            self.error(f"{element}{name} is not a subcircuit call of a kit device")
+        if len(nets) != len(kit.TERMINALS):
+            self.error(f"{name} has {len(nets)} nets, a MOS device needs {len(kit.TERMINALS)} (d g s b)")
 
+        seen = self.names.setdefault(circuit.name, set())
+        if name in seen:
+            self.error(f"device {name} appears twice in {circuit.name}")
+        seen.add(name)
 
-# -----------------------------------------------------------------------------
-#  Values
-# -----------------------------------------------------------------------------
-
-
-def number_of(path, number, key, text):
-    plain = text.strip()
-    if plain[:1] + plain[-1:] in ("''", '""', "{}"):
-        plain = plain[1:-1].strip()
-
-    match = NUMBER.fullmatch(plain)
-    if not match:
-        raise ValueError(f"{path}:{number}: cannot read {key}={text} as a number")
-    try:
-        return Decimal(match[1]) * SCALES[(match[2] or "").lower()]
-    except InvalidOperation:
-        raise ValueError(f"{path}:{number}: cannot read {key}={text} as a number") from None
-
-
-def size_um(path, number, key, text):
-    """A length or width given in metres, with or without an SI suffix."""
-    value = number_of(path, number, key, text) * Decimal("1e6")
-    if not 0 < value <= LARGEST_SIZE_UM:
-        raise ValueError(f"{path}:{number}: {key}={text} is {float(value):g} um, outside 0 to {LARGEST_SIZE_UM} um "
-                         "(a plain number is read in metres)")
-    return float(value)
-
-
-def count(path, number, key, text):
-    value = number_of(path, number, key, text)
-    if value != value.to_integral_value() or value < 1:
-        raise ValueError(f"{path}:{number}: {key}={text} is not a positive whole number")
-    return int(value)
-
-
-# -----------------------------------------------------------------------------
-#  Statements
-# -----------------------------------------------------------------------------
-
-
-def subcircuit_header(path, number, words):
-    if len(words) < 2 or "=" in words[1]:
-        raise ValueError(f"{path}:{number}: .subckt without a name")
-    ports = []
-    for word in words[2:]:
-        if "=" in word or word.lower() == "params:":
-            break
-        if word in ports:
-            raise ValueError(f"{path}:{number}: port {word} is listed twice")
-        ports.append(word)
-    return words[1], ports
-
-
-def device(path, number, words):
-    if words[0][0] not in "xX" or len(words[0]) < 2:
-        raise ValueError(f"{path}:{number}: not a subcircuit call of a kit device: {' '.join(words)}")
-
-    positional = [word for word in words if "=" not in word]
-    if words[: len(positional)] != positional:
-        raise ValueError(f"{path}:{number}: a net or model follows the parameters: {' '.join(words)}")
-
-    name, *nets, model = positional
-    model = model.lower()
-    if model not in MODELS:
-        raise ValueError(f"{path}:{number}: unknown device model {model} (known: {', '.join(MODELS)})")
-    if len(nets) != len(TERMINALS):
-        raise ValueError(f"{path}:{number}: {name} has {len(nets)} nets, a MOS device needs {len(TERMINALS)} (d g s b)")
-
-    parameters = {}
-    for word in words[len(positional):]:
-        key, value = (part.strip() for part in word.split("=", 1))
-        key = key.lower()
-        if key in parameters:
-            raise ValueError(f"{path}:{number}: {name} gives {key} twice")
-        parameters[key] = value
-    for key in ("w", "l"):
-        if key not in parameters:
-            raise ValueError(f"{path}:{number}: {name} has no {key}")
-
-    return Device(
-        name=name[1:].lower(),
-        model=model,
-        **dict(zip(TERMINALS, nets)),
-        w=size_um(path, number, "w", parameters["w"]),
-        l=size_um(path, number, "l", parameters["l"]),
-        ng=count(path, number, "ng", parameters.get("ng", "1")),
-        m=count(path, number, "m", parameters.get("m", "1")),
-    )
+        cls = next(cls for cls in circuit.netlist().each_device_class() if cls.name == model.lower())
+        device = circuit.create_device(cls, name)
+        for terminal, net in zip(kit.TERMINALS, nets):
+            device.connect_terminal(terminal, net)
+        device.set_parameter("W", self.size(name, "W", params))
+        device.set_parameter("L", self.size(name, "L", params))
+        device.set_parameter("NG", self.count(name, "NG", params))
+        device.set_parameter("M", self.count(name, "M", params))
+        return True
 
 
 # -----------------------------------------------------------------------------
 #  Reader
 # -----------------------------------------------------------------------------
+def read_netlist(path):
+    """Every subcircuit of the SPICE file at path, as a klayout.db netlist."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such netlist file")
+    # klayout 0.30.12 does not stop on a parameter with an empty value
+    # ("w= l=0.13u"): it runs for minutes and takes over 16 GB before it fails
+    # with bad_alloc. Such a statement is refused before the file is read.
+    statements = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if line.lstrip().startswith("+") and statements:
+            statements[-1][1] += " " + line.lstrip()[1:]
+        elif not line.lstrip().startswith("*"):
+            statements.append([number, line])
+    for number, statement in statements:
+        if EMPTY_VALUE.search(statement):
+            raise ValueError(f"{path}, line {number}: a parameter has an empty value: {statement.strip()}")
+
+    netlist = kit.new_netlist()
+    try:
+        netlist.read(str(path), db.NetlistSpiceReader(Delegate()))
+    except Exception as error:
+        raise ValueError(f"{path}: {str(error).split(' in Netlist.read')[0]}") from None
+
+    # klayout.db names a call of an undefined subcircuit MODEL(PARAMETERS)
+    for circuit in netlist.each_circuit():
+        for call in circuit.each_subcircuit():
+            model = call.circuit_ref().name.split("(")[0].lower()
+            raise ValueError(f"{path}: {circuit.name} calls {model}, an unknown device model "
+                             f"(known: {', '.join(MODELS)})")
+        ports = [pin.name() for pin in circuit.each_pin()]
+        twice = sorted({port for port in ports if ports.count(port) > 1})
+        if twice:
+            raise ValueError(f"{path}: port {', '.join(twice)} of {circuit.name} is listed twice")
+    return netlist
+
+
+def subcircuit(path, circuit):
+    devices = []
+    for device in circuit.each_device():
+        nets = [device.net_for_terminal(terminal).name for terminal in kit.TERMINALS]
+        devices.append(Device(
+            device.name, device.device_class().name, *nets,
+            w=device.parameter("W"), l=device.parameter("L"),
+            ng=int(device.parameter("NG")), m=int(device.parameter("M")),
+        ))
+    return Subcircuit(name=circuit.name, ports=[pin.name() for pin in circuit.each_pin()], devices=devices)
 
 
 def read_subckt(path, cell):
     """The ports and devices of subcircuit cell in the SPICE file at path."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except (FileNotFoundError, IsADirectoryError, NotADirectoryError):
-        raise ValueError(f"{path}: no such netlist file") from None
-
-    found = None
-    inside = None
-    for number, line in logical_lines(path, text):
-        words = tokens(path, number, line)
-        keyword = words[0].lower()
-
-        if keyword == ".subckt":
-            if inside is not None:
-                raise ValueError(f"{path}:{number}: .subckt inside {inside.name}")
-            name, ports = subcircuit_header(path, number, words)
-            inside = Subcircuit(name=name, ports=ports, devices=[])
-            if name.lower() == cell.lower():
-                if found is not None:
-                    raise ValueError(f"{path}:{number}: subcircuit {cell} is defined twice")
-                found = inside
-        elif keyword == ".ends":
-            if inside is None:
-                raise ValueError(f"{path}:{number}: .ends outside a subcircuit")
-            inside = None
-        elif inside is found and found is not None:
-            one = device(path, number, words)
-            if any(other.name == one.name for other in found.devices):
-                raise ValueError(f"{path}:{number}: device {one.name} appears twice in {cell}")
-            found.devices.append(one)
-
-    if inside is not None:
-        raise ValueError(f"{path}: subcircuit {inside.name} has no .ends")
-    if found is None:
+    netlist = read_netlist(path)
+    circuit = netlist.circuit_by_name(cell)
+    if circuit is None:
         raise ValueError(f"{path}: no subcircuit {cell}")
-    return found
+    return subcircuit(path, circuit)
