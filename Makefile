@@ -51,7 +51,7 @@ signoff: built-netlists layouts lef
 	signoff run signoff/crest.toml
 
 unit: $(VENV)/.done built-netlists layouts lef
-	$(VENV_PYTHON) -m pytest -q -rx tests
+	$(VENV_PYTHON) -m pytest -q -rxs tests
 
 test: built-netlists unit
 	signoff run signoff/crest.toml
