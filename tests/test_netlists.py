@@ -116,15 +116,20 @@ def test_bad_lines_raise(tmp_path, body, message):
         read_subckt(write_case(tmp_path, body), "case_inv")
 
 
+def reader_miss(text, message, reason):
+    """A refusal that klayout.db's reader does not make, kept as a listed miss."""
+    return pytest.param(text, message, marks=pytest.mark.xfail(strict=True, reason=f"klayout.db's reader {reason}"))
+
+
 @pytest.mark.parametrize("body, message", [
-    pytest.param("Xmn Y A VSS VSS sg13_lv_nmos w=0.74um l=0.13u", "cannot read w=0.74um", marks=pytest.mark.xfail(
-        strict=True, reason="klayout.db's reader takes 0.74um as 0.74u, as ngspice does")),
-    pytest.param("Xmn Y A VSS VSS sg13_lv_nmos w=0.74u w=0.8u l=0.13u", "gives w twice", marks=pytest.mark.xfail(
-        strict=True, reason="klayout.db's reader keeps the last of two equal keys")),
-    pytest.param("Xmn Y A VSS VSS w=0.74u sg13_lv_nmos l=0.13u", "follows the parameters", marks=pytest.mark.xfail(
-        strict=True, reason="klayout.db's reader takes the last word that is not a parameter as the model")),
-    pytest.param(".subckt case_inner A\n.ends", ".subckt inside case_inv", marks=pytest.mark.xfail(
-        strict=True, reason="klayout.db's reader takes a nested .subckt as a definition of its own")),
+    reader_miss("Xmn Y A VSS VSS sg13_lv_nmos w=0.74um l=0.13u", "cannot read w=0.74um",
+                "takes 0.74um as 0.74u, as ngspice does"),
+    reader_miss("Xmn Y A VSS VSS sg13_lv_nmos w=0.74u w=0.8u l=0.13u", "gives w twice",
+                "keeps the last of two equal keys"),
+    reader_miss("Xmn Y A VSS VSS w=0.74u sg13_lv_nmos l=0.13u", "follows the parameters",
+                "takes the last word that is not a parameter as the model"),
+    reader_miss(".subckt case_inner A\n.ends", ".subckt inside case_inv",
+                "takes a nested .subckt as a definition of its own"),
 ])
 def test_bad_lines_the_reader_takes(tmp_path, body, message):
     with pytest.raises(ValueError, match=message):
@@ -134,12 +139,10 @@ def test_bad_lines_the_reader_takes(tmp_path, body, message):
 @pytest.mark.parametrize("text, message", [
     (".subckt case_inv A Y\n.ends\n.subckt case_inv A Y\n.ends\n", "Redefinition of circuit CASE_INV"),
     (".subckt case_inv A A\n.ends\n", "port A of CASE_INV is listed twice"),
-    pytest.param("+ A Y\n.subckt case_inv A Y\n.ends\n", "nothing to continue", marks=pytest.mark.xfail(
-        strict=True, reason="klayout.db's reader warns and skips a leading continuation line")),
-    pytest.param(".subckt case_inv A Y\n", "case_inv has no .ends", marks=pytest.mark.xfail(
-        strict=True, reason="klayout.db's reader closes an open .subckt at the end of the file")),
-    pytest.param(".ends\n", ".ends outside a subcircuit", marks=pytest.mark.xfail(
-        strict=True, reason="klayout.db's reader skips an .ends outside a subcircuit")),
+    reader_miss("+ A Y\n.subckt case_inv A Y\n.ends\n", "nothing to continue",
+                "warns and skips a leading continuation line"),
+    reader_miss(".subckt case_inv A Y\n", "case_inv has no .ends", "closes an open .subckt at the end of the file"),
+    reader_miss(".ends\n", ".ends outside a subcircuit", "skips an .ends outside a subcircuit"),
 ])
 def test_bad_structure_raises(tmp_path, text, message):
     path = tmp_path / "case.spice"
