@@ -105,6 +105,7 @@ def test_bad_case_files_raise(case, cell, message):
     ("Xmn Y A VSS VSS sg13_lv_nmos w={2*wn} l=0.13u", "mn has no w, or one that cannot be read"),
     ("Xmn Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=0", "ng=0 is not a positive whole number"),
     ("Xmn Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u m=1.5", "m=1.5 is not a positive whole number"),
+    ("Xmn Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng={2*n}", "mn has an ng that cannot be read"),
     ("Xmn Y A VSS VSS VDD sg13_lv_nmos w=0.74u l=0.13u", "has 5 nets"),
     ("Mmn Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u", "not a subcircuit call"),
     ("Xmn Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u\nXMN Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u", "appears twice"),

@@ -2,6 +2,6 @@
 #  crest/netlists/__init__.py    Schematic netlists of the crest cells
 # =============================================================================
 #
-# The cell sources import hdl21 and run only in build/venv-hdl21. The reader
-# (crest.netlists.read) is plain Python and is imported on its own, so nothing
-# here may import hdl21.
+# The cell sources are plain Python and serve both netlist paths. Only
+# crest.netlists.hdl21_path imports hdl21, and it runs only in the hdl21 venv,
+# so nothing here may import it.

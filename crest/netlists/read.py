@@ -7,6 +7,7 @@
 # SPICE names are case-insensitive and the reader returns nets and ports in
 # upper case; device names are returned in lower case. Sizes are in um.
 
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -54,7 +55,7 @@ class Delegate(db.NetlistSpiceReaderDelegate):
 
     def size(self, name, key, params):
         value = params.get(key)
-        if value is None:
+        if value is None or math.isnan(value):
             self.error(f"{name} has no {key.lower()}, or one that cannot be read as a number")
         um = value * 1e6
         if not 0 < um <= LARGEST_SIZE_UM:
@@ -64,7 +65,9 @@ class Delegate(db.NetlistSpiceReaderDelegate):
 
     def count(self, name, key, params):
         value = params.get(key, 1.0)
-        if value is None or value != int(value) or value < 1:
+        if value is None or math.isnan(value):
+            self.error(f"{name} has an {key.lower()} that cannot be read as a number")
+        if value != int(value) or value < 1:
             self.error(f"{name} {key.lower()}={value:g} is not a positive whole number")
         return float(value)
 
