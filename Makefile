@@ -7,9 +7,10 @@ PYTHON ?= python3
 # cells of this release that have a layout
 CELLS := crest_inv_1 crest_tap_1 crest_fill_1 crest_fill_2 crest_fill_4 crest_c2_1
 
-VENV        := build/venv
-VENV_PYTHON := $(VENV)/bin/python
-VENV_PACKAGES := klayout==0.30.12 pytest==9.2.0
+VENV          := build/venv
+VENV_PYTHON   := $(VENV)/bin/python
+KLAYOUT       := klayout==0.30.12
+VENV_PACKAGES := $(KLAYOUT) pytest==9.2.0
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)

@@ -8,9 +8,7 @@ NETLIST_PATH ?= auto
 HDL21_PYTHON ?=
 
 HDL21_VENV     := build/venv-hdl21
-HDL21_PACKAGES := hdl21==7.0.0 ihp-hdl21==7.0.0 vlsir==7.0.0 vlsirtools==7.0.0 klayout==0.30.12
-
-NETLIST_SOURCES := $(wildcard crest/netlists/*.py)
+HDL21_PACKAGES := hdl21==7.0.0 ihp-hdl21==7.0.0 vlsir==7.0.0 vlsirtools==7.0.0 $(KLAYOUT)
 
 .PHONY: netlists built-netlists
 
