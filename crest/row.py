@@ -11,6 +11,8 @@ KITS = (KIT,)
 # ----------------------------------------------------------------------------
 # Site and tracks (um)
 # ----------------------------------------------------------------------------
+GRID = 0.005                   # manufacturing grid
+DBU = 0.001
 SITE_NAME = "crest_site"
 SITE_WIDTH = 0.48
 ROW_HEIGHT = 6.72
@@ -110,6 +112,29 @@ RULES = {
 }
 
 # ----------------------------------------------------------------------------
+# Gates, pads and pitches
+# ----------------------------------------------------------------------------
+GATE_LENGTH = RULES["Gat.a"]                                              # 0.13
+POLY_WIDTH = RULES["Gat.a"]
+M1_WIDTH = RULES["M1.a"]
+POLY_PAD = round(RULES["Cnt.a"] + 2 * RULES["Cnt.d"], 3)                  # 0.30
+M1_PAD = round(RULES["Cnt.a"] + 2 * RULES["M1.c1"], 3)                    # 0.26
+DIFFUSION_COLUMN = round(RULES["Cnt.a"] + 2 * RULES["Cnt.c"], 3)          # 0.30, Activ round a contact
+CONTACT_PITCH = round(RULES["Cnt.a"] + RULES["Cnt.b"], 3)                 # 0.34
+
+# Gate edge to gate edge across a diffusion node. A node whose two devices
+# differ in Activ range (a step or a jog) holds Act.c past the wider gate and
+# Gat.d from the narrower one, so it is wider than a plain stacked node.
+GAPS = {
+    "contacted":   (round(2 * RULES["Cnt.f"] + RULES["Cnt.a"], 3), "Cnt.f"),     # 0.38
+    "uncontacted": (RULES["Gat.b"], "Gat.b"),                                   # 0.18
+    "stepped":     (round(RULES["Gat.d"] + RULES["Act.c"], 3), "Gat.d + Act.c"),  # 0.30
+}
+CONTACTED_PITCH = round(GATE_LENGTH + GAPS["contacted"][0], 3)           # 0.51
+UNCONTACTED_PITCH = round(GATE_LENGTH + GAPS["uncontacted"][0], 3)       # 0.31
+STEPPED_PITCH = round(GATE_LENGTH + GAPS["stepped"][0], 3)               # 0.43
+
+# ----------------------------------------------------------------------------
 # Transistor placement inside the bands
 # ----------------------------------------------------------------------------
 # NMOS Activ sits on the bottom of its band, clear of the end cap; gate
@@ -124,9 +149,44 @@ PMOS_ACTIV_BOTTOM_MIN = round(PMOS_GATE_CONTACT + RULES["Cnt.a"] / 2 + RULES["Cn
 NMOS_MAX_WIDTH = round(NMOS_ACTIV_TOP_MAX - NMOS_ACTIV_BOTTOM, 3)         # 0.95
 PMOS_MAX_WIDTH = round(PMOS_ACTIV_TOP - PMOS_ACTIV_BOTTOM_MIN, 3)         # 1.78
 
-# Gate pitch along a strip, centre to centre, with a contact between
-CONTACTED_PITCH = round(RULES["Gat.a"] + 2 * RULES["Cnt.f"] + RULES["Cnt.a"], 3)  # 0.51
-UNCONTACTED_PITCH = round(RULES["Gat.a"] + RULES["Gat.b"], 3)             # 0.31
+# Poly buses beside the rails carry one input to gates along the band. A
+# gate on its bus may start one end cap from the bus; any other gate clears
+# it by Gat.b as well. Gates that pass under a poly bar in the gate-contact
+# row end Gat.b short of it.
+NMOS_BUS = round(NMOS.bottom + POLY_WIDTH / 2, 3)                         # 0.585
+PMOS_BUS = round(PMOS.top - POLY_WIDTH / 2, 3)                            # 6.145
+NMOS_BUS_CONTACT = round(NMOS.bottom + POLY_PAD / 2, 3)                   # 0.67
+PMOS_BUS_CONTACT = round(PMOS.top - POLY_PAD / 2, 3)                      # 6.06
+NMOS_ON_BUS = round(NMOS_BUS + POLY_WIDTH / 2 + RULES["Gat.c"], 3)        # 0.83
+NMOS_OFF_BUS = round(NMOS_ON_BUS + RULES["Gat.b"], 3)                     # 1.01
+PMOS_ON_BUS = round(PMOS_BUS - POLY_WIDTH / 2 - RULES["Gat.c"], 3)        # 5.90
+PMOS_OFF_BUS = round(PMOS_ON_BUS - RULES["Gat.b"], 3)                     # 5.72
+NMOS_UNDER_BAR = round(NMOS_GATE_CONTACT - POLY_WIDTH / 2 - RULES["Gat.b"] - RULES["Gat.c"], 3)  # 1.445
+PMOS_OVER_BAR = round(PMOS_GATE_CONTACT + POLY_WIDTH / 2 + RULES["Gat.b"] + RULES["Gat.c"], 3)   # 4.455
+
+# Widest finger of a gate on its bus that passes under the other input's
+# bar, and of a gate that clears a bus and reaches the gate-contact row
+BUSSED_MAX_WIDTH = {"nmos": round(NMOS_UNDER_BAR - NMOS_ON_BUS, 3),       # 0.615
+                    "pmos": round(PMOS_ON_BUS - PMOS_OVER_BAR, 3)}        # 1.445
+CLEARED_MAX_WIDTH = {"nmos": round(NMOS_ACTIV_TOP_MAX - NMOS_OFF_BUS, 3),  # 0.64
+                     "pmos": round(PMOS_OFF_BUS - PMOS_ACTIV_BOTTOM_MIN, 3)}  # 1.47
+
+# Row coordinates that a stick may name
+STICK_NAMES = {
+    "H":         (ROW_HEIGHT, "row height"),
+    "ngc":       (NMOS_GATE_CONTACT, "NMOS gate-contact row"),
+    "pgc":       (PMOS_GATE_CONTACT, "PMOS gate-contact row"),
+    "nbus":      (NMOS_BUS, "NMOS poly bus beside the VSS rail"),
+    "pbus":      (PMOS_BUS, "PMOS poly bus beside the VDD rail"),
+    "nbc":       (NMOS_BUS_CONTACT, "contact row on the NMOS bus"),
+    "pbc":       (PMOS_BUS_CONTACT, "contact row on the PMOS bus"),
+    "n_on_bus":  (NMOS_ON_BUS, "NMOS Activ bottom of a gate on its bus"),
+    "n_off_bus": (NMOS_OFF_BUS, "NMOS Activ bottom of a gate that clears a bus"),
+    "p_on_bus":  (PMOS_ON_BUS, "PMOS Activ top of a gate on its bus"),
+    "p_off_bus": (PMOS_OFF_BUS, "PMOS Activ top of a gate that clears a bus"),
+    "gap":       (GUARD_GAP.centre, "centre of the gap between the guard stripes"),
+    "pad":       (round(M1_PAD / 2, 3), "half a Metal1 pad over a contact"),
+}
 
 # ----------------------------------------------------------------------------
 # Cell edges
@@ -140,6 +200,7 @@ PSD_STRIPE_MARGIN = RULES["pSD.c1"]       # pSD over a p+ stripe, top and bottom
 # Pins and tap policy
 # ----------------------------------------------------------------------------
 PIN_MIN_WIDTH = 0.21
+GUARD_PAD = (M1_PAD, P_GUARD.height)      # the pad spans its stripe, which also meets M1.d
 PIN_MIN_TRACKS = 3
 GUARD_CONTACT_REACH = 4.8                 # um from any point of a guard stripe
 TAP_REACH = 10.08                         # um from a crest_tap_1 centre in a block
@@ -201,4 +262,12 @@ def check_pin(width, bottom, top, x):
     return spanned
 
 
+def check_guard_pad():
+    width, height = GUARD_PAD
+    if width * height < RULES["M1.d"] - 1e-9 or height > min(P_GUARD.height, N_GUARD.height) + 1e-9:
+        raise ValueError(f"guard pad {width} x {height} um breaks M1.d or leaves its stripe")
+    return GUARD_PAD
+
+
 check_bands()
+check_guard_pad()

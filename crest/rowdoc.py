@@ -20,6 +20,10 @@ def um(value):
     return f"{value:.2f}"
 
 
+def um3(value):
+    return f"{value:.3f}".rstrip("0") if round(value, 2) != value else um(value)
+
+
 def text():
     bands = [
         (row.VSS_STRIPE, "p+ Activ under the VSS rail, one contact a site"),
@@ -84,10 +88,35 @@ def text():
             ("Activ edge at the rail side", um(row.NMOS_ACTIV_BOTTOM), um(row.PMOS_ACTIV_TOP)),
             ("Gate contact row, centre", um(row.NMOS_GATE_CONTACT), um(row.PMOS_GATE_CONTACT)),
             ("Widest single finger", um(row.NMOS_MAX_WIDTH), um(row.PMOS_MAX_WIDTH)),
+            ("Widest finger on a bus, under a bar", um3(row.BUSSED_MAX_WIDTH["nmos"]), um3(row.BUSSED_MAX_WIDTH["pmos"])),
+            ("Widest finger clear of a bus", um(row.CLEARED_MAX_WIDTH["nmos"]), um(row.CLEARED_MAX_WIDTH["pmos"])),
         ]),
         "",
-        f"Gates are {um(row.CONTACTED_PITCH)} um apart centre to centre with a contact between them,",
-        f"and {um(row.UNCONTACTED_PITCH)} um without one.",
+        "A poly bus beside a rail can carry one input along the band. Gates on the bus start one",
+        "end cap from it. Other gates clear it by Gat.b as well, and gates that pass under a poly",
+        "bar in the gate-contact row end Gat.b short of that bar. The last two rows of the table",
+        "follow from this arrangement.",
+        "",
+        "The gate pitch, centre to centre at the least length, depends on the diffusion node",
+        "between two gates, as listed below.",
+        "",
+        table(("Node", "Pitch (um)", "Rules"), [
+            ("contacted", um(row.CONTACTED_PITCH), "Gat.a + 2 Cnt.f + Cnt.a"),
+            ("uncontacted, one Activ range", um(row.UNCONTACTED_PITCH), "Gat.a + Gat.b"),
+            ("uncontacted, stepped or jogged", um(row.STEPPED_PITCH), "Gat.a + Gat.d + Act.c"),
+        ]),
+        "",
+        "An uncontacted node holds only the diffusion between its gates, which keeps the charge",
+        "that it shares with a storage node small. Where the two gates differ in Activ range,",
+        "each device's Activ runs Act.c past its gate, the step stands Gat.d from the narrower",
+        "gate, and the common range bridges the node. An uncontacted node must lie between two",
+        "gates. A device of several fingers is drawn as gates of equal width that share their",
+        "source and drain columns, and the finger count must equal the schematic's ng times m.",
+        "",
+        "A stick names the row coordinates below rather than their values.",
+        "",
+        table(("Name", "Value (um)", "Meaning"),
+              [(name, um3(value), meaning) for name, (value, meaning) in row.STICK_NAMES.items()]),
         "",
         "4. Cell edges",
         "=============",
@@ -100,8 +129,8 @@ def text():
         f"The NWell runs {um(row.NWELL_OVERHANG)} um past each side edge and each pSD band",
         f"{um(row.PSD_OVERHANG)} um, in its own band, so that abutment only merges them.",
         "",
-        "5. Pins and taps",
-        "================",
+        "5. Pins, labels and taps",
+        "========================",
         "",
         "The rules below are checked by the generator on every cell.",
         "",
@@ -113,8 +142,20 @@ def text():
             ("Tap cells", f"every row point within {um(row.TAP_REACH)} um of a crest_tap_1 centre"),
         ]),
         "",
-        "Internal nets that a bench probes carry a Metal1 text label in the top cell, with",
-        "no pin shape. Power pins are the rails.",
+        "Power pins are the rails. Labels are placed by the rules below, and the generator",
+        "refuses a label that stands on no Metal1 or names no internal net of the schematic.",
+        "",
+        table(("Net", "Label"), [
+            ("Signal port", "Metal1 pin shape and Metal1 text on the pin bar"),
+            ("VDD, VSS", "Metal1 pin shape and Metal1 text on the rail"),
+            ("zb of every C-element", "Metal1 text on its Metal1, no pin shape"),
+            ("Other internal nets", "none"),
+        ]),
+        "",
+        "Under a planted layout fault, signoff lets a bench probe only the internal nets that",
+        "are labelled in the top cell, and zb is the net that such benches probe. Without a",
+        "fault, signoff's extracted netlist keeps the schematic's net names, so a bench reaches",
+        "every internal net, the uncontacted stack nodes among them, by its schematic name.",
         "",
     ]
     return "\n".join(parts)

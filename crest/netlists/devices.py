@@ -7,7 +7,7 @@
 
 from dataclasses import dataclass, field
 
-LENGTH = 0.13
+from crest.row import GATE_LENGTH as LENGTH
 
 INPUT, OUTPUT, SUPPLY = "input", "output", "supply"
 SUPPLIES = ("VDD", "VSS")
