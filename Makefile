@@ -5,7 +5,7 @@
 PYTHON ?= python3
 
 # cells of this release that have a layout
-CELLS := crest_inv_1 crest_tap_1 crest_fill_1 crest_fill_2 crest_fill_4 crest_c2_1
+CELLS := crest_inv_1 crest_inv_2 crest_tap_1 crest_fill_1 crest_fill_2 crest_fill_4 crest_c2_1
 
 VENV          := build/venv
 VENV_PYTHON   := $(VENV)/bin/python

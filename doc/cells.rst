@@ -29,11 +29,17 @@ and flip, and have LEF views. Liberty and Verilog views are not written yet.
      - 12.90
      - 1.61
      - sg13g2_inv_1, 5.44
+   * - crest_inv_2
+     - Y = !A
+     - 4
+     - 12.90
+     - 1.99
+     - sg13g2_inv_2, 7.26
    * - crest_c2_1
      - Z = C(A, B), static
-     - 13
-     - 41.93
-     - 7.75
+     - 12
+     - 38.71
+     - 6.41
      - o21ai_1 with two nand2_1, 23.59
    * - crest_tap_1
      - guard stripes tied to the rails
@@ -84,10 +90,18 @@ internal nets that carry a text label are listed below.
      - A
      - Y
      -
+   * - crest_inv_2
+     - A
+     - Y
+     -
    * - crest_c2_1
      - A, B
      - Z
-     - zb, n1, n2, kn1, kn2, p1, p2, kp1, kp2
+     - zb
+
+Only zb carries a label, because it is the net that benches probe under a
+planted layout fault. The other internal nets keep their schematic names in the
+netlist that ``signoff extract`` writes, which a bench without a fault probes.
 
 3. crest_c2_1
 =============
@@ -123,58 +137,105 @@ listed below. Every length is 0.13 um.
      - 1.12
 
 The keepers are cut by the inputs during a transition, so they never fight the
-switching stacks. The layout holds every NMOS device to 0.60 um, because the B
-and Z gates run on poly buses under the NMOS Activ and the other gates clear
-them by one end cap and one poly space. The switching stacks are narrower than
-that, because an input edge couples into zb through the gate overlap of the
-switching device next to zb, and that overlap grows with the stack width. The
-sizes and the reason for them are given in doc/sizing.rst.
+switching stacks. The B and Z gates run on poly buses beside the rails and pass
+under the A poly bars in the gate-contact rows, and the A gates clear the buses.
+A single finger in this arrangement is therefore at most 0.615 um (NMOS) and
+1.445 um (PMOS) on a bus, and 0.64 um and 1.47 um clear of one (crest row,
+section 3). The switching stacks are narrower than that, because an input edge
+couples into zb through the gate overlap of the switching device next to zb,
+and that overlap grows with the stack width. The sizes and the reason for them
+are given in the crest_c2_1 sizing study.
 
 The A pin sits at the left edge on the second vertical track, next to the B
 pin, and reaches only from the NMOS to the PMOS gate-contact row. zb leaves its
 two diffusion columns on Metal1 straps, which are joined between the guard
 stripes and run from there to the output inverter gates. zb crosses the A poly
-bars but never runs over them. The A-to-zb wiring capacitance of the netlist
-that ``signoff extract`` writes is 0.24 fF, against 0.41 fF that it wrote for
-the first drawing, where the A pin ran between the
-two zb straps and zb ran over the A poly bars.
+bars but never runs over them. The strips start at x = 1.07 um, 0.20 um further
+right than in the contacted drawing, so that the guard contact at x = 1.44 um
+fits between the A pin and the first zb strap.
+
+The stack nodes n1, n2, p1 and p2 and the keeper nodes kn1, kn2, kp1 and kp2
+carry no contact. The stack nodes and kn2 and kp2 lie between two gates of one
+Activ range, 0.31 um apart. kn1 and kp1 join a keeper gate on the Z bus to an A
+gate that clears it, so their gates stand at the stepped pitch of 0.43 um. The
+table below gives the diffusion of each node, as the sum of the ad and as
+values on that node in the netlist that ``signoff extract`` writes, for the
+previous drawing with every node contacted (13 sites) and for this one (12
+sites).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 25
+
+   * - Node
+     - Contacted (um2)
+     - Uncontacted (um2)
+   * - n1, n2
+     - 0.114
+     - 0.054
+   * - p1, p2
+     - 0.230
+     - 0.108
+   * - kn2
+     - 0.228
+     - 0.108
+   * - kp2
+     - 0.513
+     - 0.243
+   * - kn1 (jogged)
+     - 0.242
+     - 0.209
+   * - kp1 (jogged)
+     - 0.527
+     - 0.434
+   * - zb
+     - 1.085
+     - 1.083
 
 The charge-sharing replay of benches/charge_sharing_c2.sp, with one crest_inv_1
 on Z, gives the worst figures below over the four corners, each at -40 C and
 125 C. Each figure is the worst over every held vector of its state, with two
-direct input swaps, at 50 ps edges.
+direct input swaps, at 50 ps edges. The previous drawing, with every node
+contacted, is given beside the present one, both from ``signoff run
+signoff/crest.toml``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 15 15 30
+   :widths: 34 10 14 14 28
 
    * - Figure
      - Limit
      - Worst
+     - Contacted
      - Where
    * - zb dip with Z held low (% of VDD)
      - 10
+     - 8.97
      - 8.91
      - slow_0p81V_m40C at -40 C
    * - zb bump with Z held high (% of VDD)
      - 10
+     - 8.46
      - 8.55
      - slow_0p81V_m40C at -40 C
    * - Z bump with Z held low (% of VDD)
      - 10
+     - 2.86
      - 2.84
      - slow_0p81V_m40C at -40 C
    * - Z dip with Z held high (% of VDD)
      - 10
+     - 2.75
      - 2.72
      - slow_0p81V_m40C at -40 C
 
-The zb figures are input edges at a held vector, coupled into zb through the
-gate overlap of the switching devices next to zb and through the input wiring.
-A stack node that an edge joins to zb adds at most 1.1 % of VDD, in the swap
-with Z held high whose whole glitch is 3.0 %, because the joining edge itself
-pushes zb the other way (doc/sizing.rst, section 5). The same replay checks that Z is still low at the end of the held-low
-interval and still high at the end of the held-high interval at every point.
+Halving the stack node diffusion moved the worst zb figures by less than 0.1 %
+of VDD, because they are input edges at a held vector, coupled into zb through
+the gate overlap of the switching devices next to zb and through the input
+wiring. A stack node that an edge joins to zb added at most 1.1 % of VDD in
+the split of the contacted drawing (crest_c2_1 sizing study, section 5). The
+same replay checks that Z is still low at the end of the held-low interval and
+still high at the end of the held-high interval at every point.
 
 The replay also prints, without a limit, the A-to-Z delay of the two setting
 edges and the worst glitch with the same vectors driven through two crest_inv_1
@@ -184,25 +245,36 @@ on each input. Both are listed below for each point.
 Point                      Z rise (ps)  Z fall (ps)  zb driven, low  zb driven, high
                                                      (% of VDD)      (% of VDD)
 =========================  ===========  ===========  ==============  ==============
-typ_1p20V_25C at -40 C     147          146          5.20            4.01
-typ_1p20V_25C at 125 C     159          151          4.82            4.06
-slow_1p08V_125C at -40 C   241          236          4.93            4.17
-slow_1p08V_125C at 125 C   245          232          4.65            4.13
-typ_0p90V_25C at -40 C     338          314          4.55            4.03
-typ_0p90V_25C at 125 C     297          268          4.37            4.17
-slow_0p81V_m40C at -40 C   803          706          4.05            3.69
-slow_0p81V_m40C at 125 C   579          502          4.21            3.86
+typ_1p20V_25C at -40 C     143          142          5.25            4.01
+typ_1p20V_25C at 125 C     155          147          4.88            4.10
+slow_1p08V_125C at -40 C   233          229          5.08            4.19
+slow_1p08V_125C at 125 C   237          225          4.81            4.19
+typ_0p90V_25C at -40 C     328          305          4.57            4.01
+typ_0p90V_25C at 125 C     288          261          4.43            4.24
+slow_0p81V_m40C at -40 C   776          685          4.04            3.63
+slow_0p81V_m40C at 125 C   560          487          4.25            3.85
 =========================  ===========  ===========  ==============  ==============
 
-At typ_1p20V_25C the driven figure is larger than the 50 ps one (5.20 % against
-4.49 % at -40 C). The driven A edges there take 28 ps falling and 32 ps rising
-from 20 % to 80 %, close to the 30 ps of the 50 ps ramp, so the edge time alone
-does not explain the difference. No run has separated its cause yet.
+The contacted drawing gave 147 ps and 146 ps at typ_1p20V_25C, -40 C, and
+803 ps and 706 ps at slow_0p81V_m40C, -40 C. At typ_1p20V_25C the driven figure
+is larger than the 50 ps one (5.25 % against 4.50 % at -40 C). The driven A
+edges there take 27 ps falling and 32 ps rising from 20 % to 80 %, close to the
+30 ps of the 50 ps ramp, so the edge time alone does not explain the
+difference. No run has separated its cause yet.
 
-4. Cells not drawn yet
+4. crest_inv_2
+==============
+
+crest_inv_2 is the inverter of drive 2. Each device is drawn as two fingers of
+the crest_inv_1 width (0.74 um NMOS, 1.12 um PMOS, 0.13 um long), which share
+the output column between them and the rail columns at the ends. One poly bar
+in each gate-contact row joins the two gates. The cell is as wide as
+crest_inv_1, four sites, because the guard contact already sets that width.
+
+5. Cells not drawn yet
 ======================
 
-crest_inv_2, crest_buf_1, crest_tie_1, crest_c2rn_1, crest_c2pd_1, crest_c3_1
+crest_buf_1, crest_tie_1, crest_c2rn_1, crest_c2pd_1, crest_c3_1
 and crest_c24_1 are not drawn yet and stand on signoff/pending. The rules that the second review
 set for crest_c2rn_1, crest_c2pd_1 and the bench of crest_c24_1 are in
 doc/design_review.rst, section 3.

@@ -239,9 +239,14 @@ requirements and the plan. The findings of that review are listed below.
        drawn illegally and with less node diffusion than a legal step.
      - serious
      - Gates at a stepped or jogged uncontacted node stand 0.43 um apart,
-       derived in crest/row.py.
-     - Not built yet. Comes with the stick format for stepped stacks
-       (signoff/pending, plan:review3:S1_stepped_pitch).
+       derived in crest/row.py. Each device's Activ runs Act.c past its gate
+       and the step stands Gat.d from the narrower gate.
+     - tests/test_layout.py: a stepped strip in both orders builds at
+       0.43 um, and placed at 0.42 um it is refused with Gat.d and Act.c
+       named, as is a jogged strip. signoff run, drc: the keeper nodes kn1
+       and kp1 of crest_c2_1 are jogged nodes at 0.43 um. The stepped-stack
+       fault copy comes with crest_c24_1 (signoff/pending,
+       plan:faults:c24_single_stepped_stack).
    * - S2
      - Measured over every held vector (signoff run, spec group, with the new
        testbench), the drawn crest_c2_1 read 11.48 % of VDD on zb at
@@ -268,7 +273,8 @@ requirements and the plan. The findings of that review are listed below.
      - serious
      - A cell that synthesis would not choose is instantiated through a named
        module with its own techmap rule.
-     - Not built yet. Comes with crest_inv_2 and the block (signoff/pending,
+     - Not built yet. crest_inv_2 is drawn; the named module comes with the
+       block (signoff/pending,
        plan:review3:S3_inv2_placed).
    * - S4
      - The fallback netlist path could never match the committed netlists

@@ -100,6 +100,17 @@ def test_widest_fingers_follow_bands():
     assert row.PMOS_MAX_WIDTH == 1.78
 
 
+def test_named_rows_follow_the_rules():
+    # hand values: bus 0.13 wide on the band edge, end cap 0.18, Gat.b 0.18
+    names = {name: value for name, (value, _) in row.STICK_NAMES.items()}
+    assert (names["nbus"], names["nbc"], names["n_on_bus"], names["n_off_bus"]) == (0.585, 0.67, 0.83, 1.01)
+    assert (names["pbus"], names["pbc"], names["p_on_bus"], names["p_off_bus"]) == (6.145, 6.06, 5.90, 5.72)
+    assert (names["gap"], names["pad"]) == (2.95, 0.13)
+    assert (row.CONTACTED_PITCH, row.UNCONTACTED_PITCH, row.STEPPED_PITCH) == (0.51, 0.31, 0.43)
+    assert row.BUSSED_MAX_WIDTH == {"nmos": 0.615, "pmos": 1.445}
+    assert row.CLEARED_MAX_WIDTH == {"nmos": 0.64, "pmos": 1.47}
+
+
 # ----------------------------------------------------------------------------
 # Stick parser
 # ----------------------------------------------------------------------------
@@ -108,9 +119,12 @@ def test_widest_fingers_follow_bands():
     ("stick_unknown_command.stick", "unknown command 'frob'"),
     ("stick_incomplete.stick", "end on a diffusion net"),
     ("stick_no_cell.stick", "no cell line"),
-    ("stick_twice.stick", "drawn twice"),
+    ("stick_twice.stick", "finger 2 of device mn differs from its first finger"),
+    ("stick_finger_unequal.stick", "finger 2 of device mn differs from its first finger"),
+    ("stick_finger_wrong_net.stick", "finger 2 of device mn joins Y and Z, its first finger VSS and Y"),
     ("stick_bad_coordinate.stick", "cannot be read"),
     ("stick_strip_short.stick", "takes X0 : ITEM"),
+    ("stick_at_garbled.stick", "coordinate 'ma\\+' cannot be read"),
 ])
 def test_stick_refused(name, message):
     with pytest.raises(stick.StickError, match=message):
@@ -124,9 +138,15 @@ def test_missing_stick_file():
 
 def test_stick_reads_devices_and_nets():
     parsed = stick.read(CASES / "stick_inv_good.stick")
-    devices = {device.name: device for device in parsed.devices}
+    devices = {name: fingers[0] for name, fingers in parsed.devices.items()}
     assert (devices["mn"].left, devices["mn"].gate, devices["mn"].right) == ("VSS", "A", "Y")
     assert devices["mp"].width == 1.12
+
+
+def test_stick_groups_fingers():
+    parsed = stick.read(CASES / "stick_inv2_fingers.stick")
+    assert [finger.finger for finger in parsed.devices["mn"]] == [1, 2]
+    assert [(finger.left, finger.right) for finger in parsed.devices["mn"]] == [("VSS", "Y"), ("Y", "VSS")]
 
 
 # ----------------------------------------------------------------------------
@@ -158,6 +178,12 @@ def test_device_mismatch_refused(name, message):
     ("stick_pin_short.stick", "free tracks"),
     ("stick_too_wide.stick", "leaves the band"),
     ("stick_unknown_name.stick", "unknown name 'mx'"),
+    ("stick_unknown_row.stick", "unknown name 'pgcc'"),
+    ("stick_unknown_anchor.stick", "unknown name 'n_of_bus'"),
+    ("stick_anchor_garbled.stick", "unknown name '1.0.1'"),
+    ("stick_width_in_strip.stick", "W, the cell width, is not known while the strips are placed"),
+    ("stick_uncontacted_end.stick", "uncontacted node Y must lie between two gates"),
+    ("stick_label_off_metal.stick", "label Y at \\(1.44, 2.95\\) stands on no Metal1"),
 ])
 def test_layout_refused(name, message):
     with pytest.raises(generate.LayoutError, match=message):
@@ -205,9 +231,20 @@ def texts(layout, cell):
     return {shape.text_string for shape in cell.shapes(index).each() if shape.is_text()}
 
 
-def test_c2_labels_every_probed_net():
+def test_c2_labels_zb_and_its_ports_only():
     layout, cell = cell_layout("crest_c2_1")
-    assert {"zb", "n1", "n2", "p1", "p2", "kn1", "kn2", "kp1", "kp2", "A", "B", "Z", "VDD", "VSS"} <= texts(layout, cell)
+    assert texts(layout, cell) == {"zb", "A", "B", "Z", "VDD", "VSS"}
+
+
+def test_c2_stack_nodes_are_uncontacted():
+    layout, cell = cell_layout("crest_c2_1")
+    diffusion = (db.Region(cell.begin_shapes_rec(layout.find_layer(*row.LAYERS["Activ"])))
+                 - db.Region(cell.begin_shapes_rec(layout.find_layer(*row.LAYERS["GatPoly"])))).merged()
+    contacts = db.Region(cell.begin_shapes_rec(layout.find_layer(*row.LAYERS["Cont"])))
+    band = db.Region(db.Box(0, round(row.NMOS.bottom * 1000), 10000, round(row.PMOS.top * 1000)))
+    pieces = [piece for piece in (diffusion & band).each()]
+    bare = [piece for piece in pieces if db.Region(piece).interacting(contacts).is_empty()]
+    assert len(bare) == 8, "n1, n2, kn1, kn2, p1, p2, kp1 and kp2 carry no contact"
 
 
 def test_c2_bands_hold():
@@ -300,6 +337,22 @@ def test_lef_antenna_areas_of_the_inverter():
     assert f"ANTENNADIFFAREA {round(0.34 * 0.74 + 0.34 * 1.12, 4)} LAYER Metal1" in text
 
 
+def test_lef_antenna_areas_of_the_two_finger_inverter():
+    # hand values: gate 0.13 x (1.48 + 2.24); the shared drain is 0.51 - 0.13 um
+    # of Activ between the two fingers of each device
+    subckt = read.read_subckt(ROOT / "cells" / "crest_inv_2.spice", "crest_inv_2")
+    text = lef.abstract(ROOT / "build" / "gds" / "crest_inv_2.gds", "crest_inv_2", subckt)
+    assert "ANTENNAGATEAREA 0.4836 LAYER Metal1" in text
+    assert f"ANTENNADIFFAREA {round(0.38 * 0.74 + 0.38 * 1.12, 4)} LAYER Metal1" in text
+
+
+def test_two_finger_inverter_has_four_gates():
+    layout, cell = cell_layout("crest_inv_2")
+    activ = db.Region(cell.begin_shapes_rec(layout.find_layer(*row.LAYERS["Activ"])))
+    poly = db.Region(cell.begin_shapes_rec(layout.find_layer(*row.LAYERS["GatPoly"])))
+    assert (activ & poly).merged().count() == 4
+
+
 @pytest.mark.parametrize("name, ok", [
     ("stick_poly_gap_ok.stick", True),        # 2.785 to 2.915 um, inside the 2.78 to 3.12 um gap
     ("stick_poly_gap_low.stick", False),      # bottom at 2.775 um
@@ -320,9 +373,133 @@ def test_stacked_gates_without_a_contact():
     assert crossing.height() == 600, "the first device's Activ must not widen the second gate"
 
 
-def test_stacked_gates_of_unequal_width_refused():
-    with pytest.raises(generate.LayoutError, match="share one Activ range"):
-        build("stick_stacked_unequal.stick")
+# ----------------------------------------------------------------------------
+# Stepped and jogged nodes, explicit placement
+# ----------------------------------------------------------------------------
+def region_of(layout, layer):
+    return layout.shapes[layer].merged()
+
+
+def crossing_height(layout, placed):
+    gate = layout.box(placed.x - placed.half, placed.bottom - 0.18, placed.x + placed.half, placed.top + 0.18)
+    return (region_of(layout, "Activ") & db.Region(gate)).bbox().height()
+
+
+@pytest.mark.parametrize("name, widths", [
+    ("stick_stacked_unequal.stick", (600, 500)),          # wider first
+    ("stick_stepped_narrow_first.stick", (500, 600)),     # narrower first
+])
+def test_stepped_node_takes_the_stepped_pitch(name, widths):
+    layout = build(name)
+    first, second = layout.placed["ma"], layout.placed["mb"]
+    assert round(second.x - first.x, 3) == row.STEPPED_PITCH == 0.43
+    assert (crossing_height(layout, first), crossing_height(layout, second)) == widths
+
+    # the step stands Gat.d from the narrower gate and Act.c from the wider one
+    narrow, wide = (first, second) if widths[0] < widths[1] else (second, first)
+    activ = region_of(layout, "Activ")
+    above = db.Region(layout.box(min(first.x, second.x), narrow.top, max(first.x, second.x), wide.top)) & activ
+    step = (above.bbox().left if wide is second else above.bbox().right) / 1000
+    assert round(abs(step - narrow.x), 3) == round(narrow.half + row.RULES["Gat.d"], 3)
+    assert round(abs(wide.x - step), 3) == round(wide.half + row.RULES["Act.c"], 3)
+
+
+@pytest.mark.parametrize("name, ok", [
+    ("stick_stepped_at_043.stick", True),
+    ("stick_stepped_at_042.stick", False),
+    ("stick_jog_at_043.stick", True),
+    ("stick_jog_at_042.stick", False),
+])
+def test_stepped_pitch_limit(name, ok):
+    if ok:
+        layout = build(name)
+        assert round(layout.placed["mb"].x - layout.placed["ma"].x, 3) == 0.43
+    else:
+        with pytest.raises(generate.LayoutError, match=r"0\.420 um apart across the stepped node mid, under 0\.430 um "
+                                                       r"\(half of each gate \+ Gat\.d \+ Act\.c\)"):
+            build(name)
+
+
+@pytest.mark.parametrize("name, ok, message", [
+    ("stick_stacked_at_031.stick", True, ""),
+    ("stick_stacked_at_030.stick", False, r"0\.300 um apart across the uncontacted node mid, under 0\.310 um \(half of each gate \+ Gat\.b\)"),
+    ("stick_contacted_at_0255.stick", True, ""),
+    ("stick_contacted_at_0250.stick", False, r"stands 0\.185 um from the contact of VSS, under 0\.190 um \(Cnt\.a / 2 \+ Cnt\.f\)"),
+])
+def test_placed_gate_keeps_its_pitch(name, ok, message):
+    builds_or_refuses(name, ok, message)
+
+
+@pytest.mark.parametrize("name", ["stick_jog_at_043.stick", "stick_jog_at_060.stick"])
+def test_jogged_node_bridges_its_common_range(name):
+    layout = build(name)
+    first, second = layout.placed["ma"], layout.placed["mb"]
+    gap = db.Region(layout.box(first.x + first.half, 0.5, second.x - second.half, 2.0)) & region_of(layout, "Activ")
+    assert gap.merged().count() == 1
+    assert (gap.bbox().bottom, gap.bbox().top) == (700, 1380)
+
+
+# ----------------------------------------------------------------------------
+# Cell width first
+# ----------------------------------------------------------------------------
+def test_width_in_guard_and_wire():
+    layout = checked("stick_width_in_guard_and_wire.stick")
+    assert layout.width == 1.92
+    contacts = region_of(layout, "Cont")
+    guard = layout.box(1.44 - 0.08, row.P_GUARD.centre - 0.08, 1.44 + 0.08, row.P_GUARD.centre + 0.08)
+    assert not (contacts & db.Region(guard)).is_empty()
+    stub = layout.box(1.00, row.GUARD_GAP.centre - 0.01, 1.16, row.GUARD_GAP.centre + 0.01)
+    assert (db.Region(stub) - region_of(layout, "Metal1")).is_empty()
+
+
+@pytest.mark.parametrize("name, ok", [
+    ("stick_width_edge_ok.stick", True),       # guard pad 0.110 um from the right edge
+    ("stick_width_edge_close.stick", False),   # 0.105 um
+])
+def test_metal_right_edge_keep(name, ok):
+    builds_or_refuses(name, ok, "Metal1 comes 0.105 um from the right edge, under 0.11 um")
+
+
+# ----------------------------------------------------------------------------
+# Fingers
+# ----------------------------------------------------------------------------
+INV2 = read.read_subckt(ROOT / "cells" / "crest_inv_2.spice", "crest_inv_2")
+
+
+def test_two_finger_inverter_matches_its_schematic():
+    parsed = stick.read(CASES / "stick_inv2_fingers.stick")
+    generate.check_devices(parsed, INV2)
+    layout = generate.CellLayout(parsed).build()
+    assert [round(layout.placed[name].x, 3) for name in ("mn", "mn.2")] == [0.705, 1.215]
+    assert layout.width == 1.92
+
+
+def test_finger_count_differs_from_schematic():
+    parsed = stick.read(CASES / "stick_inv2_three_fingers.stick")
+    with pytest.raises(generate.LayoutError, match="device mn is drawn with 3 fingers, the schematic has ng = 2 and m = 1"):
+        generate.check_devices(parsed, INV2)
+
+
+def test_one_finger_against_two_refused():
+    parsed = stick.read(CASES / "stick_inv_good.stick")
+    with pytest.raises(generate.LayoutError, match="device mn is drawn with 1 finger, the schematic has ng = 2"):
+        generate.check_devices(parsed, read.read_subckt(ROOT / "cells" / "crest_inv_2.spice", "crest_inv_2"))
+
+
+def test_finger_width_against_schematic(tmp_path):
+    netlist = tmp_path / "crest_inv_2.spice"
+    netlist.write_text(".subckt crest_inv_2 A Y VDD VSS\n"
+                       "Xmn Y A VSS VSS sg13_lv_nmos w=1.40u l=0.13u ng=2 m=1\n"
+                       "Xmp Y A VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2 m=1\n.ends\n")
+    parsed = stick.read(CASES / "stick_inv2_fingers.stick")
+    with pytest.raises(generate.LayoutError, match="mn is drawn 0.74/0.13 um a finger, the schematic has 1.4/0.13 um over 2 fingers"):
+        generate.check_devices(parsed, read.read_subckt(netlist, "crest_inv_2"))
+
+
+def test_label_on_an_unknown_net_refused():
+    parsed = stick.read(CASES / "stick_label_unknown_net.stick")
+    with pytest.raises(generate.LayoutError, match="label zb \\(line 12\\) names no internal net"):
+        generate.check_devices(parsed, INV)
 
 
 def test_strip_without_device_refused():

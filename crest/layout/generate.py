@@ -18,13 +18,10 @@ from crest.netlists import read as schematic
 
 R = row.RULES
 HALF_CONT = R["Cnt.a"] / 2
-COLUMN_HALF = HALF_CONT + R["Cnt.c"]              # Activ around a diffusion contact
-GATE_TO_COLUMN = round(HALF_CONT + R["Cnt.f"], 3)  # contact centre to gate edge
-CONTACT_PITCH = round(R["Cnt.a"] + R["Cnt.b"], 3)
-POLY_PAD = round(R["Cnt.a"] + 2 * R["Cnt.d"], 3)   # 0.30
-M1_PAD = round(R["Cnt.a"] + 2 * R["M1.c1"], 3)     # 0.26
-GUARD_PAD = (M1_PAD, 0.36)
-BAR_TO_PAD = R["M1.b"]                             # diffusion bar to the gate-contact row
+COLUMN_HALF = row.DIFFUSION_COLUMN / 2              # Activ around a diffusion contact
+GATE_TO_COLUMN = round(HALF_CONT + R["Cnt.f"], 3)    # contact centre to gate edge
+BAR_TO_PAD = R["M1.b"]                               # diffusion bar to the gate-contact row
+EPSILON = 1e-6
 
 
 class LayoutError(ValueError):
@@ -37,7 +34,17 @@ class Column:
     x: float
     contacted: bool
     kind: str
-    ranges: list = field(default_factory=list)     # y ranges of the devices beside it
+    left: "Placed" = None                        # fingers on each side
+    right: "Placed" = None
+    line: int = 0
+
+    @property
+    def ranges(self):
+        return [(finger.bottom, finger.top) for finger in (self.left, self.right) if finger is not None]
+
+    @property
+    def stepped(self):
+        return len(set(self.ranges)) > 1
 
 
 @dataclass
@@ -49,25 +56,33 @@ class Placed:
     left: Column = None
     right: Column = None
 
+    @property
+    def name(self):
+        return self.device.name if self.device.finger == 1 else f"{self.device.name}.{self.device.finger}"
+
+    @property
+    def half(self):
+        return self.device.length / 2
+
 
 def snap(value):
     return round(value * 1000) / 1000
 
 
-def outward(value, grid=0.005):
+def outward(value, grid=row.GRID):
     """Round a length up to the manufacturing grid."""
     return round(math.ceil(round(value / grid, 6)) * grid, 3)
 
 
-def device_span(device):
+def device_span(device, anchor):
     """Activ bottom and top of a device inside its band."""
     if device.kind == "nmos":
-        bottom = row.NMOS_ACTIV_BOTTOM if device.anchor is None else device.anchor
+        bottom = row.NMOS_ACTIV_BOTTOM if anchor is None else anchor
         top = snap(bottom + device.width)
         if bottom < row.NMOS_ACTIV_BOTTOM - 1e-9 or top > row.NMOS_ACTIV_TOP_MAX + 1e-9:
             raise LayoutError(f"NMOS {device.name} Activ {bottom}..{top} um leaves the band's {row.NMOS_ACTIV_BOTTOM}..{row.NMOS_ACTIV_TOP_MAX} um")
         return bottom, top
-    top = row.PMOS_ACTIV_TOP if device.anchor is None else device.anchor
+    top = row.PMOS_ACTIV_TOP if anchor is None else anchor
     bottom = snap(top - device.width)
     if bottom < row.PMOS_ACTIV_BOTTOM_MIN - 1e-9 or top > row.PMOS_ACTIV_TOP + 1e-9:
         raise LayoutError(f"PMOS {device.name} Activ {bottom}..{top} um leaves the band's {row.PMOS_ACTIV_BOTTOM_MIN}..{row.PMOS_ACTIV_TOP} um")
@@ -79,7 +94,7 @@ def device_span(device):
 # ----------------------------------------------------------------------------
 class Scope:
     def __init__(self):
-        self.names = {"ngc": row.NMOS_GATE_CONTACT, "pgc": row.PMOS_GATE_CONTACT, "H": row.ROW_HEIGHT}
+        self.names = {name: value for name, (value, _) in row.STICK_NAMES.items()}
 
     def value(self, text, where=""):
         terms = re.findall(r"[+-]?[^+-]+", text.replace(" ", ""))
@@ -97,9 +112,15 @@ class Scope:
                 total += sign * row.vertical_track(int(word[1:]))
             elif word in self.names:
                 total += sign * self.names[word]
+            elif word == "W":
+                raise LayoutError(f"{where}W, the cell width, is not known while the strips are placed")
             else:
                 raise LayoutError(f"{where}unknown name {word!r} in {text!r}")
         return snap(total)
+
+
+def uses_width(*texts):
+    return any(term.lstrip("+-") == "W" for text in texts for term in re.findall(r"[+-]?[^+-]+", text.replace(" ", "")))
 
 
 # ----------------------------------------------------------------------------
@@ -114,6 +135,7 @@ class CellLayout:
         self.shapes = {name: db.Region() for name in row.LAYERS}
         self.texts = []                       # (layer, text, x, y)
         self.pins = []                        # (net, box)
+        self.labels = []                      # (net, x, y, line)
         self.width = 0.0
         self.where = f"{stick.source}: "
 
@@ -134,77 +156,117 @@ class CellLayout:
     # ------------------------------------------------------------------------
     def place_strips(self):
         for strip in self.stick.strips:
-            x = self.value(strip.x0, strip.line)
-            previous, extra, pending = None, 0.0, None
-            for item in strip.items:
-                if item[0] == "space":
-                    extra += item[1]
-                elif item[0] == "break":
-                    pending = "break"
-                elif item[0] == "net":
-                    _, net, contacted = item
-                    if previous is None:
-                        x = x + extra
-                    elif pending == "break":
-                        x = snap(x + 2 * COLUMN_HALF + R["Act.b"] + extra)
-                    else:
-                        step = GATE_TO_COLUMN + previous.device.length / 2 if contacted else (R["Gat.b"] / 2 + previous.device.length / 2)
-                        x = snap(previous.x + step + extra)
-                    column = Column(net, x, contacted, strip.kind)
-                    if previous is not None and pending != "break":
-                        previous.right = column
-                        column.ranges.append((previous.bottom, previous.top))
-                    self.columns.append(column)
-                    previous, extra, pending = column, 0.0, None
-                    continue
+            self.place_strip(strip)
+        for placed in self.placed.values():
+            if placed.right is None:
+                raise LayoutError(f"{self.where}device {placed.name} has no right-hand diffusion")
+            self.scope.names[placed.name + ".right"] = placed.right.x
+        for column in self.columns:
+            if not column.contacted and (column.left is None or column.right is None):
+                raise LayoutError(f"{self.stick.source}:{column.line}: the uncontacted node {column.net} must lie between two gates")
+
+    def place_strip(self, strip):
+        where = f"{self.stick.source}:{strip.line}: "
+        previous, extra, at, pending = None, 0.0, None, None
+        for item in strip.items:
+            if item[0] == "space":
+                extra += item[1]
+            elif item[0] == "at":
+                at = self.value(item[1], strip.line)
+            elif item[0] == "break":
+                pending = "break"
+            elif item[0] == "net":
+                _, net, contacted = item
+                column = Column(net, 0.0, contacted, strip.kind, line=strip.line)
+                if previous is None:
+                    least = self.value(strip.x0, strip.line)
+                elif pending == "break":
+                    least = snap(previous.x + 2 * COLUMN_HALF + R["Act.b"])
+                elif contacted:
+                    least = snap(previous.x + previous.half + GATE_TO_COLUMN)
                 else:
-                    device = item[1]
-                    if device.name in self.placed:
-                        raise LayoutError(f"{self.where}device {device.name} is drawn twice")
-                    column = previous
-                    step = (GATE_TO_COLUMN if column.contacted else R["Gat.b"] / 2) + device.length / 2
-                    gate_x = snap(column.x + step + extra)
-                    try:
-                        bottom, top = device_span(device)
-                    except LayoutError as error:
-                        raise LayoutError(f"{self.stick.source}:{device.line}: {error}") from None
-                    placed = Placed(device, gate_x, bottom, top, left=column)
-                    column.ranges.append((bottom, top))
-                    self.placed[device.name] = placed
-                    self.scope.names[device.name] = gate_x
-                    self.scope.names[device.name + ".left"] = column.x
-                    previous, extra = placed, 0.0
-                    continue
-            for placed in self.placed.values():
-                if placed.right is None:
-                    raise LayoutError(f"{self.where}device {placed.device.name} has no right-hand diffusion")
-                self.scope.names[placed.device.name + ".right"] = placed.right.x
+                    # an uncontacted node takes its place from the gate after it
+                    column.x = snap(previous.x + previous.half + row.GAPS["uncontacted"][0] / 2)
+                    least = None
+                if least is not None:
+                    reason = "Act.b" if pending == "break" else "Cnt.f" if previous is not None else "the strip's start"
+                    column.x = self.settle(least, extra, at, lambda x: (
+                        f"{where}column {net} at x = {x:.3f} um comes before x = {least:.3f} um ({reason})"))
+                    extra, at = 0.0, None
+                if previous is not None and pending != "break":
+                    previous.right, column.left = column, previous
+                self.columns.append(column)
+                previous, pending = column, None
+            else:
+                device = item[1]
+                column = previous
+                anchor = None if device.anchor is None else self.value(device.anchor, device.line)
+                try:
+                    bottom, top = device_span(device, anchor)
+                except LayoutError as error:
+                    raise LayoutError(f"{self.stick.source}:{device.line}: {error}") from None
+                placed = Placed(device, 0.0, bottom, top, left=column)
+                column.right = placed
+                if column.contacted or column.left is None:
+                    least = snap(column.x + GATE_TO_COLUMN + placed.half)
+                    refuse = lambda x: (f"{where}gate {placed.name} at x = {x:.3f} um stands {x - placed.half - column.x:.3f} um "
+                                        f"from the contact of {column.net}, under {GATE_TO_COLUMN:.3f} um (Cnt.a / 2 + Cnt.f)")
+                else:
+                    other = column.left
+                    kind = "stepped" if column.stepped else "uncontacted"
+                    gap, names = row.GAPS[kind]
+                    least = snap(other.x + other.half + gap + placed.half)
+                    refuse = lambda x: (f"{where}gates {other.name} and {placed.name} stand {x - other.x:.3f} um apart across "
+                                        f"the {kind} node {column.net}, under {least - other.x:.3f} um (half of each gate + {names})")
+                placed.x = self.settle(least, extra, at, refuse)
+                if not column.contacted and column.left is not None:
+                    other = column.left
+                    column.x = snap((other.x + other.half + placed.x - placed.half) / 2)
+                extra, at = 0.0, None
+                self.placed[placed.name] = placed
+                self.scope.names[placed.name] = placed.x
+                self.scope.names[placed.name + ".left"] = column.x
+                previous = placed
+
+    @staticmethod
+    def settle(least, extra, at, refuse):
+        """The x of the next item: the least by rule plus any space, or where the stick places it."""
+        if at is None:
+            return snap(least + extra)
+        if at < least - EPSILON:
+            raise LayoutError(refuse(at))
+        return snap(at + extra)
 
     def draw_strips(self):
         for placed in self.placed.values():
-            device = placed.device
-            half = device.length / 2
-
-            # Act.c holds at a contacted column; a shared uncontacted node
-            # ends at its centre, or the box would run over the next gate
-            left, right = placed.left.x, placed.right.x
-            if placed.left.contacted:
-                left = min(left, snap(placed.x - half - R["Act.c"]))
-            if placed.right.contacted:
-                right = max(right, snap(placed.x + half + R["Act.c"]))
+            left = self.reach(placed, placed.left, -1)
+            right = self.reach(placed, placed.right, +1)
             self.add("Activ", left, placed.bottom, right, placed.top)
-            self.add("GatPoly", placed.x - half, snap(placed.bottom - R["Gat.c"]), placed.x + half, snap(placed.top + R["Gat.c"]))
+            self.add("GatPoly", placed.x - placed.half, snap(placed.bottom - R["Gat.c"]),
+                     placed.x + placed.half, snap(placed.top + R["Gat.c"]))
         for column in self.columns:
-            bottom = max(low for low, _ in column.ranges)
-            top = min(high for _, high in column.ranges)
+            ranges = column.ranges
+            bottom = max(low for low, _ in ranges)
+            top = min(high for _, high in ranges)
             if top - bottom < R["Act.a"] - 1e-9:
                 raise LayoutError(f"{self.where}column {column.net} at x = {column.x} has no common Activ")
             if not column.contacted:
-                if len(set(column.ranges)) > 1:
-                    raise LayoutError(f"{self.where}devices beside the uncontacted node {column.net} must share one Activ range")
+                if column.stepped:
+                    self.add("Activ", column.left.x + column.left.half, bottom, column.right.x - column.right.half, top)
                 continue
             self.add("Activ", column.x - COLUMN_HALF, bottom, column.x + COLUMN_HALF, top)
             self.diffusion_contacts(column, bottom, top)
+
+    @staticmethod
+    def reach(placed, column, side):
+        """How far a finger's own Activ runs towards a column: past the contact, to a
+        plain node's centre, or Act.c past the gate at a stepped node."""
+        edge = snap(placed.x + side * (placed.half + R["Act.c"]))
+        if column.contacted:
+            return min(column.x, edge) if side < 0 else max(column.x, edge)
+        if column.stepped:
+            return edge
+        return column.x
 
     def diffusion_contacts(self, column, bottom, top):
         low, high = bottom + R["Cnt.c"], top - R["Cnt.c"]
@@ -212,13 +274,13 @@ class CellLayout:
             high = min(high, row.NMOS_GATE_CONTACT - HALF_CONT - R["M1.c1"] - BAR_TO_PAD - R["M1.c1"])
         else:
             low = max(low, row.PMOS_GATE_CONTACT + HALF_CONT + R["M1.c1"] + BAR_TO_PAD + R["M1.c1"])
-        count = int((high - low + R["Cnt.b"]) / CONTACT_PITCH + 1e-6)
+        count = int((high - low + R["Cnt.b"]) / row.CONTACT_PITCH + 1e-6)
         if count < 1:
             raise LayoutError(f"{self.where}column {column.net} at x = {column.x} has no room for a contact")
         span = count * R["Cnt.a"] + (count - 1) * R["Cnt.b"]
         start = snap((low + high - span) / 2)
         for index in range(count):
-            y = snap(start + index * CONTACT_PITCH)
+            y = snap(start + index * row.CONTACT_PITCH)
             self.add("Cont", column.x - HALF_CONT, y, column.x + HALF_CONT, snap(y + R["Cnt.a"]))
         bar_bottom, bar_top = snap(start - R["M1.c1"]), snap(start + span + R["M1.c1"])
         half = R["M1.a"] / 2
@@ -237,20 +299,74 @@ class CellLayout:
         self.add("Metal1", column.x - half, bar_bottom, column.x + half, bar_top)
 
     # ------------------------------------------------------------------------
-    # Routing
+    # Routing, drawn in two passes: first all that does not name W, then,
+    # once the cell is sized, all that does
     # ------------------------------------------------------------------------
-    def draw_gates(self):
+    def route(self, late):
+        source = self.stick.source
         for name, target, line in self.stick.gates:
-            if name not in self.placed:
-                raise LayoutError(f"{self.stick.source}:{line}: gate of unknown device {name}")
-            placed, y = self.placed[name], self.value(target, line)
-            half = placed.device.length / 2
-            if y >= placed.top:
-                self.add("GatPoly", placed.x - half, placed.top, placed.x + half, max(y, placed.top + R["Gat.c"]))
-            elif y <= placed.bottom:
-                self.add("GatPoly", placed.x - half, min(y, placed.bottom - R["Gat.c"]), placed.x + half, placed.bottom)
-            else:
-                raise LayoutError(f"{self.stick.source}:{line}: gate of {name} extended to y = {y}, inside its own Activ")
+            if uses_width(target) != late:
+                continue
+            fingers = [placed for placed in self.placed.values() if placed.device.name == name]
+            if not fingers:
+                raise LayoutError(f"{source}:{line}: gate of unknown device {name}")
+            y = self.value(target, line)
+            for placed in fingers:
+                self.extend_gate(placed, y, line)
+
+        for wire in self.stick.wires:
+            if uses_width(*[text for point in wire.points for text in point]) == late:
+                self.path("GatPoly" if wire.layer == "poly" else "Metal1", wire)
+
+        for net, xtext, ytext, line in self.stick.contacts:
+            if uses_width(xtext, ytext) != late:
+                continue
+            x, y = self.value(xtext, line), self.value(ytext, line)
+            self.add("Cont", x - HALF_CONT, y - HALF_CONT, x + HALF_CONT, y + HALF_CONT)
+            self.add("GatPoly", x - row.POLY_PAD / 2, y - row.POLY_PAD / 2, x + row.POLY_PAD / 2, y + row.POLY_PAD / 2)
+            self.add("Metal1", x - row.M1_PAD / 2, y - row.M1_PAD / 2, x + row.M1_PAD / 2, y + row.M1_PAD / 2)
+
+        for net, xtext, y1text, y2text, width, line in self.stick.pins:
+            if uses_width(xtext, y1text, y2text) != late:
+                continue
+            x = self.value(xtext, line)
+            bottom, top = sorted((self.value(y1text, line), self.value(y2text, line)))
+            try:
+                row.check_pin(width, bottom, top, x)
+            except ValueError as error:
+                raise LayoutError(f"{source}:{line}: pin {net}: {error}") from None
+            self.add("Metal1", x - width / 2, bottom, x + width / 2, top)
+            self.add("Metal1.pin", x - width / 2, bottom, x + width / 2, top)
+            self.pins.append((net, (x - width / 2, bottom, x + width / 2, top)))
+            self.texts.append(("Metal1.text", net, x, snap((bottom + top) / 2)))
+
+        for net, xtext, ytext, line in self.stick.labels:
+            if uses_width(xtext, ytext) == late:
+                self.labels.append((net, self.value(xtext, line), self.value(ytext, line), line))
+
+        for which, xtext, line in self.stick.guards:
+            if uses_width(xtext) == late:
+                bands = {"guard": (row.P_GUARD, row.N_GUARD), "pguard": (row.P_GUARD,), "nguard": (row.N_GUARD,)}[which]
+                for band in bands:
+                    self.guard_contact(self.value(xtext, line), band)
+        for xtext, line in self.stick.ties:
+            if uses_width(xtext) != late:
+                continue
+            x = self.value(xtext, line)
+            for band in (row.P_GUARD, row.N_GUARD):
+                self.guard_contact(x, band)
+            half = row.M1_PAD / 2
+            self.add("Metal1", x - half, 0.0, x + half, row.P_GUARD.centre)
+            self.add("Metal1", x - half, row.N_GUARD.centre, x + half, row.ROW_HEIGHT)
+
+    def extend_gate(self, placed, y, line):
+        half = placed.half
+        if y >= placed.top:
+            self.add("GatPoly", placed.x - half, placed.top, placed.x + half, max(y, placed.top + R["Gat.c"]))
+        elif y <= placed.bottom:
+            self.add("GatPoly", placed.x - half, min(y, placed.bottom - R["Gat.c"]), placed.x + half, placed.bottom)
+        else:
+            raise LayoutError(f"{self.stick.source}:{line}: gate of {placed.name} extended to y = {y}, inside its own Activ")
 
     def path(self, layer, wire):
         points = [(self.value(x, wire.line), self.value(y, wire.line)) for x, y in wire.points]
@@ -260,48 +376,11 @@ class CellLayout:
                 raise LayoutError(f"{self.stick.source}:{wire.line}: {wire.layer} segment is not Manhattan")
             self.add(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
 
-    def draw_wires(self):
-        for wire in self.stick.wires:
-            self.path("GatPoly" if wire.layer == "poly" else "Metal1", wire)
-        for net, xtext, ytext, line in self.stick.contacts:
-            x, y = self.value(xtext, line), self.value(ytext, line)
-            self.add("Cont", x - HALF_CONT, y - HALF_CONT, x + HALF_CONT, y + HALF_CONT)
-            self.add("GatPoly", x - POLY_PAD / 2, y - POLY_PAD / 2, x + POLY_PAD / 2, y + POLY_PAD / 2)
-            self.add("Metal1", x - M1_PAD / 2, y - M1_PAD / 2, x + M1_PAD / 2, y + M1_PAD / 2)
-
-    def draw_pins(self):
-        for net, xtext, y1text, y2text, width, line in self.stick.pins:
-            x = self.value(xtext, line)
-            bottom, top = sorted((self.value(y1text, line), self.value(y2text, line)))
-            try:
-                row.check_pin(width, bottom, top, x)
-            except ValueError as error:
-                raise LayoutError(f"{self.stick.source}:{line}: pin {net}: {error}") from None
-            self.add("Metal1", x - width / 2, bottom, x + width / 2, top)
-            self.add("Metal1.pin", x - width / 2, bottom, x + width / 2, top)
-            self.pins.append((net, (x - width / 2, bottom, x + width / 2, top)))
-            self.texts.append(("Metal1.text", net, x, snap((bottom + top) / 2)))
-        for net, xtext, ytext, line in self.stick.labels:
-            self.texts.append(("Metal1.text", net, self.value(xtext, line), self.value(ytext, line)))
-
-    def draw_guards(self):
-        for which, xtext, line in self.stick.guards:
-            x = self.value(xtext, line)
-            bands = {"guard": (row.P_GUARD, row.N_GUARD), "pguard": (row.P_GUARD,), "nguard": (row.N_GUARD,)}[which]
-            for band in bands:
-                self.guard_contact(x, band)
-        for xtext, line in self.stick.ties:
-            x = self.value(xtext, line)
-            for band in (row.P_GUARD, row.N_GUARD):
-                self.guard_contact(x, band)
-            half = M1_PAD / 2
-            self.add("Metal1", x - half, 0.0, x + half, row.P_GUARD.centre)
-            self.add("Metal1", x - half, row.N_GUARD.centre, x + half, row.ROW_HEIGHT)
-
     def guard_contact(self, x, band):
         y = band.centre
+        width, height = row.GUARD_PAD
         self.add("Cont", x - HALF_CONT, y - HALF_CONT, x + HALF_CONT, y + HALF_CONT)
-        self.add("Metal1", x - GUARD_PAD[0] / 2, y - GUARD_PAD[1] / 2, x + GUARD_PAD[0] / 2, y + GUARD_PAD[1] / 2)
+        self.add("Metal1", x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
     # ------------------------------------------------------------------------
     # Row furniture
@@ -310,16 +389,32 @@ class CellLayout:
         extent = 0.0
         for layer, keep in row.EDGE_KEEP.items():
             region = self.shapes[layer]
-            if region.is_empty():
-                continue
-            bbox = region.bbox()
-            extent = max(extent, bbox.right / 1000 + keep)
-            if bbox.left / 1000 < keep - 1e-9:
-                raise LayoutError(f"{self.where}{layer} comes {bbox.left / 1000:.3f} um from the left edge, under {keep} um")
+            if not region.is_empty():
+                extent = max(extent, region.bbox().right / 1000 + keep)
         sites = max(row.sites_for(extent), self.stick.sites)
         self.width = snap(sites * row.SITE_WIDTH)
         self.scope.names["W"] = self.width
         return sites
+
+    def check_edges(self):
+        for layer, keep in row.EDGE_KEEP.items():
+            region = self.shapes[layer]
+            if region.is_empty():
+                continue
+            bbox = region.bbox()
+            left, right = bbox.left / 1000, snap(self.width - bbox.right / 1000)
+            if left < keep - 1e-9:
+                raise LayoutError(f"{self.where}{layer} comes {left:.3f} um from the left edge, under {keep} um")
+            if right < keep - 1e-9:
+                raise LayoutError(f"{self.where}{layer} comes {right:.3f} um from the right edge, under {keep} um")
+
+    def check_labels(self):
+        metal = self.shapes["Metal1"]
+        for net, x, y, line in self.labels:
+            spot = db.Region(self.box(x - 0.001, y - 0.001, x + 0.001, y + 0.001))
+            if (metal & spot).is_empty():
+                raise LayoutError(f"{self.stick.source}:{line}: label {net} at ({x}, {y}) stands on no Metal1")
+            self.texts.append(("Metal1.text", net, x, y))
 
     def draw_row(self):
         width, height = self.width, row.ROW_HEIGHT
@@ -374,14 +469,14 @@ class CellLayout:
     def build(self):
         self.place_strips()
         self.draw_strips()
-        self.draw_gates()
-        self.draw_wires()
-        self.check_poly()
-        self.draw_pins()
-        self.draw_guards()
+        self.route(late=False)
         self.size_cell()
+        self.route(late=True)
+        self.check_edges()
+        self.check_poly()
         self.draw_row()
         self.check_guards()
+        self.check_labels()
         return self
 
     # ------------------------------------------------------------------------
@@ -389,7 +484,7 @@ class CellLayout:
     # ------------------------------------------------------------------------
     def write_gds(self, path):
         layout = db.Layout()
-        layout.dbu = 0.001
+        layout.dbu = row.DBU
         cell = layout.create_cell(self.stick.cell)
         for name, region in self.shapes.items():
             if region.is_empty():
@@ -415,21 +510,27 @@ MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 def check_devices(stick, subckt):
     """Refuse a stick whose devices differ from the schematic's; net names compare as SPICE's do, in any case."""
     problems = []
-    drawn = {device.name.lower(): device for device in stick.devices}
+    drawn = {name.lower(): fingers for name, fingers in stick.devices.items()}
     wanted = {device.name.lower(): device for device in subckt.devices}
     for name in sorted(set(wanted) - set(drawn)):
         problems.append(f"device {name} of the schematic is not drawn")
     for name in sorted(set(drawn) - set(wanted)):
         problems.append(f"device {name} is drawn but not in the schematic")
     for name in sorted(set(drawn) & set(wanted)):
-        mine, theirs = drawn[name], wanted[name]
+        fingers, theirs = drawn[name], wanted[name]
+        mine = fingers[0]
         kind = MODELS.get(theirs.model)
         if kind != mine.kind:
             problems.append(f"device {name} is drawn as {mine.kind}, the schematic has {theirs.model}")
-        if theirs.ng != 1:
-            problems.append(f"device {name} has ng = {theirs.ng} in the schematic; sticks draw one finger a device")
-        elif abs(mine.width - theirs.w * theirs.m) > 1e-6 or abs(mine.length - theirs.l) > 1e-6:
-            problems.append(f"device {name} is drawn {mine.width}/{mine.length} um, the schematic has {theirs.w}/{theirs.l} um")
+        count = theirs.ng * theirs.m
+        if len(fingers) != count:
+            problems.append(f"device {name} is drawn with {len(fingers)} finger{'s' if len(fingers) > 1 else ''}, "
+                            f"the schematic has ng = {theirs.ng} and m = {theirs.m}")
+        elif abs(mine.width * theirs.ng - theirs.w) > 1e-6 or abs(mine.length - theirs.l) > 1e-6:
+            each = "" if count == 1 else " a finger"
+            over = "" if theirs.ng == 1 else f" over {theirs.ng} fingers"
+            problems.append(f"device {name} is drawn {mine.width}/{mine.length} um{each}, "
+                            f"the schematic has {theirs.w}/{theirs.l} um{over}")
         if mine.gate.upper() != theirs.g.upper():
             problems.append(f"device {name} gate is {mine.gate}, the schematic has {theirs.g}")
         if sorted((mine.left.upper(), mine.right.upper())) != sorted((theirs.d.upper(), theirs.s.upper())):
@@ -437,6 +538,12 @@ def check_devices(stick, subckt):
         bulk = "VSS" if mine.kind == "nmos" else "VDD"
         if theirs.b.upper() != bulk:
             problems.append(f"device {name} bulk is {theirs.b}, the row ties it to {bulk}")
+
+    ports = {port.upper() for port in subckt.ports}
+    inner = {net.upper() for device in subckt.devices for net in (device.d, device.g, device.s)} - ports
+    for net, _, _, line in stick.labels:
+        if net.upper() not in inner:
+            problems.append(f"label {net} (line {line}) names no internal net of the schematic")
     if problems:
         raise LayoutError(f"{stick.source}: differs from the schematic:\n  " + "\n  ".join(problems))
 

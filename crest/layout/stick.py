@@ -21,18 +21,25 @@ A stick holds one command a line; '#' starts a comment.
 
 Strip items are diffusion nets and devices, alternating. A device is
 NAME/GATE/W or NAME/GATE/W/L in um, with @Y to set its Activ edge nearer
-the rail (NMOS bottom, PMOS top). '|' breaks the Activ, '+D' adds D um
-before the next item, and a net written as '~net' has no contact.
+the rail (NMOS bottom, PMOS top). A name written again in a strip is a
+further finger of the same device, and the width written is that of one
+finger. '|' breaks the Activ, '+D' adds D um before the next item, '=X' places the next
+item (a gate or a column centre) at X, and a net written as '~net' has no
+contact.
 
-Coordinates are sums and differences of numbers and names: a device
-(its gate), DEVICE.left and DEVICE.right (its diffusion columns), tK (the
-horizontal track K), vK (the vertical track K), ngc and pgc (the gate
-contact rows), and W (the cell width).
+Coordinates are sums and differences of numbers and names: a device (its
+first gate), DEVICE.K (its finger K), DEVICE.left and DEVICE.right (the
+diffusion columns of its first finger), tK (the horizontal track K), vK
+(the vertical track K), W (the cell width), and the row coordinates of
+crest.row.STICK_NAMES (ngc, pgc, nbus, pbus, nbc, pbc, n_on_bus, n_off_bus,
+p_on_bus, p_off_bus, gap, pad, H).
 """
 
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from crest import row
 
 
 class StickError(ValueError):
@@ -44,19 +51,20 @@ class Device:
     name: str
     kind: str          # nmos or pmos
     gate: str
-    width: float
+    width: float          # of one finger
     length: float
-    anchor: float = None  # Activ edge nearer the rail: NMOS bottom, PMOS top
+    anchor: str = None    # Activ edge nearer the rail: NMOS bottom, PMOS top
     left: str = ""
     right: str = ""
     line: int = 0
+    finger: int = 1
 
 
 @dataclass
 class Strip:
     kind: str
     x0: str
-    items: list        # ("net", name, contacted) | ("device", Device) | ("break",) | ("space", um)
+    items: list        # ("net", name, contacted) | ("device", Device) | ("break",) | ("space", um) | ("at", x)
     line: int
 
 
@@ -84,8 +92,16 @@ class Stick:
     source: str = ""
 
     @property
-    def devices(self):
+    def fingers(self):
         return [item[1] for strip in self.strips for item in strip.items if item[0] == "device"]
+
+    @property
+    def devices(self):
+        """Fingers grouped by device name, in the order first drawn."""
+        grouped = {}
+        for finger in self.fingers:
+            grouped.setdefault(finger.name, []).append(finger)
+        return grouped
 
 
 NAME = r"[A-Za-z_][A-Za-z0-9_]*"
@@ -137,18 +153,20 @@ def _strip_items(kind, words, source, line):
             expect_net = True
         elif word.startswith("+"):
             items.append(("space", _number(word[1:], source, line, "space")))
+        elif word.startswith("="):
+            items.append(("at", _expression(word[1:], source, line)))
         elif "/" in word:
             if expect_net:
                 _error(source, line, f"device {word} must follow a diffusion net")
             anchor = None
             if "@" in word:
                 word, at = word.split("@", 1)
-                anchor = _number(at, source, line, "anchor")
+                anchor = _expression(at, source, line)
             parts = word.split("/")
             if len(parts) not in (3, 4) or not re.fullmatch(NAME, parts[0]) or not re.fullmatch(NAME, parts[1]):
                 _error(source, line, f"device {word!r} is not NAME/GATE/W[/L]")
             width = _number(parts[2], source, line, "width")
-            length = _number(parts[3], source, line, "length") if len(parts) == 4 else 0.13
+            length = _number(parts[3], source, line, "length") if len(parts) == 4 else row.GATE_LENGTH
             if width <= 0 or length <= 0:
                 _error(source, line, f"device {parts[0]} has a size of zero or less")
             items.append(("device", Device(parts[0], kind, parts[1], width, length, anchor, line=line)))
@@ -221,7 +239,7 @@ def parse(text, source="<stick>"):
             points = [_point(word, source, number) for word in args[split + 1:]]
             if len(points) < 2:
                 _error(source, number, f"{command} needs two points at least")
-            default = 0.13 if command == "poly" else 0.16
+            default = row.POLY_WIDTH if command == "poly" else row.M1_WIDTH
             stick.wires.append(Wire(command, head[0], options.get("w", default), points, number))
         elif command == "pc":
             if len(args) != 2:
@@ -232,7 +250,7 @@ def parse(text, source="<stick>"):
             if len(rest) != 4 or set(options) - {"w"}:
                 _error(source, number, "pin takes NET X Y1 Y2 [w=W]")
             stick.pins.append((rest[0], _expression(rest[1], source, number), _expression(rest[2], source, number),
-                               _expression(rest[3], source, number), options.get("w", 0.21), number))
+                               _expression(rest[3], source, number), options.get("w", row.PIN_MIN_WIDTH), number))
         elif command == "label":
             if len(args) != 2:
                 _error(source, number, "label takes NET X,Y")
@@ -250,10 +268,16 @@ def parse(text, source="<stick>"):
 
     if not stick.cell:
         raise StickError(f"{source}: no cell line")
-    names = [device.name for device in stick.devices]
-    for name in names:
-        if names.count(name) > 1:
-            raise StickError(f"{source}: device {name} is drawn twice")
+    for name, fingers in stick.devices.items():
+        first = fingers[0]
+        for number, finger in enumerate(fingers, 1):
+            finger.finger = number
+            same = (finger.kind, finger.gate, finger.width, finger.length, finger.anchor)
+            if same != (first.kind, first.gate, first.width, first.length, first.anchor):
+                _error(source, finger.line, f"finger {number} of device {name} differs from its first finger in kind, gate, size or anchor")
+            if {finger.left, finger.right} != {first.left, first.right}:
+                _error(source, finger.line, f"finger {number} of device {name} joins {finger.left} and {finger.right}, "
+                       f"its first finger {first.left} and {first.right}")
     return stick
 
 

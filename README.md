@@ -20,7 +20,7 @@ The schematic netlists are written by one of two paths from the same cell source
 | hdl21 | a Python 3.12 or 3.11 is found on PATH, or named by `HDL21_PYTHON=...`, and build/venv-hdl21 can be built with it | hdl21 and ihp-hdl21 7.0.0 |
 | fallback | no such Python is found, or the install fails | klayout.db |
 
-Both paths write through the same klayout.db SPICE writer, so they give the same bytes, and signoff's rebuilt check holds cells/*.spice to build/netlists/*.spice on either. A run prints the path it took (`netlists: 6 cells to build/netlists by the hdl21 path ...`), and build/netlists/path.txt keeps it. When the fallback is taken, the line before that one gives the reason. `make NETLIST_PATH=fallback` forces the fallback, and `make NETLIST_PATH=hdl21` stops rather than fall back. A failed hdl21 install is not retried until build/venv-hdl21 is removed.
+Both paths write through the same klayout.db SPICE writer, so they give the same bytes, and signoff's rebuilt check holds cells/*.spice to build/netlists/*.spice on either. A run prints the path it took (`netlists: 7 cells to build/netlists by the hdl21 path ...`), and build/netlists/path.txt keeps it. When the fallback is taken, the line before that one gives the reason. `make NETLIST_PATH=fallback` forces the fallback, and `make NETLIST_PATH=hdl21` stops rather than fall back. A failed hdl21 install is not retried until build/venv-hdl21 is removed.
 
 CI runs `bash .ci/run`, which installs the system packages it uses and then calls `make test` on the hdl21 path. There the tests also compare the two paths with each other.
 
@@ -61,7 +61,8 @@ The first release holds the cells below. The ones that are not drawn yet stand o
 | Cell | Function | Sites | State |
 |---|---|---|---|
 | crest_inv_1 | Y = !A | 4 | drawn |
+| crest_inv_2 | Y = !A, two fingers a device | 4 | drawn |
 | crest_tap_1 | guard stripes tied to the rails | 1 | drawn |
 | crest_fill_1, crest_fill_2, crest_fill_4 | fill with guard contacts | 1, 2, 4 | drawn |
-| crest_c2_1 | static Muller C2 | 13 | drawn |
-| crest_inv_2, crest_buf_1, crest_tie_1, crest_c2rn_1, crest_c2pd_1, crest_c3_1, crest_c24_1 | | | not drawn |
+| crest_c2_1 | static Muller C2 | 12 | drawn |
+| crest_buf_1, crest_tie_1, crest_c2rn_1, crest_c2pd_1, crest_c3_1, crest_c24_1 | | | not drawn |
