@@ -15,12 +15,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from crest.netlists import read
-from crest.row import KIT, NMOS_MAX_WIDTH, PMOS_MAX_WIDTH
+from crest.row import BUSSED_MAX_WIDTH, CLEARED_MAX_WIDTH, GATE_LENGTH, KIT
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "charge_sharing_c2.sp"
 WORKERS = os.cpu_count() or 1
-LENGTH = 0.13
 
 # -----------------------------------------------------------------------------
 #  Targets and limit, % of VDD
@@ -97,25 +96,34 @@ def schematic_devices(path=ROOT / "cells" / "crest_c2_1.spice"):
                  for device in subckt.devices)
 
 
-def inverter_widths(path=ROOT / "cells" / "crest_inv_1.spice"):
+def inverter_sizes(path=ROOT / "cells" / "crest_inv_1.spice"):
+    """(width, fingers) of the NMOS and the PMOS of the drawn inverter."""
     try:
         subckt = read.read_subckt(path, "crest_inv_1")
     except ValueError as error:
         raise SizingError(str(error)) from None
-    widths = {device.name: device.w for device in subckt.devices}
-    return widths["mn"], widths["mp"]
+    sizes = {device.name: (device.w, device.ng) for device in subckt.devices}
+    return sizes["mn"], sizes["mp"]
 
 
 C2_DEVICES = schematic_devices()
 
-# Widest single finger that the drawn C2 row arrangement holds, by role. NMOS
-# gates clear the B and Z poly buses, PMOS gates clear the buses and the A bar.
-DRAWABLE = {"wns": 0.60, "wnk": 0.60, "wnz": 0.60, "wps": 1.45, "wpk": 1.45, "wpz": 1.45}
+# Widest single finger that the drawn C2 row holds, by role. Every stack and
+# keeper holds a B or Z gate, which sits on its bus and passes under the A bar,
+# so those roles take the lesser of the two limits. The output inverter's gates
+# clear a bus and reach the gate-contact row.
+DRAWABLE = {
+    "wns": min(BUSSED_MAX_WIDTH["nmos"], CLEARED_MAX_WIDTH["nmos"]),
+    "wnk": min(BUSSED_MAX_WIDTH["nmos"], CLEARED_MAX_WIDTH["nmos"]),
+    "wps": min(BUSSED_MAX_WIDTH["pmos"], CLEARED_MAX_WIDTH["pmos"]),
+    "wpk": min(BUSSED_MAX_WIDTH["pmos"], CLEARED_MAX_WIDTH["pmos"]),
+    "wnz": CLEARED_MAX_WIDTH["nmos"],
+    "wpz": CLEARED_MAX_WIDTH["pmos"],
+}
 
 
 def fingers(name, width):
-    limit = NMOS_MAX_WIDTH if name.startswith("mn") else PMOS_MAX_WIDTH
-    return math.ceil(round(width / limit, 6))
+    return math.ceil(round(width / DRAWABLE[role(name)], 6))
 
 
 # -----------------------------------------------------------------------------
@@ -175,20 +183,22 @@ def candidate(name):
 # -----------------------------------------------------------------------------
 #  Wrapper subcircuits
 # -----------------------------------------------------------------------------
-INVERTER_WIDTHS = inverter_widths()
+INVERTER_SIZES = inverter_sizes()
 
 
-def device(name, nodes, width):
+def device(name, nodes, width, count):
     kind = "nmos" if name.startswith("mn") else "pmos"
-    return f"X{name} {nodes} sg13_lv_{kind} w={width:g}u l={LENGTH:g}u ng={fingers(name, width)} m=1"
+    return f"X{name} {nodes} sg13_lv_{kind} w={width:g}u l={GATE_LENGTH:g}u ng={count} m=1"
 
 
 def subcircuits(sizes, injection=""):
     lines = [".subckt crest_c2_1 A B Z VDD VSS"]
-    lines += [device(name, nodes, getattr(sizes, size)) for name, nodes, size in C2_DEVICES]
+    for name, nodes, size in C2_DEVICES:
+        width = getattr(sizes, size)
+        lines.append(device(name, nodes, width, fingers(name, width)))
     lines += [injection] if injection else []
     lines += [".ends", "", ".subckt crest_inv_1 A Y VDD VSS"]
-    lines += [device("mn", "Y A VSS VSS", INVERTER_WIDTHS[0]), device("mp", "Y A VDD VDD", INVERTER_WIDTHS[1])]
+    lines += [device("mn", "Y A VSS VSS", *INVERTER_SIZES[0]), device("mp", "Y A VDD VDD", *INVERTER_SIZES[1])]
     lines += [".ends"]
     return "\n".join(lines)
 

@@ -38,10 +38,28 @@ mnz, mpz                   Z zb VSS, Z zb VDD      WNZ, WPZ
 =========================  ======================  =====
 
 The layout sets the widest devices. The B and Z gates run on poly buses beside
-each rail, and the A gates on a poly bar in the gate-contact row, so every
-other gate must clear a bus by one end cap and one poly space. That holds every
-NMOS device to 0.60 um and every PMOS device to 1.45 um in a single finger. The
-keepers cannot grow past that without a second finger and a wider cell.
+each rail and pass under the A poly bar in the gate-contact row. A gate on its
+bus starts one end cap from the bus and ends one poly space and one end cap
+short of the bar. An A gate or an output inverter gate clears the bus by one
+end cap and one poly space and reaches the gate-contact row. Each stack and
+keeper holds a B or Z gate and therefore takes the narrower limit. The widest
+single finger of each size is listed below.
+
+==========  =========  =========
+Size        NMOS (um)  PMOS (um)
+==========  =========  =========
+WNS, WPS    0.615      1.445
+WNK, WPK    0.615      1.445
+WNZ, WPZ    0.64       1.47
+==========  =========  =========
+
+A wider device runs in the sweep as two fingers of the same total width, and
+the cell would have to grow to draw it. The stack limits take the B gate at its
+own bus edge, so that a stack node between a B gate and an A gate jogs and its
+gates stand 0.43 um apart. crest_c2_1 instead draws each stack with both gates
+at the A gate's edge, so that the stack node has one Activ range and the
+0.31 um pitch. That holds a stack gate to 0.435 um (NMOS) and 1.265 um (PMOS),
+which the chosen 0.30 um and 0.60 um meet.
 
 2. Testbench
 ============
@@ -94,15 +112,19 @@ ss 1.08 V and ss 0.81 V at -40 and 125 C. The targets are 9 % of VDD on zb and
 Widths are in um, and the total is the sum over the eighteen devices. The
 worst figure of each candidate over the ten points is listed below with the
 point where it occurred, and the delay is the slower of the two setting edges.
-keeper_n_wide cannot be drawn on this row and is kept for comparison. Every
-candidate held its state at every point, and every set vector switched it.
+keeper_p, stack_small_wide and keeper_n_wide cannot be drawn in single
+fingers (section 1) and are kept for comparison. In the kit's model a device of
+two fingers carries about half the drain diffusion of a single finger, so
+these three also take less capacitance on zb and the keeper nodes than their
+widths suggest. Every candidate held its state at every point, and every set
+vector switched it.
 
 =================  ====  ====  ====  ====  ====  ====  =====  =====  =====  ====  =====  ================
 Candidate          WNS   WPS   WNK   WPK   WNZ   WPZ   Drawn  Total  zb     Z     Delay  Verdict
                                                               width  (%)    (%)   (ps)
 =================  ====  ====  ====  ====  ====  ====  =====  =====  =====  ====  =====  ================
 first              0.60  0.90  0.60  1.35  0.60  1.12  yes    15.52  10.36  3.74  609    fails limit
-keeper_p           0.60  0.90  0.60  1.45  0.60  1.12  yes    15.92  10.20  3.82  621    fails limit
+keeper_p           0.60  0.90  0.60  1.45  0.60  1.12  no     15.92  10.43  3.77  592    fails limit
 inverter_p         0.60  0.90  0.60  1.35  0.60  1.45  yes    15.85  10.21  3.70  629    fails limit
 keeper_small       0.60  0.90  0.45  0.90  0.60  1.12  yes    13.12  11.33  3.21  523    fails limit
 inverter_small     0.60  0.90  0.60  1.35  0.45  0.75  yes    15.00  10.82  4.33  648    fails limit
@@ -111,11 +133,11 @@ stack_p            0.60  0.60  0.60  1.35  0.60  1.12  yes    14.32  9.33   3.54
 stack_narrow       0.45  0.60  0.60  1.35  0.60  1.12  yes    13.72  8.94   3.44  759    within limit
 stack_n040         0.40  0.60  0.60  1.35  0.60  1.12  yes    13.52  8.81   3.43  753    within limit
 stack_n035         0.35  0.60  0.60  1.35  0.60  1.12  yes    13.32  8.67   3.41  795    within limit
-stack_n030         0.30  0.60  0.60  1.35  0.60  1.12  yes    13.12  8.54   3.40  889    within limit
+stack_n030         0.30  0.60  0.60  1.35  0.60  1.12  yes    13.12  8.54   3.40  888    within limit
 stack_square       0.45  0.45  0.60  1.35  0.60  1.12  yes    13.12  8.33   3.30  932    within limit
 stack_small        0.30  0.45  0.60  1.35  0.60  1.12  yes    12.52  7.90   3.23  906    within limit
-stack_small_wide   0.30  0.45  0.60  1.45  0.60  1.45  yes    13.25  7.70   3.27  960    within limit
-keeper_n_wide      0.60  0.90  0.90  1.35  0.74  1.12  no     16.86  9.98   3.70  643    within limit
+stack_small_wide   0.30  0.45  0.60  1.45  0.60  1.45  no     13.25  7.81   3.21  910    within limit
+keeper_n_wide      0.60  0.90  0.90  1.35  0.74  1.12  no     16.86  10.27  3.73  619    fails limit
 =================  ====  ====  ====  ====  ====  ====  =====  =====  =====  ====  =====  ================
 
 Every worst figure falls at ss, 0.81 V, -40 C, where the keepers are weakest.
@@ -123,10 +145,10 @@ The knob that moves the zb glitch is the width of the switching stacks. An
 edge at a held vector couples zb through the gate overlap of the switching
 device next to zb, and that overlap scales with the stack width while the rest
 of zb's capacitance does not. Wider keepers or a wider inverter move the
-figure by 0.2 % of VDD at most, and narrower keepers make it worse. Every
-step down in stack width costs delay, because the same stack must then move zb
-on its own. No candidate meets the 3 % Z target on the schematic, so the sweep
-picks none by itself.
+figure by 0.15 % of VDD at most, either way, and narrower keepers make it
+worse. Every step down in stack width costs delay, because the same stack must
+then move zb on its own. No candidate meets the 3 % Z target on the schematic,
+so the sweep picks none by itself.
 
 4. Extracted cell
 =================
@@ -137,7 +159,7 @@ target were therefore drawn and extracted. Each was run at slow_0p81V_m40C,
 -40 C, by ``signoff sim signoff/crest.toml charge_sharing_c2 --corner
 slow_0p81V_m40C --at temp=-40`` on a copy of the tree whose stick and netlist
 carried the widths below, with the A pin and zb routing of the drawn cell
-(doc/cells.rst, section 3). The figures are listed below.
+(crest cells, section 3). The figures are listed below.
 
 ==========  ==========  ==========  ==========  ==========
 WNS (um)    WPS (um)    zb (%)      Z (%)       Delay (ps)
@@ -288,10 +310,12 @@ run.
 8. Runs
 =======
 
-The table of section 3 was made by the first command below, with 150 runs in 26 minutes 45 seconds on 8 workers, while other runs shared the cores. The
-table of section 6 was made by the second, with 400 runs in 48 seconds, and the check of section
-6 by the third, in 24 seconds. Section 5 comes from the fourth, ``make split``,
-which extracts the drawn cell first, with four runs in about 2 minutes.
+The table of section 3 was made by ``make sizing``, which runs the first command
+below, with 150 runs in 51 minutes 30 seconds on 8 workers, while other work
+shared the cores for part of that time. The table of section 6 was made by the
+second, with 400 runs in 48 seconds, and the check of section 6 by the third,
+in 24 seconds. Section 5 comes from the fourth, ``make split``, which extracts
+the drawn cell first, with four runs in about 2 minutes.
 
 .. code-block:: sh
 

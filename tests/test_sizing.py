@@ -2,14 +2,15 @@
 #  tests/test_sizing.py    log parser and verdicts of the C2 sizing sweep
 # =============================================================================
 
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
 from crest.sizing import (BENCH_NAMES, FIGURES, JOIN_NAMES, JOINS, LIMIT_PCT, PRESETS, STATE_CHECKS, TARGET_Z_PCT,
                           TARGET_ZB_PCT, Point, Sizes, SizingError, agree, candidate, check_divider, check_temperature,
-                          extracted_cells, fastest, first_flip, flipped, grade, main, parse_log, schematic_devices,
-                          split_parts, state_faults, summarise, worst)
+                          extracted_cells, fastest, fingers, first_flip, flipped, grade, main, parse_log,
+                          schematic_devices, split_parts, state_faults, subcircuits, summarise, worst)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -219,6 +220,50 @@ def test_schematic_without_a_role_is_refused(tmp_path):
     netlist.write_text(".subckt crest_c2_1 A B Z VDD VSS\nXmq1 Z A VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1\n.ends\n")
     with pytest.raises(SizingError, match="no sizing role"):
         schematic_devices(netlist)
+
+
+# -----------------------------------------------------------------------------
+#  Single fingers of the drawn row
+# -----------------------------------------------------------------------------
+LIMITS = [
+    ("wns", "mna1", 0.615, 0.62),
+    ("wps", "mpb2", 1.445, 1.45),
+    ("wnk", "mnkz1", 0.615, 0.62),
+    ("wpk", "mpka", 1.445, 1.45),
+    ("wnz", "mnz", 0.64, 0.645),
+    ("wpz", "mpz", 1.47, 1.475),
+]
+
+
+@pytest.mark.parametrize("size, name, limit, past", LIMITS)
+def test_drawable_either_side_of_limit(size, name, limit, past):
+    base = candidate("stack_n030")
+    assert replace(base, **{size: limit}).drawable()
+    assert not replace(base, **{size: past}).drawable()
+
+
+@pytest.mark.parametrize("size, name, limit, past", LIMITS)
+def test_fingers_either_side_of_limit(size, name, limit, past):
+    assert fingers(name, limit) == 1
+    assert fingers(name, past) == 2
+
+
+def netlist_line(text, name):
+    return next(line for line in text.splitlines() if line.startswith(f"X{name} "))
+
+
+def test_wide_keeper_and_output_take_two_fingers_in_the_wrapper():
+    text = subcircuits(candidate("keeper_n_wide"))
+    for name in ("mnkz1", "mnka", "mnkz2", "mnkb", "mnz"):
+        assert " ng=2 " in netlist_line(text, name)
+    for name in ("mna1", "mpkz1", "mpz"):
+        assert " ng=1 " in netlist_line(text, name)
+
+
+def test_load_inverter_keeps_its_drawn_fingers():
+    text = subcircuits(candidate("keeper_n_wide")).split(".subckt crest_inv_1")[1]
+    assert "w=0.74u l=0.13u ng=1 " in netlist_line(text, "mn")
+    assert "w=1.12u l=0.13u ng=1 " in netlist_line(text, "mp")
 
 
 # -----------------------------------------------------------------------------
