@@ -179,31 +179,37 @@ extracted figures of the narrowed stacks lie 0.35 % to 0.55 % of VDD above the
 schematic figures of the same widths in section 3, and their delays lie below.
 
 The drawn cell was then run by ``signoff run signoff/crest.toml`` at every
-corner, at -40 C and 125 C. The worst figures before the change (first
-drawing, 0.60 um and 0.90 um stacks) and after it are listed below, both with
-the testbench of section 2. The figures before come from ``signoff run
-signoff/crest.toml --only spec`` on the first drawing with that testbench.
+corner, at -40 C and 125 C. The worst figures of three drawings are listed
+below, all with the testbench of section 2. The first drawing has 0.60 um and
+0.90 um stacks. The second has the chosen sizes with every stack and keeper
+node contacted. The present one leaves those nodes uncontacted (crest cells,
+section 3). The first drawing's figures come from ``signoff run
+signoff/crest.toml --only spec`` with that testbench, the others from
+``signoff run signoff/crest.toml``.
 
-=========================  =========  =========  =========  =========
-Point                      zb before  zb after   Z before   Z after
-                           (%)        (%)        (%)        (%)
-=========================  =========  =========  =========  =========
-typ_1p20V_25C at -40 C     5.83       4.49       1.33       1.13
-typ_1p20V_25C at 125 C     5.81       4.44       1.48       1.28
-slow_1p08V_125C at -40 C   7.34       5.67       1.79       1.56
-slow_1p08V_125C at 125 C   7.10       5.53       1.84       1.61
-typ_0p90V_25C at -40 C     8.35       6.47       2.31       2.02
-typ_0p90V_25C at 125 C     7.62       5.95       2.15       1.89
-slow_0p81V_m40C at -40 C   11.48      8.91       3.15       2.84
-slow_0p81V_m40C at 125 C   10.04      7.84       2.85       2.56
-=========================  =========  =========  =========  =========
+=========================  ======  ======  ======  ======  ======  ======
+Point                      zb      zb      zb      Z       Z       Z
+                           first   second  now     first   second  now
+                           (%)     (%)     (%)     (%)     (%)     (%)
+=========================  ======  ======  ======  ======  ======  ======
+typ_1p20V_25C at -40 C     5.83    4.49    4.50    1.33    1.13    1.16
+typ_1p20V_25C at 125 C     5.81    4.44    4.46    1.48    1.28    1.30
+slow_1p08V_125C at -40 C   7.34    5.67    5.67    1.79    1.56    1.61
+slow_1p08V_125C at 125 C   7.10    5.53    5.55    1.84    1.61    1.65
+typ_0p90V_25C at -40 C     8.35    6.47    6.47    2.31    2.02    2.05
+typ_0p90V_25C at 125 C     7.62    5.95    5.96    2.15    1.89    1.93
+slow_0p81V_m40C at -40 C   11.48   8.91    8.97    3.15    2.84    2.86
+slow_0p81V_m40C at 125 C   10.04   7.84    7.87    2.85    2.56    2.54
+=========================  ======  ======  ======  ======  ======  ======
 
 Each figure is the worse of the Z-low and Z-high rows. The change moved the A
 pin out from between the two zb straps and took zb off the A poly bars, which
 cut the A-to-zb wiring capacitance from 0.41 fF to 0.24 fF, and narrowed the
 switching stacks. At the worst point the layout change alone lowered the zb
-figure from 11.48 % to 10.37 %, and the stacks took it to 8.91 %. The extracted
-cell meets both targets at every point.
+figure from 11.48 % to 10.37 %, and the stacks took it to 8.91 %. Leaving the
+stack nodes uncontacted moved no figure by more than 0.06 % of VDD, because the
+worst figures are coupling (section 5). The extracted cell meets both targets
+at every point.
 
 5. Coupling and charge sharing
 ==============================
@@ -215,41 +221,48 @@ zb, and opens 10 ps before that edge. What is left of a glitch is coupling,
 and the difference is charge sharing. The windows below are the vectors that
 join a node.
 
-=========================  ========  ==========  ===========
-Window                     Glitch    Coupling    Charge
-                           (%)       (%)         sharing (%)
-=========================  ========  ==========  ===========
-dip1, n1, 30 to 40 ns      0.02      0.00        0.02
-dip2, n2, 70 to 80 ns      0.02      0.28        -0.26
-dip_swap, n1, 80 to 90     0.15      0.30        -0.14
-dip_swap, n2, 90 to 100    2.11      1.62        0.48
-dip_lead, n1, 100 to 110   7.68      7.83        -0.15
-dip_lead, n2, 110 to 120   8.91      9.08        -0.17
-bump1, p1, 150 to 160      0.04      0.00        0.04
-bump2, p2, 190 to 200      0.05      0.29        -0.24
-bump_swap, p1, 200 to 210  0.80      0.32        0.48
-bump_swap, p2, 210 to 220  2.98      1.85        1.13
-bump_lead, p1, 220 to 230  7.22      7.40        -0.19
-bump_lead, p2, 230 to 240  8.55      8.76        -0.21
-=========================  ========  ==========  ===========
+=========================  ========  ==========  ===========  ===========
+Window                     Glitch    Coupling    Charge       Charge
+                           (%)       (%)         sharing (%)  sharing,
+                                                              contacted
+                                                              (%)
+=========================  ========  ==========  ===========  ===========
+dip1, n1, 30 to 40 ns      0.01      0.00        0.01         0.02
+dip2, n2, 70 to 80 ns      0.01      0.01        0.00         -0.26
+dip_swap, n1, 80 to 90     0.03      0.05        -0.02        -0.14
+dip_swap, n2, 90 to 100    1.90      1.57        0.33         0.48
+dip_lead, n1, 100 to 110   7.86      7.87        -0.01        -0.15
+dip_lead, n2, 110 to 120   8.97      8.97        -0.01        -0.17
+bump1, p1, 150 to 160      0.03      0.00        0.03         0.04
+bump2, p2, 190 to 200      0.03      0.02        0.01         -0.24
+bump_swap, p1, 200 to 210  0.27      0.06        0.21         0.48
+bump_swap, p2, 210 to 220  2.75      1.93        0.82         1.13
+bump_lead, p1, 220 to 230  7.16      7.18        -0.01        -0.19
+bump_lead, p2, 230 to 240  8.46      8.48        -0.02        -0.21
+=========================  ========  ==========  ===========  ===========
 
 A negative charge-sharing part means the preset node left zb further from its
 rail. The lead windows open with the leading edge of the other input, which
 joins nothing, so their figures are that edge's coupling.
 
-The worst glitch of the cell, 8.91 % at the A fall of dip2 with B low, joins
-no stack node at all and reads the same in both runs, so it is coupling alone.
+The split was run on the present drawing, with uncontacted stack nodes. The
+last column is the same split on the drawing with contacted nodes, before the
+redraw. The worst glitch of the cell, 8.97 % at the A fall of dip2 with B low,
+joins no stack node at all and reads the same in both runs, so it is coupling
+alone.
 The A fall turns mna1 off and mpa1 on, and both gate overlaps pull zb down
 before the keepers can answer. An edge that joins a discharged node couples zb
 towards the overshoot side at the same time, so the charge that the node takes
 is hidden in the overshoot. It shows only in the swaps, where the other input
-moves the opposite way, and adds at most 1.13 % there.
+moves the opposite way, and adds at most 0.82 % there, against 1.13 % with
+contacted nodes.
 
 The coupling part was checked a second way. The small-signal gain from A to zb
 at 100 GHz, where the keepers cannot answer, is the capacitive divider that an
-instant A edge sees. It is 12.26 % with A high and 14.19 % with A low, so the
-8.91 % of the 50 ps edge lies between half the lesser and the greater, as it
-must, and has the sense of the edge.
+instant A edge sees. It is 11.71 % with A high and 14.07 % with A low (12.26 %
+and 14.19 % with contacted nodes), so the 8.97 % of the 50 ps edge lies
+between half the lesser and the greater, as it must, and has the sense of the
+edge.
 
 6. Critical charge
 ==================
@@ -302,8 +315,9 @@ WPZ             1.12
 ====  ========  ========
 
 They meet the zb and Z targets at every point on the extracted cell, with
-8.91 % and 2.84 % as the worst figures. They cost delay: the slower edge at
-ss, 0.81 V, -40 C takes 803 ps on the extracted cell. Energy and input
+8.97 % and 2.86 % as the worst figures. They cost delay: the slower edge at
+ss, 0.81 V, -40 C takes 776 ps on the extracted cell (803 ps with contacted
+stack nodes). Energy and input
 capacitance were not part of this study, and the sf and fs processes were not
 run.
 
