@@ -24,8 +24,7 @@ NAME/GATE/W or NAME/GATE/W/L in um, with @Y to set its Activ edge nearer
 the rail (NMOS bottom, PMOS top). A name written again in a strip is a
 further finger of the same device, and the width written is that of one
 finger. '|' breaks the Activ, '+D' adds D um before the next item, '=X' places the next
-item (a gate or a column centre) at X, and a net written as '~net' has no
-contact.
+gate or contacted column at X, and a net written as '~net' has no contact.
 
 Coordinates are sums and differences of numbers and names: a device (its
 first gate), DEVICE.K (its finger K), DEVICE.left and DEVICE.right (the
