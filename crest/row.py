@@ -126,7 +126,7 @@ CONTACT_PITCH = round(RULES["Cnt.a"] + RULES["Cnt.b"], 3)                 # 0.34
 # differ in Activ range (a step or a jog) holds Act.c past the wider gate and
 # Gat.d from the narrower one, so it is wider than a plain stacked node.
 GAPS = {
-    "contacted":   (round(2 * RULES["Cnt.f"] + RULES["Cnt.a"], 3), "Cnt.f"),     # 0.38
+    "contacted":   (round(2 * RULES["Cnt.f"] + RULES["Cnt.a"], 3), "2 Cnt.f + Cnt.a"),  # 0.38
     "uncontacted": (RULES["Gat.b"], "Gat.b"),                                   # 0.18
     "stepped":     (round(RULES["Gat.d"] + RULES["Act.c"], 3), "Gat.d + Act.c"),  # 0.30
 }

@@ -101,9 +101,9 @@ def text():
         "between two gates, as listed below.",
         "",
         table(("Node", "Pitch (um)", "Rules"), [
-            ("contacted", um(row.CONTACTED_PITCH), "Gat.a + 2 Cnt.f + Cnt.a"),
-            ("uncontacted, one Activ range", um(row.UNCONTACTED_PITCH), "Gat.a + Gat.b"),
-            ("uncontacted, stepped or jogged", um(row.STEPPED_PITCH), "Gat.a + Gat.d + Act.c"),
+            ("contacted", um(row.CONTACTED_PITCH), f"Gat.a + {row.GAPS['contacted'][1]}"),
+            ("uncontacted, one Activ range", um(row.UNCONTACTED_PITCH), f"Gat.a + {row.GAPS['uncontacted'][1]}"),
+            ("uncontacted, stepped or jogged", um(row.STEPPED_PITCH), f"Gat.a + {row.GAPS['stepped'][1]}"),
         ]),
         "",
         "An uncontacted node holds only the diffusion between its gates, which keeps the charge",

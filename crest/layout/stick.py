@@ -30,8 +30,7 @@ Coordinates are sums and differences of numbers and names: a device (its
 first gate), DEVICE.K (its finger K), DEVICE.left and DEVICE.right (the
 diffusion columns of its first finger), tK (the horizontal track K), vK
 (the vertical track K), W (the cell width), and the row coordinates of
-crest.row.STICK_NAMES (ngc, pgc, nbus, pbus, nbc, pbc, n_on_bus, n_off_bus,
-p_on_bus, p_off_bus, gap, pad, H).
+crest.row.STICK_NAMES, such as ngc, nbus and n_off_bus.
 """
 
 import re
