@@ -262,11 +262,14 @@ def check_pin(width, bottom, top, x):
     return spanned
 
 
-def check_guard_pad():
-    width, height = GUARD_PAD
-    if width * height < RULES["M1.d"] - 1e-9 or height > min(P_GUARD.height, N_GUARD.height) + 1e-9:
-        raise ValueError(f"guard pad {width} x {height} um breaks M1.d or leaves its stripe")
-    return GUARD_PAD
+def check_guard_pad(pad=GUARD_PAD):
+    """Refuse a guard pad under the Metal1 area rule or taller than its stripe."""
+    width, height = pad
+    if width * height < RULES["M1.d"] - 1e-9:
+        raise ValueError(f"guard pad {width} x {height} um is {width * height:.4f} um2, under M1.d {RULES['M1.d']} um2")
+    if height > min(P_GUARD.height, N_GUARD.height) + 1e-9:
+        raise ValueError(f"guard pad {width} x {height} um is taller than its stripe")
+    return pad
 
 
 check_bands()

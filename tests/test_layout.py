@@ -100,6 +100,22 @@ def test_widest_fingers_follow_bands():
     assert row.PMOS_MAX_WIDTH == 1.78
 
 
+@pytest.mark.parametrize("pad, message", [
+    ((0.26, 0.36), ""),                    # the row's own pad
+    ((0.26, 0.35), ""),                    # 0.091 um2
+    ((0.26, 0.34), "under M1.d"),          # 0.0884 um2
+    ((0.26, 0.365), "taller than its stripe"),
+    ((0.25, 0.36), ""),                    # 0.090 um2, on the limit
+    ((0.245, 0.36), "under M1.d"),         # 0.0882 um2
+])
+def test_guard_pad_limits(pad, message):
+    if not message:
+        assert row.check_guard_pad(pad) == pad
+    else:
+        with pytest.raises(ValueError, match=message):
+            row.check_guard_pad(pad)
+
+
 def test_named_rows_follow_the_rules():
     # hand values: bus 0.13 wide on the band edge, end cap 0.18, Gat.b 0.18
     names = {name: value for name, (value, _) in row.STICK_NAMES.items()}
