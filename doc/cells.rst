@@ -159,9 +159,10 @@ carry no contact. The stack nodes and kn2 and kp2 lie between two gates of one
 Activ range, 0.31 um apart. kn1 and kp1 join a keeper gate on the Z bus to an A
 gate that clears it, so their gates stand at the stepped pitch of 0.43 um. The
 table below gives the diffusion of each node, as the sum of the ad and as
-values on that node in the netlist that ``signoff extract`` writes, for the
-previous drawing with every node contacted (13 sites) and for this one (12
-sites).
+values on that node in the extracted netlist, for the previous drawing with
+every node contacted (13 sites, from the pex check of ``signoff run``) and for
+this one (12 sites, from ``signoff extract``, which gives the same values as
+that check).
 
 .. list-table::
    :header-rows: 1
