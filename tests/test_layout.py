@@ -2,6 +2,7 @@
 #  tests/test_layout.py    row numbers, stick parser, generator and LEF
 # =============================================================================
 import os
+import re
 from pathlib import Path
 
 import klayout.db as db
@@ -18,6 +19,11 @@ INV = read.read_subckt(ROOT / "cells" / "crest_inv_1.spice", "crest_inv_1")
 
 def build(name):
     return generate.CellLayout(stick.read(CASES / name)).build()
+
+
+def at(name, line, message):
+    """A refusal that names the case file and its line."""
+    return re.escape(f"{name}:{line}: ") + message
 
 
 def builds_or_refuses(name, ok, message):
@@ -130,21 +136,40 @@ def test_named_rows_follow_the_rules():
 # ----------------------------------------------------------------------------
 # Stick parser
 # ----------------------------------------------------------------------------
-@pytest.mark.parametrize("name, message", [
-    ("stick_garbled.stick", "unknown command 'gaurd'"),
-    ("stick_unknown_command.stick", "unknown command 'frob'"),
-    ("stick_incomplete.stick", "end on a diffusion net"),
-    ("stick_no_cell.stick", "no cell line"),
-    ("stick_twice.stick", "finger 2 of device mn differs from its first finger"),
-    ("stick_finger_unequal.stick", "finger 2 of device mn differs from its first finger"),
-    ("stick_finger_wrong_net.stick", "finger 2 of device mn joins Y and Z, its first finger VSS and Y"),
-    ("stick_bad_coordinate.stick", "cannot be read"),
-    ("stick_strip_short.stick", "takes X0 : ITEM"),
-    ("stick_at_garbled.stick", "coordinate 'ma\\+' cannot be read"),
+@pytest.mark.parametrize("name, line, message", [
+    ("stick_garbled.stick", 12, "unknown command 'gaurd'"),
+    ("stick_unknown_command.stick", 13, "unknown command 'frob'"),
+    ("stick_incomplete.stick", 4, "a strip must end on a diffusion net"),
+    ("stick_no_cell.stick", 11, "no cell line"),
+    ("stick_twice.stick", 5, "finger 2 of device mn differs from its first finger"),
+    ("stick_finger_unequal.stick", 4, "finger 2 of device mn differs from its first finger"),
+    ("stick_finger_other_gate.stick", 4, "finger 2 of device mn differs from its first finger"),
+    ("stick_finger_other_anchor.stick", 4, "finger 2 of device mn differs from its first finger"),
+    ("stick_finger_wrong_net.stick", 4, "finger 2 of device mn joins Y and Z, its first finger VSS and Y"),
+    ("stick_bad_coordinate.stick", 8, "coordinate 'mn-' cannot be read"),
+    ("stick_strip_short.stick", 3, "nmos takes X0 : ITEM"),
+    ("stick_at_garbled.stick", 4, "coordinate 'ma\\+' cannot be read"),
+    ("stick_break_first.stick", 4, "an Activ break must follow a diffusion net"),
+    ("stick_break_after_device.stick", 4, "an Activ break must follow a diffusion net"),
+    ("stick_device_after_device.stick", 4, "device mq/A/0.74 must follow a diffusion net"),
+    ("stick_width_zero.stick", 4, "device mn has a size of zero or less"),
+    ("stick_length_negative.stick", 5, "device mp has a size of zero or less"),
+    ("stick_two_nets.stick", 4, "two diffusion nets in a row \\(VSS Y\\)"),
+    ("stick_strip_starts_spaced.stick", 4, "a strip must start on a diffusion net"),
+    ("stick_strip_without_device.stick", 3, "a strip holds no device"),
 ])
-def test_stick_refused(name, message):
-    with pytest.raises(stick.StickError, match=message):
+def test_stick_refused(name, line, message):
+    with pytest.raises(stick.StickError, match=at(name, line, message)):
         stick.read(CASES / name)
+
+
+def test_least_width_is_read():
+    assert stick.read(CASES / "stick_width_least.stick").devices["mn"][0].width == 0.005
+
+
+def test_fingers_read_alike():
+    parsed = stick.read(CASES / "stick_inv_m2.stick")
+    assert [(finger.gate, finger.anchor) for finger in parsed.devices["mn"]] == [("A", None), ("A", None)]
 
 
 def test_missing_stick_file():
@@ -188,6 +213,37 @@ def test_device_mismatch_refused(name, message):
         generate.check_devices(parsed, INV)
 
 
+@pytest.mark.parametrize("name, line, message", [
+    ("stick_missing_device.stick", 2, "device mp of the schematic is not drawn"),
+    ("stick_extra_device.stick", 5, "device mq is drawn but not in the schematic"),
+    ("stick_wrong_width.stick", 4, "device mn is drawn 0.7/0.13 um"),
+    ("stick_wrong_kind.stick", 5, "device mp is drawn as nmos"),
+    ("stick_m1_unknown_net.stick", 13, "m1 zz names no net of the schematic"),
+    ("stick_pc_unknown_net.stick", 9, "pc ab names no net of the schematic"),
+    ("stick_poly_unknown_net.stick", 13, "poly zz names no net of the schematic"),
+    ("stick_pin_unknown_net.stick", 11, "pin Yb names no port of the schematic"),
+    ("stick_label_unknown_net.stick", 12, "label zb names no internal net of the schematic"),
+])
+def test_schematic_refusal_names_its_line(name, line, message):
+    parsed = stick.read(CASES / name)
+    with pytest.raises(generate.LayoutError, match=at(name, line, message)):
+        generate.check_devices(parsed, INV)
+
+
+def test_wiring_nets_of_the_schematic_pass():
+    parsed = stick.read(CASES / "stick_inv2_fingers.stick")
+    netlist = ROOT / "cells" / "crest_inv_2.spice"
+    generate.check_devices(parsed, read.read_subckt(netlist, "crest_inv_2"))
+    assert [wire.net for wire in parsed.wires] == ["A", "A"]
+
+
+def test_finger_count_takes_m():
+    m2 = read.read_subckt(CASES / "netlist_inv_m2.spice", "crest_inv_1")
+    generate.check_devices(stick.read(CASES / "stick_inv_m2.stick"), m2)
+    with pytest.raises(generate.LayoutError, match="mn is drawn with 1 finger, the schematic has ng = 1 and m = 2"):
+        generate.check_devices(stick.read(CASES / "stick_inv_good.stick"), m2)
+
+
 @pytest.mark.parametrize("name, message", [
     ("stick_pin_narrow.stick", "0.200 um wide, under 0.21"),
     ("stick_pin_offtrack.stick", "off the"),
@@ -206,6 +262,59 @@ def test_layout_refused(name, message):
         build(name)
 
 
+@pytest.mark.parametrize("name, line, message", [
+    ("stick_too_wide.stick", 4, "NMOS mn Activ 0.7..1.66 um leaves the band"),
+    ("stick_nmos_anchor_past.stick", 4, "NMOS mn Activ 0.69..1.43 um leaves the band"),
+    ("stick_pmos_band_past.stick", 5, "PMOS mp Activ 4.24..6.03 um leaves the band"),
+    ("stick_pmos_anchor_past.stick", 5, "PMOS mp Activ 4.92..6.04 um leaves the band"),
+    ("stick_jog_common_012.stick", 4, "column mid at x = 0.92 has no common Activ, 0.120 um under 0.15 um"),
+    ("stick_contact_room_0295.stick", 4, "column VSS at x = 0.45 has no room for a contact, 0.155 um inside Cnt.c"),
+    ("stick_gate_inside_activ.stick", 6, "gate of mn extended to y = 1.43, inside its own Activ"),
+    ("stick_wire_slanted.stick", 13, "m1 segment is not Manhattan"),
+    ("stick_unknown_name.stick", 8, "unknown name 'mx'"),
+    ("stick_pin_narrow.stick", 11, "pin Y: pin is 0.200 um wide"),
+    ("stick_width_in_strip.stick", 4, "W, the cell width, is not known"),
+    ("stick_uncontacted_end.stick", 4, "the uncontacted node Y must lie between two gates"),
+    ("stick_label_off_metal.stick", 12, "label Y at \\(1.44, 2.95\\) stands on no Metal1"),
+    ("stick_edge_keep_close.stick", 3, "Metal1 comes 0.105 um from the left edge"),
+    ("stick_width_edge_close.stick", 4, "Metal1 comes 0.105 um from the right edge"),
+    ("stick_poly_gap_low.stick", 13, "GatPoly at y = 2.775 to 2.780 um leaves"),
+    ("stick_guard_none.stick", 1, "no contact on the p_guard stripe"),
+])
+def test_layout_refusal_names_its_line(name, line, message):
+    with pytest.raises(generate.LayoutError, match=at(name, line, message)):
+        build(name)
+
+
+@pytest.mark.parametrize("name, line, side", [
+    ("stick_edge_left_first.stick", 4, "left"),
+    ("stick_edge_left_second.stick", 5, "left"),
+    ("stick_edge_right_first.stick", 4, "right"),
+    ("stick_edge_right_second.stick", 5, "right"),
+])
+def test_edge_refusal_names_the_nearest_shape(name, line, side):
+    with pytest.raises(generate.LayoutError, match=at(name, line, f"Metal1 comes 0.105 um from the {side} edge")):
+        build(name)
+
+
+@pytest.mark.parametrize("name", [
+    "stick_nmos_band_edge.stick",      # Activ 0.70 to 1.65 um, the whole band
+    "stick_pmos_band_edge.stick",      # Activ 4.25 to 6.03 um
+    "stick_pmos_anchor_edge.stick",    # top at 6.03 um
+    "stick_jog_common_015.stick",      # 0.15 um shared, Act.a
+    "stick_contact_room_030.stick",    # 0.16 um inside Cnt.c, one contact
+    "stick_gate_to_activ_edge.stick",  # gate taken to its Activ's top edge
+])
+def test_layout_at_its_limit_builds(name):
+    assert build(name).width > 0
+
+
+def test_contact_room_holds_one_contact():
+    layout = build("stick_contact_room_030.stick")
+    nmos = db.Region(db.Box(0, round(row.NMOS_ACTIV_BOTTOM * 1000), 1000, round(row.NMOS_ACTIV_TOP_MAX * 1000)))
+    assert (layout.shapes["Cont"] & nmos).count() == 2
+
+
 @pytest.mark.parametrize("name, ok", [
     ("stick_guard_left_ok.stick", True),       # right end 4.80 um away
     ("stick_guard_right_far.stick", False),    # right end 4.81 um away
@@ -213,10 +322,23 @@ def test_layout_refused(name, message):
     ("stick_guard_two_ok.stick", True),
     ("stick_guard_two_right_far.stick", False),
     ("stick_guard_two_left_far.stick", False),
+    ("stick_guard_gap_ok.stick", True),             # contacts 9.60 um apart
+    ("stick_guard_gap_far.stick", False),           # 9.62 um apart
     ("stick_guard_none.stick", False),
 ])
 def test_guard_contact_reach(name, ok):
     builds_or_refuses(name, ok, "guard|contact")
+
+
+@pytest.mark.parametrize("name, line", [
+    ("stick_guard_first_gap_far.stick", 4),         # 0.48 and 10.10 um, then 15.00 um
+    ("stick_guard_second_gap_far.stick", 4),        # 0.48, then 5.58 and 15.20 um
+    ("stick_guard_two_right_far.stick", 4),         # right end
+    ("stick_guard_two_left_far.stick", 3),          # left end
+])
+def test_guard_reach_names_the_widest_stretch(name, line):
+    with pytest.raises(generate.LayoutError, match=at(name, line, "a point of the p_guard stripe is (4.81|5.04) um")):
+        build(name)
 
 
 @pytest.mark.parametrize("name, ok", [
@@ -514,7 +636,7 @@ def test_finger_width_against_schematic(tmp_path):
 
 def test_label_on_an_unknown_net_refused():
     parsed = stick.read(CASES / "stick_label_unknown_net.stick")
-    with pytest.raises(generate.LayoutError, match="label zb \\(line 12\\) names no internal net"):
+    with pytest.raises(generate.LayoutError, match="stick_label_unknown_net.stick:12: label zb names no internal net"):
         generate.check_devices(parsed, INV)
 
 

@@ -137,7 +137,12 @@ class CellLayout:
         self.pins = []                        # (net, box)
         self.labels = []                      # (net, x, y, line)
         self.width = 0.0
-        self.where = f"{stick.source}: "
+        self.line = stick.cell_line           # stick line of the shapes being drawn
+        self.origins = []                     # (layer, box, line)
+
+    @property
+    def where(self):
+        return f"{self.stick.source}:{self.line}: "
 
     # units
     def box(self, left, bottom, right, top):
@@ -146,7 +151,14 @@ class CellLayout:
     def add(self, layer, left, bottom, right, top):
         if right - left < 1e-6 or top - bottom < 1e-6:
             raise LayoutError(f"{self.where}empty {layer} shape at ({left}, {bottom})")
-        self.shapes[layer].insert(self.box(left, bottom, right, top))
+        box = self.box(left, bottom, right, top)
+        self.shapes[layer].insert(box)
+        self.origins.append((layer, box, self.line))
+
+    def origin(self, layer, pick):
+        """Stick line of the shape of a layer that pick(box) ranks first."""
+        boxes = [(box, line) for name, box, line in self.origins if name == layer]
+        return min(boxes, key=lambda entry: pick(entry[0]))[1]
 
     def value(self, text, line):
         return self.scope.value(text, f"{self.stick.source}:{line}: ")
@@ -158,8 +170,6 @@ class CellLayout:
         for strip in self.stick.strips:
             self.place_strip(strip)
         for placed in self.placed.values():
-            if placed.right is None:
-                raise LayoutError(f"{self.where}device {placed.name} has no right-hand diffusion")
             self.scope.names[placed.name + ".right"] = placed.right.x
         for column in self.columns:
             if not column.contacted and (column.left is None or column.right is None):
@@ -239,17 +249,20 @@ class CellLayout:
 
     def draw_strips(self):
         for placed in self.placed.values():
+            self.line = placed.device.line
             left = self.reach(placed, placed.left, -1)
             right = self.reach(placed, placed.right, +1)
             self.add("Activ", left, placed.bottom, right, placed.top)
             self.add("GatPoly", placed.x - placed.half, snap(placed.bottom - R["Gat.c"]),
                      placed.x + placed.half, snap(placed.top + R["Gat.c"]))
         for column in self.columns:
+            self.line = column.line
             ranges = column.ranges
             bottom = max(low for low, _ in ranges)
             top = min(high for _, high in ranges)
             if top - bottom < R["Act.a"] - 1e-9:
-                raise LayoutError(f"{self.where}column {column.net} at x = {column.x} has no common Activ")
+                raise LayoutError(f"{self.where}column {column.net} at x = {column.x} has no common Activ, "
+                                  f"{max(top - bottom, 0):.3f} um under {R['Act.a']} um (Act.a)")
             if not column.contacted:
                 if column.stepped:
                     self.add("Activ", column.left.x + column.left.half, bottom, column.right.x - column.right.half, top)
@@ -276,7 +289,8 @@ class CellLayout:
             low = max(low, row.PMOS_GATE_CONTACT + HALF_CONT + R["M1.c1"] + BAR_TO_PAD + R["M1.c1"])
         count = int((high - low + R["Cnt.b"]) / row.CONTACT_PITCH + 1e-6)
         if count < 1:
-            raise LayoutError(f"{self.where}column {column.net} at x = {column.x} has no room for a contact")
+            raise LayoutError(f"{self.where}column {column.net} at x = {column.x} has no room for a contact, "
+                              f"{max(high - low, 0):.3f} um inside Cnt.c, under {R['Cnt.a']} um (Cnt.a)")
         span = count * R["Cnt.a"] + (count - 1) * R["Cnt.b"]
         start = snap((low + high - span) / 2)
         for index in range(count):
@@ -307,6 +321,7 @@ class CellLayout:
         for name, target, line in self.stick.gates:
             if uses_width(target) != late:
                 continue
+            self.line = line
             fingers = [placed for placed in self.placed.values() if placed.device.name == name]
             if not fingers:
                 raise LayoutError(f"{source}:{line}: gate of unknown device {name}")
@@ -316,11 +331,13 @@ class CellLayout:
 
         for wire in self.stick.wires:
             if uses_width(*[text for point in wire.points for text in point]) == late:
+                self.line = wire.line
                 self.path("GatPoly" if wire.layer == "poly" else "Metal1", wire)
 
         for net, xtext, ytext, line in self.stick.contacts:
             if uses_width(xtext, ytext) != late:
                 continue
+            self.line = line
             x, y = self.value(xtext, line), self.value(ytext, line)
             self.add("Cont", x - HALF_CONT, y - HALF_CONT, x + HALF_CONT, y + HALF_CONT)
             self.add("GatPoly", x - row.POLY_PAD / 2, y - row.POLY_PAD / 2, x + row.POLY_PAD / 2, y + row.POLY_PAD / 2)
@@ -329,6 +346,7 @@ class CellLayout:
         for net, xtext, y1text, y2text, width, line in self.stick.pins:
             if uses_width(xtext, y1text, y2text) != late:
                 continue
+            self.line = line
             x = self.value(xtext, line)
             bottom, top = sorted((self.value(y1text, line), self.value(y2text, line)))
             try:
@@ -346,12 +364,14 @@ class CellLayout:
 
         for which, xtext, line in self.stick.guards:
             if uses_width(xtext) == late:
+                self.line = line
                 bands = {"guard": (row.P_GUARD, row.N_GUARD), "pguard": (row.P_GUARD,), "nguard": (row.N_GUARD,)}[which]
                 for band in bands:
                     self.guard_contact(self.value(xtext, line), band)
         for xtext, line in self.stick.ties:
             if uses_width(xtext) != late:
                 continue
+            self.line = line
             x = self.value(xtext, line)
             for band in (row.P_GUARD, row.N_GUARD):
                 self.guard_contact(x, band)
@@ -404,8 +424,10 @@ class CellLayout:
             bbox = region.bbox()
             left, right = bbox.left / 1000, snap(self.width - bbox.right / 1000)
             if left < keep - 1e-9:
+                self.line = self.origin(layer, lambda box: box.left)
                 raise LayoutError(f"{self.where}{layer} comes {left:.3f} um from the left edge, under {keep} um")
             if right < keep - 1e-9:
+                self.line = self.origin(layer, lambda box: -box.right)
                 raise LayoutError(f"{self.where}{layer} comes {right:.3f} um from the right edge, under {keep} um")
 
     def check_labels(self):
@@ -445,13 +467,18 @@ class CellLayout:
 
     def check_guards(self):
         for band in (row.P_GUARD, row.N_GUARD):
-            xs = sorted(self.value(x, line) for which, x, line in self.stick.guards
-                        if which == "guard" or (which == "pguard") == (band is row.P_GUARD))
-            xs += [self.value(x, line) for x, line in self.stick.ties]
-            if not xs:
+            contacts = [(self.value(x, line), line) for which, x, line in self.stick.guards
+                        if which == "guard" or (which == "pguard") == (band is row.P_GUARD)]
+            contacts += [(self.value(x, line), line) for x, line in self.stick.ties]
+            if not contacts:
+                self.line = self.stick.cell_line
                 raise LayoutError(f"{self.where}no contact on the {band.name} stripe")
-            xs.sort()
-            reach = max(xs[0], self.width - xs[-1], *[(b - a) / 2 for a, b in zip(xs, xs[1:])])
+            contacts.sort()
+
+            # each stretch of stripe and the contact line that serves it
+            stretches = [(contacts[0][0], contacts[0][1]), (self.width - contacts[-1][0], contacts[-1][1])]
+            stretches += [((right - left) / 2, line) for (left, line), (right, _) in zip(contacts, contacts[1:])]
+            reach, self.line = max(stretches, key=lambda stretch: stretch[0])
             if reach > row.GUARD_CONTACT_REACH + 1e-9:
                 raise LayoutError(f"{self.where}a point of the {band.name} stripe is {reach:.2f} um from its nearest contact, over {row.GUARD_CONTACT_REACH} um")
 
@@ -463,6 +490,7 @@ class CellLayout:
         outside = self.shapes["GatPoly"] - allowed
         if not outside.is_empty():
             box = outside.bbox()
+            self.line = self.origin("GatPoly", lambda shape: (outside & db.Region(shape)).is_empty())
             raise LayoutError(f"{self.where}GatPoly at y = {box.bottom / 1000:.3f} to {box.top / 1000:.3f} um "
                               "leaves the NMOS band, the guard gap and the PMOS band")
 
@@ -508,50 +536,66 @@ MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 
 
 def check_devices(stick, subckt):
-    """Refuse a stick whose devices differ from the schematic's; net names compare as SPICE's do, in any case."""
+    """Refuse a stick whose devices or nets differ from the schematic's; names compare as SPICE's do, in any case."""
     problems = []
+
+    def problem(line, text):
+        problems.append(f"{stick.source}:{line}: {text}")
+
     drawn = {name.lower(): fingers for name, fingers in stick.devices.items()}
     wanted = {device.name.lower(): device for device in subckt.devices}
     for name in sorted(set(wanted) - set(drawn)):
-        problems.append(f"device {name} of the schematic is not drawn")
+        problem(stick.cell_line, f"device {name} of the schematic is not drawn")
     for name in sorted(set(drawn) - set(wanted)):
-        problems.append(f"device {name} is drawn but not in the schematic")
+        problem(drawn[name][0].line, f"device {name} is drawn but not in the schematic")
     for name in sorted(set(drawn) & set(wanted)):
         fingers, theirs = drawn[name], wanted[name]
         mine = fingers[0]
+        line = mine.line
         kind = MODELS.get(theirs.model)
         if kind != mine.kind:
-            problems.append(f"device {name} is drawn as {mine.kind}, the schematic has {theirs.model}")
+            problem(line, f"device {name} is drawn as {mine.kind}, the schematic has {theirs.model}")
         count = theirs.ng * theirs.m
         if len(fingers) != count:
-            problems.append(f"device {name} is drawn with {len(fingers)} finger{'s' if len(fingers) > 1 else ''}, "
-                            f"the schematic has ng = {theirs.ng} and m = {theirs.m}")
+            problem(line, f"device {name} is drawn with {len(fingers)} finger{'s' if len(fingers) > 1 else ''}, "
+                          f"the schematic has ng = {theirs.ng} and m = {theirs.m}")
         elif abs(mine.width * theirs.ng - theirs.w) > 1e-6 or abs(mine.length - theirs.l) > 1e-6:
             each = "" if count == 1 else " a finger"
             over = "" if theirs.ng == 1 else f" over {theirs.ng} fingers"
-            problems.append(f"device {name} is drawn {mine.width}/{mine.length} um{each}, "
-                            f"the schematic has {theirs.w}/{theirs.l} um{over}")
+            problem(line, f"device {name} is drawn {mine.width}/{mine.length} um{each}, "
+                          f"the schematic has {theirs.w}/{theirs.l} um{over}")
         if mine.gate.upper() != theirs.g.upper():
-            problems.append(f"device {name} gate is {mine.gate}, the schematic has {theirs.g}")
+            problem(line, f"device {name} gate is {mine.gate}, the schematic has {theirs.g}")
         if sorted((mine.left.upper(), mine.right.upper())) != sorted((theirs.d.upper(), theirs.s.upper())):
-            problems.append(f"device {name} joins {mine.left} and {mine.right}, the schematic has {theirs.d} and {theirs.s}")
+            problem(line, f"device {name} joins {mine.left} and {mine.right}, the schematic has {theirs.d} and {theirs.s}")
         bulk = "VSS" if mine.kind == "nmos" else "VDD"
         if theirs.b.upper() != bulk:
-            problems.append(f"device {name} bulk is {theirs.b}, the row ties it to {bulk}")
+            problem(line, f"device {name} bulk is {theirs.b}, the row ties it to {bulk}")
 
+    # net names of the wiring lines
     ports = {port.upper() for port in subckt.ports}
-    inner = {net.upper() for device in subckt.devices for net in (device.d, device.g, device.s)} - ports
+    nets = ports | {net.upper() for device in subckt.devices for net in (device.d, device.g, device.s)}
+    inner = nets - ports
+    for wire in stick.wires:
+        if wire.net.upper() not in nets:
+            problem(wire.line, f"{wire.layer} {wire.net} names no net of the schematic")
+    for net, _, _, line in stick.contacts:
+        if net.upper() not in nets:
+            problem(line, f"pc {net} names no net of the schematic")
+    for net, *_, line in stick.pins:
+        if net.upper() not in ports:
+            problem(line, f"pin {net} names no port of the schematic")
     for net, _, _, line in stick.labels:
         if net.upper() not in inner:
-            problems.append(f"label {net} (line {line}) names no internal net of the schematic")
+            problem(line, f"label {net} names no internal net of the schematic")
     if problems:
-        raise LayoutError(f"{stick.source}: differs from the schematic:\n  " + "\n  ".join(problems))
+        raise LayoutError(f"{stick.source}:{stick.cell_line}: {stick.cell} differs from the schematic:\n  " + "\n  ".join(problems))
 
 
 def generate(cell, stick_dir="sticks", cells_dir="cells", out_dir="build/gds"):
     stick = sticks.read(Path(stick_dir) / f"{cell}.stick")
     if stick.cell != cell:
-        raise LayoutError(f"{stick.source}: names cell {stick.cell}, not {cell}")
+        raise LayoutError(f"{stick.source}:{stick.cell_line}: names cell {stick.cell}, not {cell}")
     subckt = schematic.read_subckt(Path(cells_dir) / f"{cell}.spice", cell)
     check_devices(stick, subckt)
     layout = CellLayout(stick).build()

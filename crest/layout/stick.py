@@ -1,7 +1,13 @@
 # =============================================================================
 #  crest/layout/stick.py    parser for crest stick descriptions
 # =============================================================================
-"""Read sticks/CELL.stick into a Stick.
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from crest import row
+
+__doc__ = f"""Read sticks/CELL.stick into a Stick.
 
 A stick holds one command a line; '#' starts a comment.
 
@@ -10,14 +16,19 @@ A stick holds one command a line; '#' starts a comment.
   nmos    X0 : ITEM ...              one strip, left to right from X0
   pmos    X0 : ITEM ...
   gate    DEVICE to Y                extend a gate's poly to Y
-  poly    NET [w=W] : X,Y X,Y ...    poly path
-  pc      NET X,Y                    contact on poly, with poly and Metal1 pads
-  m1      NET [w=W] : X,Y X,Y ...    Metal1 path
-  pin     NET X Y1 Y2 [w=W]          vertical Metal1 pin bar
+  poly    NET [w=W] : X,Y X,Y ...    poly path, {row.POLY_WIDTH} um wide unless w is given
+  pc      NET X,Y                    contact on poly: {row.POLY_PAD} um poly pad, {row.M1_PAD} um Metal1 pad
+  m1      NET [w=W] : X,Y X,Y ...    Metal1 path, {row.M1_WIDTH} um wide unless w is given
+  pin     NET X Y1 Y2 [w=W]          vertical Metal1 pin bar, {row.PIN_MIN_WIDTH} um wide unless w is given
   label   NET X,Y                    Metal1 text on an internal net
   guard   X                          contacts on both guard stripes
   pguard  X / nguard X               contact on one guard stripe
   tie     X                          guard stripes strapped to their rails
+
+X0 is the centre of the strip's first diffusion column, where its contacts
+stand; the column's Activ is {row.DIFFUSION_COLUMN} um wide. Every net named on a poly,
+pc, m1, pin or label line must be a net of the schematic, and a pin must
+name a port.
 
 Strip items are diffusion nets and devices, alternating. A device is
 NAME/GATE/W or NAME/GATE/W/L in um, with @Y to set its Activ edge nearer
@@ -32,12 +43,6 @@ diffusion columns of its first finger), tK (the horizontal track K), vK
 (the vertical track K), W (the cell width), and the row coordinates of
 crest.row.STICK_NAMES, such as ngc, nbus and n_off_bus.
 """
-
-import re
-from dataclasses import dataclass, field
-from pathlib import Path
-
-from crest import row
 
 
 class StickError(ValueError):
@@ -78,6 +83,7 @@ class Wire:
 @dataclass
 class Stick:
     cell: str = ""
+    cell_line: int = 0
     sites: int = 0
     strips: list = field(default_factory=list)
     gates: list = field(default_factory=list)        # (device, yexpr, line)
@@ -213,7 +219,7 @@ def parse(text, source="<stick>"):
         if command == "cell":
             if len(args) != 1 or not re.fullmatch(NAME, args[0]):
                 _error(source, number, "cell takes one name")
-            stick.cell = args[0]
+            stick.cell, stick.cell_line = args[0], number
         elif command == "sites":
             if len(args) != 1 or not args[0].isdigit() or int(args[0]) < 1:
                 _error(source, number, "sites takes one whole number")
@@ -265,7 +271,7 @@ def parse(text, source="<stick>"):
             _error(source, number, f"unknown command {command!r}")
 
     if not stick.cell:
-        raise StickError(f"{source}: no cell line")
+        _error(source, len(text.splitlines()), "no cell line by the end of the stick")
     for name, fingers in stick.devices.items():
         first = fingers[0]
         for number, finger in enumerate(fingers, 1):
