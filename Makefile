@@ -4,18 +4,23 @@
 
 PYTHON ?= python3
 
-# cells of this release that have a layout
-CELLS := crest_inv_1 crest_inv_2 crest_tap_1 crest_fill_1 crest_fill_2 crest_fill_4 crest_c2_1
+# library cells, as listed once in signoff/crest.toml
+CELLS := $(shell $(PYTHON) -m crest.library)
+ifeq ($(strip $(CELLS)),)
+$(error no library cells; $(PYTHON) -m crest.library must print the [library] cells of signoff/crest.toml)
+endif
 
 VENV          := build/venv
 VENV_PYTHON   := $(VENV)/bin/python
 KLAYOUT       := klayout==0.30.12
 VENV_PACKAGES := $(KLAYOUT) pytest==9.2.0
 
+SITE_LEF := crest_site.lef
+
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all layouts lef signoff test unit sizing split clean
+.PHONY: all layouts lef views signoff test unit sizing split clean
 
 all: signoff
 
@@ -44,6 +49,12 @@ build/lef/%.lef: build/gds/%.gds
 layouts: $(GDS)
 
 lef: $(LEF)
+
+# committed views: cells/ from the netlist build, then lef/ from layouts of those
+views: netlists
+	$(MAKE) lef
+	rm -f lef/*.lef
+	cp $(LEF) build/lef/$(SITE_LEF) lef/
 
 # ----------------------------------------------------------------------------
 # Sign-off

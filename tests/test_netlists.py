@@ -4,11 +4,13 @@
 
 import os
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
-from crest.netlists import compare, fallback, read, write
+from crest import library
+from crest.netlists import compare, fallback, read, sources, write
 from crest.netlists.read import Device, read_subckt
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -175,7 +177,7 @@ def test_counts_refused(value):
 
 def test_written_form(tmp_path):
     path = tmp_path / "crest_inv_1.spice"
-    write.write(fallback.elaborate(SOURCES["crest_inv_1"]), path, "crest.netlists.inverter")
+    write.write(fallback.elaborate(SOURCES["crest_inv_1"]), path, "crest.netlists.sources.inverter")
     assert path.read_text().splitlines()[4:] == [
         ".SUBCKT crest_inv_1 A Y VDD VSS",
         "Xmn Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1",
@@ -280,3 +282,53 @@ def test_paths_width_change_caught(both_paths):
     changed = widened(fallback.elaborate(SOURCES["crest_c2_1"]), "mna2", 0.35)
     found = compare.differences(changed, hdl21)
     assert any(line.startswith("device mna2 / mna2 has other sizes") for line in found), found
+
+
+# -----------------------------------------------------------------------------
+#  Library list
+# -----------------------------------------------------------------------------
+def test_library_lists_every_source_once():
+    assert [cell.name for cell, _ in write.cells()] == library.cells()
+    assert sorted(library.cells()) == sorted(sources.defined())
+
+
+@pytest.mark.parametrize("case, message", [
+    ("library_absent.toml", "No such file"),
+    ("library_garbled.toml", "library_garbled.toml"),
+    ("library_no_cells.toml", "no \\[library\\] cells list"),
+    ("library_empty.toml", "no \\[library\\] cells list"),
+    ("library_bad_name.toml", "cell name 'inv_1' is not crest_NAME"),
+    ("library_twice.toml", "crest_inv_1 listed twice"),
+])
+def test_library_list_refused(case, message):
+    with pytest.raises(library.LibraryError, match=message):
+        library.cells(CASES / case)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("library_unknown_cell.toml", "crest_nand_9 has no source"),
+    ("library_short.toml", "crest_fill_4 has a source but is not in \\[library\\] cells"),
+])
+def test_library_against_sources_refused(case, message):
+    with pytest.raises(library.LibraryError, match=message):
+        write.cells(CASES / case)
+
+
+def test_library_order_is_kept():
+    assert [cell.name for cell, _ in write.cells(CASES / "library_reordered.toml")][:2] == ["crest_c2_1", "crest_inv_1"]
+
+
+def test_cell_defined_twice_refused(tmp_path, monkeypatch):
+    package = tmp_path / "twice"
+    package.mkdir()
+    (package / "__init__.py").write_text("")
+    for name in ("first", "second"):
+        (package / f"{name}.py").write_text('from crest.netlists.devices import Cell\ncrest_x_1 = Cell("crest_x_1")\n')
+    monkeypatch.syspath_prepend(str(tmp_path))
+    with pytest.raises(ValueError, match="crest_x_1 is defined in both twice.first and twice.second"):
+        sources.defined("twice", [str(package)])
+
+
+def test_library_command_prints_the_list():
+    run = subprocess.run([sys.executable, "-m", "crest.library"], cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 0 and run.stdout.split() == library.cells()

@@ -1,5 +1,5 @@
 # =============================================================================
-#  crest/netlists/physical.py    Tap and fill cells, rails only
+#  crest/netlists/sources/physical.py    Tap and fill cells, rails only
 # =============================================================================
 
 from crest.netlists.devices import Cell
@@ -8,5 +8,3 @@ crest_tap_1 = Cell("crest_tap_1")
 crest_fill_1 = Cell("crest_fill_1")
 crest_fill_2 = Cell("crest_fill_2")
 crest_fill_4 = Cell("crest_fill_4")
-
-CELLS = [crest_tap_1, crest_fill_1, crest_fill_2, crest_fill_4]

@@ -1,5 +1,5 @@
 # =============================================================================
-#  crest/netlists/inverter.py    Inverter schematics
+#  crest/netlists/sources/inverter.py    Inverter schematics
 # =============================================================================
 
 from crest.netlists.devices import Cell
@@ -20,5 +20,3 @@ crest_inv_1.pmos("mp", d="Y", g="A", s="VDD", w=WP)
 crest_inv_2 = Cell("crest_inv_2", inputs=("A",), outputs=("Y",))
 crest_inv_2.nmos("mn", d="Y", g="A", s="VSS", w=2 * WN, ng=2)
 crest_inv_2.pmos("mp", d="Y", g="A", s="VDD", w=2 * WP, ng=2)
-
-CELLS = [crest_inv_1, crest_inv_2]

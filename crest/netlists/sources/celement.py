@@ -1,5 +1,5 @@
 # =============================================================================
-#  crest/netlists/celement.py    Muller C-element schematics
+#  crest/netlists/sources/celement.py    Muller C-element schematics
 # =============================================================================
 
 from crest.netlists.devices import Cell
@@ -47,5 +47,3 @@ crest_c2_1.pmos("mpkb", d="kp2", g="B", s="VDD", w=WPK)
 # output inverter
 crest_c2_1.nmos("mnz", d="Z", g="zb", s="VSS", w=WNZ)
 crest_c2_1.pmos("mpz", d="Z", g="zb", s="VDD", w=WPZ)
-
-CELLS = [crest_c2_1]

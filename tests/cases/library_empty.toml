@@ -1,0 +1,3 @@
+# library with an empty cells list
+[library]
+cells = []

@@ -1,0 +1,3 @@
+# library list with a broken string
+[library]
+cells = ["crest_inv_1, "crest_c2_1"]

@@ -1,0 +1,3 @@
+# library table without a cells list
+[library]
+layout = "build/gds/{cell}.gds"

@@ -1,0 +1,3 @@
+# library cell listed twice
+[library]
+cells = ["crest_inv_1", "crest_c2_1", "crest_inv_1"]

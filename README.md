@@ -13,7 +13,7 @@ make test     # the same build, the unit tests, then signoff run signoff/crest.t
 
 `make` needs Python 3.11 or newer as `python3` (or `make PYTHON=...`), and builds its own environments under build/. klayout and pytest go into build/venv.
 
-The schematic netlists are written by one of two paths from the same cell sources in crest/netlists/.
+The schematic netlists are written by one of two paths from the same cell sources in crest/netlists/sources/.
 
 | Path | Taken when | Elaborated by |
 |---|---|---|
@@ -43,7 +43,9 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGN
 | Path | Content |
 |---|---|
 | crest/row.py | the row, site, bands, tracks and tap policy |
-| crest/netlists/ | cell sources, both netlist paths, the SPICE writer and reader, and the netlist comparer |
+| crest/library.py | reads the one cell list, [library] cells of signoff/crest.toml |
+| crest/netlists/ | both netlist paths, the SPICE writer and reader, and the netlist comparer |
+| crest/netlists/sources/ | cell sources, one Python module per cell family |
 | crest/layout/ | stick parser, layout generator and LEF writer |
 | crest/sizing.py | schematic sizing study of the C-elements, and the coupling split of the extracted C2 |
 | sticks/ | one stick description per cell |
@@ -66,3 +68,13 @@ The first release holds the cells below. The ones that are not drawn yet stand o
 | crest_fill_1, crest_fill_2, crest_fill_4 | fill with guard contacts | 1, 2, 4 | drawn |
 | crest_c2_1 | static Muller C2 | 12 | drawn |
 | crest_buf_1, crest_tie_1, crest_c2rn_1, crest_c2pd_1, crest_c3_1, crest_c24_1 | | | not drawn |
+
+## Adding a cell
+
+A cell is named once, in the `cells` list of the `[library]` table of signoff/crest.toml. The Makefile, the netlist writer and signoff read that list. The steps are listed below.
+
+1. Define the cell as a module-level `Cell` in a module of crest/netlists/sources/, either an existing one or a new one. Every module of that folder is read.
+2. Add its name to `[library] cells` in signoff/crest.toml. The netlist writer refuses a listed cell that has no source, and a source that is not listed.
+3. Write sticks/CELL.stick. The commands and the row names are given in the docstring of crest/layout/stick.py (`python3 -c "import crest.layout.stick as s; print(s.__doc__)"`) and in the crest row datasheet, section 3, which also gives X0, the contact pads and the default wire widths. A stick line that names a net the schematic lacks, or a device that differs from it, is refused with its file and line.
+4. Run `make views`. It writes the netlists to cells/, lays out every cell and copies the LEF files to lef/. Commit all three, with the stick.
+5. Run `make test`. signoff's rebuilt check holds cells/ and lef/ to the build, and its drc, lvs and abutment checks take the new cell from the list.
