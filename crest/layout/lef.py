@@ -73,6 +73,8 @@ def abstract(gds, cell, subckt):
     top = layout.cell(cell)
     if top is None:
         raise LefError(f"{gds} holds no cell {cell}")
+    if not top.is_top():
+        raise LefError(f"{gds}: {cell} is placed inside another cell, not a top cell")
     dbu = layout.dbu
 
     def region(name):
@@ -82,6 +84,8 @@ def abstract(gds, cell, subckt):
     boundary = region("prBoundary").bbox()
     if boundary.empty():
         raise LefError(f"{cell}: no prBoundary")
+    if boundary.left != 0 or boundary.bottom != 0:
+        raise LefError(f"{cell}: prBoundary starts at {boundary.p1.to_dtype(dbu)}, not at the origin the LEF gives")
     width, height = round(boundary.width() * dbu, 3), round(boundary.height() * dbu, 3)
     if abs(height - row.ROW_HEIGHT) > 1e-6 or abs(width / row.SITE_WIDTH - round(width / row.SITE_WIDTH)) > 1e-6:
         raise LefError(f"{cell}: {width} x {height} um is not a whole number of {row.SITE_NAME} sites")
