@@ -15,7 +15,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from crest.netlists import read
-from crest.row import BUSSED_MAX_WIDTH, CLEARED_MAX_WIDTH, GATE_LENGTH, KIT
+from crest.row import (BUSSED_MAX_WIDTH, CLEARED_MAX_WIDTH, GATE_LENGTH, KIT, NMOS_OFF_BUS, NMOS_UNDER_BAR,
+                       PMOS_OFF_BUS, PMOS_OVER_BAR)
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "charge_sharing_c2.sp"
@@ -108,14 +109,19 @@ def inverter_sizes(path=ROOT / "cells" / "crest_inv_1.spice"):
 
 C2_DEVICES = schematic_devices()
 
-# Widest single finger that the drawn C2 row holds, by role. Every stack and
-# keeper holds a B or Z gate, which sits on its bus and passes under the A bar,
-# so those roles take the lesser of the two limits. The output inverter's gates
-# clear a bus and reach the gate-contact row.
+# Widest single finger that the drawn C2 row holds, by role. A stack draws its
+# B gate at the A gate's edge, clear of the bus, so that the stack node keeps
+# one Activ range and the uncontacted pitch. The B gate still passes under the
+# A bar, which leaves the stacks the narrowest limit of the row. A keeper's B
+# or Z gate sits on its bus and passes under the A bar. The output inverter's
+# gates clear a bus and reach the gate-contact row.
+STACK_MAX_WIDTH = {"nmos": round(NMOS_UNDER_BAR - NMOS_OFF_BUS, 3),    # 0.435
+                   "pmos": round(PMOS_OFF_BUS - PMOS_OVER_BAR, 3)}     # 1.265
+
 DRAWABLE = {
-    "wns": min(BUSSED_MAX_WIDTH["nmos"], CLEARED_MAX_WIDTH["nmos"]),
+    "wns": min(STACK_MAX_WIDTH["nmos"], CLEARED_MAX_WIDTH["nmos"]),
+    "wps": min(STACK_MAX_WIDTH["pmos"], CLEARED_MAX_WIDTH["pmos"]),
     "wnk": min(BUSSED_MAX_WIDTH["nmos"], CLEARED_MAX_WIDTH["nmos"]),
-    "wps": min(BUSSED_MAX_WIDTH["pmos"], CLEARED_MAX_WIDTH["pmos"]),
     "wpk": min(BUSSED_MAX_WIDTH["pmos"], CLEARED_MAX_WIDTH["pmos"]),
     "wnz": CLEARED_MAX_WIDTH["nmos"],
     "wpz": CLEARED_MAX_WIDTH["pmos"],
@@ -500,6 +506,10 @@ def qcrit_deck(sizes, point, state, hold, charge_fc):
 
 
 def flipped(values, point, state):
+    missing = [name for name in QCRIT_NAMES if not math.isfinite(values.get(name, math.nan))]
+    if missing:
+        raise SizingError(f"{point.name} {state}: no figure {', '.join(missing)}")
+
     half = point.vdd / 2
     if STATES[state][0] == "high":
         if values["z_before"] > 0.1 * point.vdd:
@@ -523,6 +533,16 @@ def bisect(sizes, point, state, hold, out):
         else:
             low = middle
     return point, state, vector, round(high, 2), seen
+
+
+def least_charge(found):
+    """Least charge over the hold vectors that flipped, or '>' the bisection's top if none did."""
+    if not found:
+        raise SizingError("no hold vector to summarise")
+    flipping = [charge for charge, seen in found if seen]
+    if not flipping:
+        return f">{QCRIT_HIGH_FC:.1f}"
+    return f"{min(flipping):.1f}"
 
 
 def qcrit(out, names):
@@ -549,10 +569,10 @@ def qcrit(out, names):
         for point, state in columns:
             found = [(charge, seen) for job, (where, which, _, charge, seen) in zip(jobs, results)
                      if job[0] == sizes and where == point and which == state]
-            charge = min(charge for charge, _ in found)
-            cells.append(f"{charge:22.1f}" if all(seen for _, seen in found) else f"{'>' + format(charge, '.1f'):>22}")
+            cells.append(f"{least_charge(found):>22}")
         lines.append(f"{sizes.name:<28} " + " ".join(cells))
-    lines += ["", f"fC, bisection over 0 to {QCRIT_HIGH_FC:g} fC in {QCRIT_STEPS} steps, least charge that flipped"]
+    lines += ["", f"fC, bisection over 0 to {QCRIT_HIGH_FC:g} fC in {QCRIT_STEPS} steps, least charge that flipped",
+              "under either hold vector, '>' where neither flipped"]
     (out / "qcrit.txt").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
 
@@ -620,44 +640,72 @@ def qcrit_check(out, name):
 # -----------------------------------------------------------------------------
 # The control run closes an ideal switch from each stack node to zb's held
 # rail in the vector before every edge that joins the node to zb, and opens it
-# 10 ps before that edge. The node then meets zb at zb's own level, so what
-# is left of the glitch is coupling, and the difference is charge sharing.
+# 10 ps before that edge. A node that still holds the rail at the edge meets zb
+# at zb's own level, so what is left of the glitch is coupling, and the
+# difference is charge sharing.
+#
+# In a lead window the node is joined by the second edge, 50 ps after the
+# first, so the switch is held through the leading edge, which turns the
+# rail-side device off. In a swap one edge turns the rail-side device off and
+# the zb-side device on, and no switch can hold the node there without also
+# holding zb. Each node is measured at its joining edge, and a window whose
+# node has left the rail is reported but not split.
 SPLIT_POINT = Point("ss", 0.81, -40)
 EXTRACTED = ROOT / "build" / "extracted"
+SEPARATED_PCT = 2.0
 
-# stack node, zb's held rail, start of each vector that presets it (ns)
-PRESETS = (
-    ("n1", "VDD", (20, 70, 90)),
-    ("n2", "VDD", (60, 80, 100)),
-    ("p1", "VSS", (140, 190, 210)),
-    ("p2", "VSS", (180, 200, 220)),
-)
-# sequence, joined node, start of the joining vector (ns)
+# zb's held rail at each stack node
+RAILS = {"n1": "VDD", "n2": "VDD", "p1": "VSS", "p2": "VSS"}
+
+
+@dataclass(frozen=True)
+class Join:
+    sequence: str
+    node: str
+    start: float        # joining vector, ns
+    edge: float         # edge that joins the node to zb, ns
+
+    @property
+    def name(self):
+        return f"join_{self.sequence}_{self.node}_zb_pct"
+
+    @property
+    def level(self):
+        return f"edge_{self.sequence}_{self.node}_pct"
+
+    @property
+    def window(self):
+        return f"{self.sequence} {self.node} {self.start:g}-{self.start + 10:g} ns"
+
+
 JOINS = (
-    ("dip1", "n1", 30), ("dip2", "n2", 70),
-    ("dip_swap", "n1", 80), ("dip_swap", "n2", 90),
-    ("dip_lead", "n1", 100), ("dip_lead", "n2", 110),
-    ("bump1", "p1", 150), ("bump2", "p2", 190),
-    ("bump_swap", "p1", 200), ("bump_swap", "p2", 210),
-    ("bump_lead", "p1", 220), ("bump_lead", "p2", 230),
+    Join("dip1",      "n1", 30,  30),     Join("dip2",      "n2", 70,  70),
+    Join("dip_swap",  "n1", 80,  80),     Join("dip_swap",  "n2", 90,  90),
+    Join("dip_lead",  "n1", 100, 100.05), Join("dip_lead",  "n2", 110, 110.05),
+    Join("bump1",     "p1", 150, 150),    Join("bump2",     "p2", 190, 190),
+    Join("bump_swap", "p1", 200, 200),    Join("bump_swap", "p2", 210, 210),
+    Join("bump_lead", "p1", 220, 220.05), Join("bump_lead", "p2", 230, 230.05),
 )
-JOIN_NAMES = tuple(f"join_{sequence}_{node}_zb_pct" for sequence, node, _ in JOINS)
+JOIN_NAMES = tuple(join.name for join in JOINS)
+LEVEL_NAMES = tuple(join.level for join in JOINS)
 
 
 def join_measures():
     lines = []
-    for (sequence, node, start), name in zip(JOINS, JOIN_NAMES):
-        depth = "100*(vdd-v(xdut.zb))/vdd" if sequence.startswith("dip") else "100*v(xdut.zb)/vdd"
-        lines.append(f".meas tran {name} max par('{depth}') from={start}n to={start + 10}n")
+    for join in JOINS:
+        depth = "100*(vdd-v(xdut.zb))/vdd" if join.sequence.startswith("dip") else "100*v(xdut.zb)/vdd"
+        lines.append(f".meas tran {join.name} max par('{depth}') from={join.start:g}n to={join.start + 10:g}n")
+        lines.append(f".meas tran {join.level} find par('100*v(xdut.{join.node})/vdd') at={join.edge:g}n")
     return "\n".join(lines)
 
 
 def preset_lines():
     lines = [".model crest_preset sw vt=0.5 vh=0 ron=1 roff=1e15"]
-    for node, rail, starts in PRESETS:
+    for node, rail in RAILS.items():
         points = ["0 0"]
-        for start in starts:
-            points.append(f"{start + 0.5:g}n 0 {start + 0.51:g}n 1 {start + 9.98:g}n 1 {start + 9.99:g}n 0")
+        for join in (join for join in JOINS if join.node == node):
+            close, open_ = join.start - 9.5, join.edge - 0.02
+            points.append(f"{close:g}n 0 {close + 0.01:g}n 1 {open_:g}n 1 {open_ + 0.01:g}n 0")
         lines.append(f"Vpreset_{node} preset_{node} VSS PWL({' '.join(points)})")
         lines.append(f"Spreset_{node} {node} {rail} preset_{node} VSS crest_preset")
     return lines
@@ -676,7 +724,7 @@ def extracted_cells(folder=EXTRACTED):
     if len(ends) != 1:
         raise SizingError(f"{folder / 'crest_c2_1.spice'}: expected one .ends, found {len(ends)}")
     nodes = {word for line in lines if line[:1] in "XxCc" for word in line.split()[1:]}
-    missing = [node for node, _, _ in PRESETS if node not in nodes]
+    missing = [node for node in RAILS if node not in nodes]
     if missing:
         raise SizingError(f"{folder / 'crest_c2_1.spice'}: no net {', '.join(missing)}")
     controlled = lines[:ends[0]] + preset_lines() + lines[ends[0]:]
@@ -689,18 +737,40 @@ def split_run(kind, cells, out):
     body = bench_body() + "\n" + join_measures()
     title = f"crest_c2_1 extracted, {kind} run at {SPLIT_POINT.name}"
     return simulate(folder, wrapper(title, SPLIT_POINT, cells, body), SPLIT_POINT.temp,
-                    FIGURES + PER_SEQUENCE + JOIN_NAMES)
+                    FIGURES + PER_SEQUENCE + JOIN_NAMES + LEVEL_NAMES)
+
+
+def separation(join, control):
+    """Distance of the joined node from zb's held rail at its edge, % of VDD, and whether it is separated."""
+    level = control.get(join.level, math.nan)
+    if not math.isfinite(level):
+        raise SizingError(f"no figure {join.level} in the preset run")
+    offset = abs(level - (100.0 if RAILS[join.node] == "VDD" else 0.0))
+    return offset, offset <= SEPARATED_PCT
+
+
+@dataclass(frozen=True)
+class Part:
+    join: Join
+    level: float        # joined node at its edge in the preset run, % of VDD
+    offset: float       # from zb's held rail, % of VDD
+    separated: bool
+    glitch: float
+    coupling: float | None
+    sharing: float | None
 
 
 def split_parts(plain, control):
-    """(window, glitch, coupling, charge sharing) of every joining window, in % of VDD."""
-    rows = []
-    for (sequence, node, start), name in zip(JOINS, JOIN_NAMES):
-        if name not in plain or name not in control:
-            raise SizingError(f"no figure {name} in both runs")
-        coupling = max(control[name], 0.0)
-        rows.append((f"{sequence} {node} {start}-{start + 10} ns", plain[name], coupling, plain[name] - coupling))
-    return rows
+    """Every joining window, with coupling and charge sharing where the preset held the node."""
+    parts = []
+    for join in JOINS:
+        if join.name not in plain or join.name not in control:
+            raise SizingError(f"no figure {join.name} in both runs")
+        offset, separated = separation(join, control)
+        coupling = max(control[join.name], 0.0) if separated else None
+        sharing = plain[join.name] - coupling if separated else None
+        parts.append(Part(join, control[join.level], offset, separated, plain[join.name], coupling, sharing))
+    return parts
 
 
 # Second simulation of the coupling part: the small-signal gain from A to zb
@@ -749,6 +819,31 @@ def check_divider(coupling, dividers):
     return least, greatest
 
 
+def split_table(parts):
+    head = (f"{'window':<26} {'edge ns':>8} {'node V':>7} {'off %':>6} {'separated':>9} "
+            f"{'glitch %':>9} {'coupling %':>11} {'sharing %':>10}")
+    lines = [head]
+    for part in parts:
+        coupling, sharing = (f"{part.coupling:11.2f}", f"{part.sharing:10.2f}") if part.separated \
+            else (f"{'-':>11}", f"{'-':>10}")
+        lines.append(f"{part.join.window:<26} {part.join.edge:8.2f} {part.level * SPLIT_POINT.vdd / 100:7.3f} "
+                     f"{part.offset:6.2f} {'yes' if part.separated else 'no':>9} {part.glitch:9.2f} "
+                     f"{coupling} {sharing}")
+
+    lines.append("")
+    held = [part for part in parts if part.separated]
+    if held:
+        most = max(held, key=lambda part: part.sharing)
+        lines.append(f"separated: {len(held)} of {len(parts)} windows, most charge sharing "
+                     f"{most.sharing:.2f} % in {most.join.window}")
+    loose = [part for part in parts if not part.separated]
+    if loose:
+        most = max(loose, key=lambda part: part.glitch)
+        lines.append(f"not separated: {len(loose)} of {len(parts)} windows, greatest glitch "
+                     f"{most.glitch:.2f} % in {most.join.window}")
+    return lines
+
+
 def split(out):
     shutil.rmtree(out, ignore_errors=True)
     out.mkdir(parents=True, exist_ok=True)
@@ -757,9 +852,7 @@ def split(out):
     dividers = run_all(divider_run, [(1, plain_cells, out), (0, plain_cells, out)])
     check_divider(control["dip2_zb_pct"], dividers)
 
-    lines = [f"{'window':<26} {'glitch %':>9} {'coupling %':>11} {'sharing %':>10}"]
-    for window, glitch, coupling, sharing in split_parts(plain, control):
-        lines.append(f"{window:<26} {glitch:9.2f} {coupling:11.2f} {sharing:10.2f}")
+    lines = split_table(split_parts(plain, control))
     lines += ["", f"{'figure':<26} {'glitch %':>9} {'preset %':>11}"]
     for name in FIGURES + PER_SEQUENCE:
         if "_zb_" in name:
@@ -767,7 +860,8 @@ def split(out):
     lines += ["", f"A fall of dip2 with the nodes preset: {control['dip2_zb_pct']:.2f} %; capacitive divider "
               f"A to zb at {DIVIDER_HZ / 1e9:g} GHz: {dividers[0]:.2f} % (A high), {dividers[1]:.2f} % (A low)"]
     lines += ["", f"extracted crest_c2_1 at {SPLIT_POINT.name}, zb in % of VDD; coupling is the glitch left",
-              "with the joined node preset to zb's held rail, never taken below zero"]
+              "with the joined node preset to zb's held rail, never taken below zero; a node more than",
+              f"{SEPARATED_PCT:g} % of VDD from that rail at its edge is not separated and enters neither column"]
     (out / "split.txt").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
 

@@ -10,8 +10,13 @@ and build/signoff/crest/spec/table.md. They are taken on the netlist that
 1. Cells drawn
 ==============
 
-The cells below are drawn, clean in the kit's DRC and LVS, abut in every pair
-and flip, and have LEF views. Liberty and Verilog views are not written yet.
+The cells below are drawn, clean in the kit's DRC and LVS, and have LEF
+views. Liberty and Verilog views are not written yet. Side by side, signoff's
+abutment check places every pair of cells in every flip, a cell against itself
+included, and found no violation on the 105 junctions in 14 rows of
+``signoff run signoff/crest.toml --only abutment`` at cce36ca. Above and below,
+across a shared rail, it places each cell against itself and against only a
+sample of the others.
 
 .. list-table::
    :header-rows: 1
@@ -233,9 +238,12 @@ signoff/crest.toml``.
 Halving the stack node diffusion moved the worst zb figures by less than 0.1 %
 of VDD, because they are input edges at a held vector, coupled into zb through
 the gate overlap of the switching devices next to zb and through the input
-wiring. A stack node that an edge joins to zb added at most 1.1 % of VDD in
-the split of the contacted drawing (crest_c2_1 sizing study, section 5). The
-same replay checks that Z is still low at the end of the held-low interval and
+wiring. In the split of the present drawing (crest_c2_1 sizing study,
+section 5), a stack node that an edge joins to zb added at most 0.03 % of VDD
+in the four windows where the node still held zb's rail at its joining edge.
+The other eight windows, the input swaps and the lead sequences, could not be
+split, and their whole glitches are part of the figures above. The same
+replay checks that Z is still low at the end of the held-low interval and
 still high at the end of the held-high interval at every point.
 
 The replay also prints, without a limit, the A-to-Z delay of the two setting

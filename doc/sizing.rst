@@ -38,28 +38,28 @@ mnz, mpz                   Z zb VSS, Z zb VDD      WNZ, WPZ
 =========================  ======================  =====
 
 The layout sets the widest devices. The B and Z gates run on poly buses beside
-each rail and pass under the A poly bar in the gate-contact row. A gate on its
-bus starts one end cap from the bus and ends one poly space and one end cap
-short of the bar. An A gate or an output inverter gate clears the bus by one
-end cap and one poly space and reaches the gate-contact row. Each stack and
-keeper holds a B or Z gate and therefore takes the narrower limit. The widest
-single finger of each size is listed below.
+each rail and pass under the A poly bar in the gate-contact row. A keeper's B
+or Z gate sits on its bus, starts one end cap from it and ends one poly space
+and one end cap short of the bar. A stack draws both its gates at the A gate's
+edge, one end cap and one poly space clear of the bus, so that the stack node
+has one Activ range and the 0.31 um pitch. The stack's B gate must still end
+short of the A bar, which makes the stacks the narrowest devices of the row.
+The output inverter's gates clear the bus in the same way and reach the
+gate-contact row. The widest single finger of each size is listed below.
 
 ==========  =========  =========
 Size        NMOS (um)  PMOS (um)
 ==========  =========  =========
-WNS, WPS    0.615      1.445
+WNS, WPS    0.435      1.265
 WNK, WPK    0.615      1.445
 WNZ, WPZ    0.64       1.47
 ==========  =========  =========
 
 A wider device runs in the sweep as two fingers of the same total width, and
-the cell would have to grow to draw it. The stack limits take the B gate at its
-own bus edge, so that a stack node between a B gate and an A gate jogs and its
-gates stand 0.43 um apart. crest_c2_1 instead draws each stack with both gates
-at the A gate's edge, so that the stack node has one Activ range and the
-0.31 um pitch. That holds a stack gate to 0.435 um (NMOS) and 1.265 um (PMOS),
-which the chosen 0.30 um and 0.60 um meet.
+the cell would have to grow to draw it. A stack with its B gate on the bus
+would reach 0.615 um and 1.445 um, but its node would then jog between the two
+gates, which would stand 0.43 um apart. The chosen 0.30 um and 0.60 um stacks
+are within the drawn limits.
 
 2. Testbench
 ============
@@ -112,29 +112,36 @@ ss 1.08 V and ss 0.81 V at -40 and 125 C. The targets are 9 % of VDD on zb and
 Widths are in um, and the total is the sum over the eighteen devices. The
 worst figure of each candidate over the ten points is listed below with the
 point where it occurred, and the delay is the slower of the two setting edges.
-keeper_p, stack_small_wide and keeper_n_wide cannot be drawn in single
-fingers (section 1) and are kept for comparison. In the kit's model a device of
-two fingers carries about half the drain diffusion of a single finger, so
-these three also take less capacitance on zb and the keeper nodes than their
-widths suggest. Every candidate held its state at every point, and every set
-vector switched it.
+Every candidate held its state at every point, and every set vector switched
+it.
+
+The Drawn column applies the limits of section 1. Only stack_n040, stack_n035,
+stack_n030 and stack_small can be drawn in single fingers. keeper_p,
+stack_small_wide and keeper_n_wide exceed a keeper or inverter limit. The
+other eight have NMOS stacks of 0.45 um or 0.60 um, which the drawn stack of
+0.435 um cannot hold. The figures were made before the stack limit was
+lowered to the drawn one (section 8), so every stack ran as one finger, and
+two fingers were used only for the keepers and inverters past their limits. In
+the kit's model a device of two fingers carries about half the drain diffusion
+of a single finger, so keeper_p, stack_small_wide and keeper_n_wide also take
+less capacitance on zb and the keeper nodes than their widths suggest.
 
 =================  ====  ====  ====  ====  ====  ====  =====  =====  =====  ====  =====  ================
 Candidate          WNS   WPS   WNK   WPK   WNZ   WPZ   Drawn  Total  zb     Z     Delay  Verdict
                                                               width  (%)    (%)   (ps)
 =================  ====  ====  ====  ====  ====  ====  =====  =====  =====  ====  =====  ================
-first              0.60  0.90  0.60  1.35  0.60  1.12  yes    15.52  10.36  3.74  609    fails limit
+first              0.60  0.90  0.60  1.35  0.60  1.12  no     15.52  10.36  3.74  609    fails limit
 keeper_p           0.60  0.90  0.60  1.45  0.60  1.12  no     15.92  10.43  3.77  592    fails limit
-inverter_p         0.60  0.90  0.60  1.35  0.60  1.45  yes    15.85  10.21  3.70  629    fails limit
-keeper_small       0.60  0.90  0.45  0.90  0.60  1.12  yes    13.12  11.33  3.21  523    fails limit
-inverter_small     0.60  0.90  0.60  1.35  0.45  0.75  yes    15.00  10.82  4.33  648    fails limit
-stack_n            0.45  0.90  0.60  1.35  0.60  1.12  yes    14.92  10.01  3.71  683    fails limit
-stack_p            0.60  0.60  0.60  1.35  0.60  1.12  yes    14.32  9.33   3.54  778    within limit
-stack_narrow       0.45  0.60  0.60  1.35  0.60  1.12  yes    13.72  8.94   3.44  759    within limit
+inverter_p         0.60  0.90  0.60  1.35  0.60  1.45  no     15.85  10.21  3.70  629    fails limit
+keeper_small       0.60  0.90  0.45  0.90  0.60  1.12  no     13.12  11.33  3.21  523    fails limit
+inverter_small     0.60  0.90  0.60  1.35  0.45  0.75  no     15.00  10.82  4.33  648    fails limit
+stack_n            0.45  0.90  0.60  1.35  0.60  1.12  no     14.92  10.01  3.71  683    fails limit
+stack_p            0.60  0.60  0.60  1.35  0.60  1.12  no     14.32  9.33   3.54  778    within limit
+stack_narrow       0.45  0.60  0.60  1.35  0.60  1.12  no     13.72  8.94   3.44  759    within limit
 stack_n040         0.40  0.60  0.60  1.35  0.60  1.12  yes    13.52  8.81   3.43  753    within limit
 stack_n035         0.35  0.60  0.60  1.35  0.60  1.12  yes    13.32  8.67   3.41  795    within limit
 stack_n030         0.30  0.60  0.60  1.35  0.60  1.12  yes    13.12  8.54   3.40  888    within limit
-stack_square       0.45  0.45  0.60  1.35  0.60  1.12  yes    13.12  8.33   3.30  932    within limit
+stack_square       0.45  0.45  0.60  1.35  0.60  1.12  no     13.12  8.33   3.30  932    within limit
 stack_small        0.30  0.45  0.60  1.35  0.60  1.12  yes    12.52  7.90   3.23  906    within limit
 stack_small_wide   0.30  0.45  0.60  1.45  0.60  1.45  no     13.25  7.81   3.21  910    within limit
 keeper_n_wide      0.60  0.90  0.90  1.35  0.74  1.12  no     16.86  10.27  3.73  619    fails limit
@@ -217,45 +224,59 @@ at every point.
 ``python3 -m crest.sizing split-c2`` runs the testbench twice on the extracted
 cell at slow_0p81V_m40C, -40 C. In the second run an ideal switch holds each
 stack node at zb's held rail in the vector before every edge that joins it to
-zb, and opens 10 ps before that edge. What is left of a glitch is coupling,
-and the difference is charge sharing. The windows below are the vectors that
-join a node.
+zb, and opens 10 ps before that edge. In a lead window the node is joined by
+the second input's edge, 50 ps after the first, so the switch is held through
+the leading edge. Each node is measured at its joining edge. A node no more
+than 2 % of VDD from zb's held rail there meets zb at zb's own level, so what
+is left of the glitch is coupling and the difference is charge sharing. A node
+further from the rail is reported as not separated, and its window enters
+neither column.
 
-=========================  ========  ==========  ===========  ===========
-Window                     Glitch    Coupling    Charge       Charge
-                           (%)       (%)         sharing (%)  sharing,
-                                                              contacted
-                                                              (%)
-=========================  ========  ==========  ===========  ===========
-dip1, n1, 30 to 40 ns      0.01      0.00        0.01         0.02
-dip2, n2, 70 to 80 ns      0.01      0.01        0.00         -0.26
-dip_swap, n1, 80 to 90     0.03      0.05        -0.02        -0.14
-dip_swap, n2, 90 to 100    1.90      1.57        0.33         0.48
-dip_lead, n1, 100 to 110   7.86      7.87        -0.01        -0.15
-dip_lead, n2, 110 to 120   8.97      8.97        -0.01        -0.17
-bump1, p1, 150 to 160      0.03      0.00        0.03         0.04
-bump2, p2, 190 to 200      0.03      0.02        0.01         -0.24
-bump_swap, p1, 200 to 210  0.27      0.06        0.21         0.48
-bump_swap, p2, 210 to 220  2.75      1.93        0.82         1.13
-bump_lead, p1, 220 to 230  7.16      7.18        -0.01        -0.19
-bump_lead, p2, 230 to 240  8.46      8.48        -0.02        -0.21
-=========================  ========  ==========  ===========  ===========
+The windows below are the vectors that join a node, with the node's level at
+its joining edge in the second run.
 
-A negative charge-sharing part means the preset node left zb further from its
-rail. The lead windows open with the leading edge of the other input, which
-joins nothing, so their figures are that edge's coupling.
+=========================  ======  ======  =====  =========  ======  ========  ========
+Window                     Edge    Node    From   Separated  Glitch  Coupling  Charge
+                           (ns)    (V)     rail              (%)     (%)       sharing
+                                           (%)                                 (%)
+=========================  ======  ======  =====  =========  ======  ========  ========
+dip1, n1, 30 to 40 ns      30.00   0.810   0.00   yes        0.01    0.00      0.01
+dip2, n2, 70 to 80 ns      70.00   0.810   0.00   yes        0.01    0.01      0.00
+dip_swap, n1, 80 to 90     80.00   0.238   70.57  no         0.03
+dip_swap, n2, 90 to 100    90.00   0.238   70.61  no         1.90
+dip_lead, n1, 100 to 110   100.05  0.708   12.60  no         7.86
+dip_lead, n2, 110 to 120   110.05  0.714   11.79  no         8.97
+bump1, p1, 150 to 160      150.00  0.000   0.00   yes        0.03    0.00      0.03
+bump2, p2, 190 to 200      190.00  0.000   0.00   yes        0.03    0.02      0.01
+bump_swap, p1, 200 to 210  200.00  0.498   61.44  no         0.27
+bump_swap, p2, 210 to 220  210.00  0.525   64.82  no         2.75
+bump_lead, p1, 220 to 230  220.05  0.091   11.28  no         7.16
+bump_lead, p2, 230 to 240  230.05  0.091   11.28  no         8.46
+=========================  ======  ======  =====  =========  ======  ========  ========
 
-The split was run on the present drawing, with uncontacted stack nodes. The
-last column is the same split on the drawing with contacted nodes, before the
-redraw. The worst glitch of the cell, 8.97 % at the A fall of dip2 with B low,
-joins no stack node at all and reads the same in both runs, so it is coupling
-alone.
+Charge sharing adds at most 0.03 % of VDD in the four windows that separate.
+The other eight do not separate, so the split gives no charge-sharing figure
+for them. In a swap one edge turns the rail-side device off and the zb-side
+device on, and the rail-side device still conducts while the switch is open,
+so n1 and n2 fall to 0.24 V and p1 and p2 rise to 0.50 V and 0.53 V by the
+edge. A switch that held the node through that edge would also hold zb, so the
+swap glitches, at most 2.75 %, are given whole. In a lead window the leading
+edge is still moving when the switch opens, and it couples the floating node
+11 % to 13 % of VDD away from the rail. In the first run the lead peaks fall
+at 100.047 ns, 110.049 ns, 220.047 ns and 230.049 ns, before each joining edge
+begins, so they come from the leading edge, which joins no node that differs
+from zb.
+
+The split of the drawing with contacted stack nodes opened the swap and lead
+switches while the rail-side device was still on and measured no node at its
+edge. Its figures are therefore not given. The figures of this section come
+from the commands of section 8, run on commit cce36ca with the edge measure
+and the lead-window switch timing of this section added to crest/sizing.py.
+
+The worst glitch of the cell, 8.97 % at the A fall of dip2 with B low, joins
+no stack node at all and reads the same in both runs, so it is coupling alone.
 The A fall turns mna1 off and mpa1 on, and both gate overlaps pull zb down
-before the keepers can answer. An edge that joins a discharged node couples zb
-towards the overshoot side at the same time, so the charge that the node takes
-is hidden in the overshoot. It shows only in the swaps, where the other input
-moves the opposite way, and adds at most 0.82 % there, against 1.13 % with
-contacted nodes.
+before the keepers can answer.
 
 The coupling part was checked a second way. The small-signal gain from A to zb
 at 100 GHz, where the keepers cannot answer, is the capacitive divider that an
@@ -328,8 +349,8 @@ The table of section 3 was made by ``make sizing``, which runs the first command
 below, with 150 runs in 51 minutes 30 seconds on 8 workers, while other work
 shared the cores for part of that time. The table of section 6 was made by the
 second, with 400 runs in 48 seconds, and the check of section 6 by the third,
-in 24 seconds. Section 5 comes from the fourth, ``make split``, which extracts
-the drawn cell first, with four runs in about 2 minutes.
+in 24 seconds. Section 5 comes from the last two, which ``make split`` also
+runs, with four runs in about 2 minutes.
 
 .. code-block:: sh
 
@@ -337,7 +358,15 @@ the drawn cell first, with four runs in about 2 minutes.
    python3 -m crest.sizing qcrit-c2 --out build/sizing/qcrit_c2 --candidate \
        first stack_narrow stack_n035 stack_n030 stack_small
    python3 -m crest.sizing qcrit-check
-   make split
+   signoff extract signoff/crest.toml crest_c2_1 crest_inv_1
+   python3 -m crest.sizing split-c2 --out build/sizing/split_c2
+
+The tables of sections 3 and 6 were made at commits f0a251b and e378168, when
+every stack in them ran as one finger. With the limits of section 1 the
+wrapper now gives a stack of more than 0.435 um (NMOS) or 1.265 um (PMOS) two
+fingers. That changes the circuit of first, keeper_p, inverter_p,
+keeper_small, inverter_small, stack_n, stack_p, stack_narrow, stack_square and
+keeper_n_wide. Neither table was run again.
 
 The wrapper decks include the kit's models, the schematic subcircuits of the
 candidate and the testbench as signoff runs it. For stack_n030 at ss, 0.81 V,

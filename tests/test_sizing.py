@@ -2,15 +2,18 @@
 #  tests/test_sizing.py    log parser and verdicts of the C2 sizing sweep
 # =============================================================================
 
+import re
 from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
-from crest.sizing import (BENCH_NAMES, FIGURES, JOIN_NAMES, JOINS, LIMIT_PCT, PRESETS, STATE_CHECKS, TARGET_Z_PCT,
-                          TARGET_ZB_PCT, Point, Sizes, SizingError, agree, candidate, check_divider, check_temperature,
-                          extracted_cells, fastest, fingers, first_flip, flipped, grade, main, parse_log,
-                          schematic_devices, split_parts, state_faults, subcircuits, summarise, worst)
+from crest.sizing import (BENCH, BENCH_NAMES, FIGURES, JOIN_NAMES, JOINS, LEVEL_NAMES, LIMIT_PCT, PER_SEQUENCE,
+                          QCRIT_HIGH_FC, RAILS, STATE_CHECKS, TARGET_Z_PCT, TARGET_ZB_PCT, Part, Point,
+                          Sizes, SizingError, agree, candidate, check_divider, check_temperature, extracted_cells,
+                          fastest, fingers, first_flip, flipped, grade, least_charge, main, parse_log, preset_lines,
+                          schematic_devices, separation, split_parts, split_table, state_faults, subcircuits,
+                          summarise, worst)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -179,8 +182,8 @@ def test_unknown_candidate_exits_non_zero(tmp_path, capsys):
 # -----------------------------------------------------------------------------
 #  Choice among candidates
 # -----------------------------------------------------------------------------
-NARROW = Sizes("narrow", 0.45, 0.60, 0.60, 1.35, 0.60, 1.12)
-WIDE = Sizes("wide", 0.60, 0.90, 0.60, 1.35, 0.60, 1.12)
+NARROW = Sizes("narrow", 0.30, 0.60, 0.60, 1.35, 0.60, 1.12)
+WIDE = Sizes("wide", 0.40, 0.90, 0.60, 1.35, 0.60, 1.12)
 
 
 def summary(sizes, delay, verdict="meets targets"):
@@ -226,8 +229,8 @@ def test_schematic_without_a_role_is_refused(tmp_path):
 #  Single fingers of the drawn row
 # -----------------------------------------------------------------------------
 LIMITS = [
-    ("wns", "mna1", 0.615, 0.62),
-    ("wps", "mpb2", 1.445, 1.45),
+    ("wns", "mna1", 0.435, 0.44),
+    ("wps", "mpb2", 1.265, 1.27),
     ("wnk", "mnkz1", 0.615, 0.62),
     ("wpk", "mpka", 1.445, 1.45),
     ("wnz", "mnz", 0.64, 0.645),
@@ -248,15 +251,21 @@ def test_fingers_either_side_of_limit(size, name, limit, past):
     assert fingers(name, past) == 2
 
 
+def test_drawn_stacks_fit_their_limit():
+    chosen = candidate("stack_n030")
+    assert chosen.drawable()
+    assert not candidate("stack_narrow").drawable()
+
+
 def netlist_line(text, name):
     return next(line for line in text.splitlines() if line.startswith(f"X{name} "))
 
 
 def test_wide_keeper_and_output_take_two_fingers_in_the_wrapper():
     text = subcircuits(candidate("keeper_n_wide"))
-    for name in ("mnkz1", "mnka", "mnkz2", "mnkb", "mnz"):
+    for name in ("mna1", "mnkz1", "mnka", "mnkz2", "mnkb", "mnz"):
         assert " ng=2 " in netlist_line(text, name)
-    for name in ("mna1", "mpkz1", "mpz"):
+    for name in ("mpa1", "mpkz1", "mpz"):
         assert " ng=1 " in netlist_line(text, name)
 
 
@@ -283,6 +292,50 @@ def test_flip_by_z_or_by_zb(state, z_peak, zb_end, expected):
     z_before = 0.0 if state == "zb_high" else 1.2
     values = dict(z_peak=z_peak, zb_end=zb_end, z_before=z_before)
     assert flipped(values, Point("tt", 1.20, 25), state) is expected
+
+
+@pytest.mark.parametrize("state, z_before, message", [
+    ("zb_high", 0.121, "not low"),
+    ("zb_low",  1.079, "not high"),
+])
+def test_flip_refused_when_z_did_not_hold(state, z_before, message):
+    values = dict(z_peak=0.6, zb_end=0.6, z_before=z_before)
+    with pytest.raises(SizingError, match=message):
+        flipped(values, Point("tt", 1.20, 25), state)
+
+
+@pytest.mark.parametrize("state, z_before", [("zb_high", 0.119), ("zb_low", 1.081)])
+def test_flip_taken_when_z_held(state, z_before):
+    values = dict(z_peak=0.6, zb_end=0.6, z_before=z_before)
+    assert flipped(values, Point("tt", 1.20, 25), state) is False
+
+
+@pytest.mark.parametrize("values", [dict(z_peak=0.01, zb_end=1.19), dict(z_peak=0.01, zb_end=1.19, z_before=float("nan"))])
+def test_flip_without_z_before_refused(values):
+    with pytest.raises(SizingError, match="no figure z_before"):
+        flipped(values, Point("tt", 1.20, 25), "zb_high")
+
+
+# -----------------------------------------------------------------------------
+#  Least charge over the hold vectors
+# -----------------------------------------------------------------------------
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_charge_of_two_vectors_in_either_order(order):
+    assert least_charge([(24.5, True), (26.1, True)][::order]) == "24.5"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_vector_that_never_flipped_gives_no_marker(order):
+    assert least_charge([(26.1, True), (QCRIT_HIGH_FC, False)][::order]) == "26.1"
+
+
+def test_no_vector_flipped_is_marked():
+    assert least_charge([(QCRIT_HIGH_FC, False), (QCRIT_HIGH_FC, False)]) == f">{QCRIT_HIGH_FC:.1f}"
+
+
+def test_least_charge_of_nothing_refused():
+    with pytest.raises(SizingError, match="no hold vector"):
+        least_charge([])
 
 
 # -----------------------------------------------------------------------------
@@ -325,22 +378,105 @@ def test_bisection_agrees_with_sweep(bisected, swept, ok):
 # -----------------------------------------------------------------------------
 #  Coupling and charge sharing apart
 # -----------------------------------------------------------------------------
+def held(**levels):
+    """Preset-run levels at the joining edges, every node on its rail unless given."""
+    control = {join.level: (100.0 if RAILS[join.node] == "VDD" else 0.0) for join in JOINS}
+    control.update(levels)
+    return control
+
+
+@pytest.mark.parametrize("node, level, offset, separated", [
+    ("n1", 98.0,  2.0,  True),
+    ("n1", 97.99, 2.01, False),
+    ("n2", 102.0, 2.0,  True),
+    ("n2", 102.01, 2.01, False),
+    ("p1", 2.0,   2.0,  True),
+    ("p1", 2.01,  2.01, False),
+    ("p2", -2.01, 2.01, False),
+])
+def test_separation_either_side_of_the_limit(node, level, offset, separated):
+    join = next(join for join in JOINS if join.node == node)
+    found = separation(join, held(**{join.level: level}))
+    assert found[0] == pytest.approx(offset)
+    assert found[1] is separated
+
+
+def test_node_at_the_other_rail_is_not_separated():
+    join = next(join for join in JOINS if join.node == "p2")
+    assert separation(join, held(**{join.level: 100.0})) == (100.0, False)
+
+
+@pytest.mark.parametrize("level", [None, float("nan")])
+def test_separation_without_the_edge_measure_refused(level):
+    control = held()
+    if level is None:
+        del control[JOINS[4].level]
+    else:
+        control[JOINS[4].level] = level
+    with pytest.raises(SizingError, match=JOINS[4].level):
+        separation(JOINS[4], control)
+
+
 def test_split_parts_of_each_window():
     plain = {name: 5.0 for name in JOIN_NAMES}
-    control = {name: 3.0 for name in JOIN_NAMES}
+    control = held(**{JOINS[2].level: 29.4}) | {name: 3.0 for name in JOIN_NAMES}
     control[JOIN_NAMES[0]] = -0.4
-    rows = split_parts(plain, control)
-    assert len(rows) == len(JOINS)
-    assert rows[0][1:] == (5.0, 0.0, 5.0)
-    assert rows[1][1:] == (5.0, 3.0, 2.0)
+    parts = split_parts(plain, control)
+    assert len(parts) == len(JOINS)
+    assert (parts[0].glitch, parts[0].coupling, parts[0].sharing) == (5.0, 0.0, 5.0)
+    assert (parts[1].glitch, parts[1].coupling, parts[1].sharing) == (5.0, 3.0, 2.0)
+    assert parts[2].offset == pytest.approx(70.6)
+    assert (parts[2].separated, parts[2].coupling, parts[2].sharing) == (False, None, None)
 
 
 @pytest.mark.parametrize("side", ["plain", "control"])
 def test_split_without_a_window_refused(side):
-    runs = {"plain": {name: 5.0 for name in JOIN_NAMES}, "control": {name: 3.0 for name in JOIN_NAMES}}
+    runs = {"plain": {name: 5.0 for name in JOIN_NAMES}, "control": held() | {name: 3.0 for name in JOIN_NAMES}}
     del runs[side][JOIN_NAMES[-1]]
     with pytest.raises(SizingError, match=JOIN_NAMES[-1]):
         split_parts(runs["plain"], runs["control"])
+
+
+def split_logs():
+    names = FIGURES + PER_SEQUENCE + JOIN_NAMES + LEVEL_NAMES
+    return parse_log(read("sizing_split_plain.log"), names), parse_log(read("sizing_split_preset.log"), names)
+
+
+def test_split_of_a_preset_run():
+    parts = {part.join.window: part for part in split_parts(*split_logs())}
+    assert parts["dip1 n1 30-40 ns"].separated
+    assert parts["dip_swap n1 80-90 ns"].offset == pytest.approx(70.5745, abs=1e-4)
+    assert not parts["dip_swap n1 80-90 ns"].separated
+    lines = split_table(parts.values())
+    assert len(lines) == 1 + len(JOINS) + 3
+    assert any(line.startswith("dip_swap n1 80-90 ns") and "   no " in line for line in lines)
+
+
+def part(window, separated, glitch, sharing=None):
+    join = next(join for join in JOINS if join.window == window)
+    return Part(join, 100.0, 0.0 if separated else 30.0, separated, glitch,
+                glitch - sharing if separated else None, sharing)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_split_table_takes_most_sharing_of_the_separated(order):
+    parts = [part("dip1 n1 30-40 ns", True, 0.5, 0.2), part("bump1 p1 150-160 ns", True, 0.4, 0.3),
+             part("dip_swap n1 80-90 ns", False, 9.0)][::order]
+    assert "most charge sharing 0.30 % in bump1 p1 150-160 ns" in split_table(parts)[-2]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_split_table_takes_greatest_glitch_of_the_rest(order):
+    parts = [part("dip_swap n1 80-90 ns", False, 1.9), part("dip_lead n2 110-120 ns", False, 8.97),
+             part("dip1 n1 30-40 ns", True, 0.5, 0.2)][::order]
+    assert "greatest glitch 8.97 % in dip_lead n2 110-120 ns" in split_table(parts)[-1]
+
+
+def test_preset_run_with_a_failed_edge_measure_refused():
+    text = read("sizing_split_preset.log")
+    line = next(line for line in text.splitlines() if line.startswith("edge_dip_lead_n2_pct"))
+    with pytest.raises(SizingError, match="edge_dip_lead_n2_pct failed"):
+        parse_log(text.replace(line, "edge_dip_lead_n2_pct = failed"), JOIN_NAMES + LEVEL_NAMES)
 
 
 def extracted_folder(tmp_path, c2_text):
@@ -361,7 +497,7 @@ def test_preset_switches_go_inside_the_cell(tmp_path):
     plain, controlled = extracted_cells(extracted_folder(tmp_path, C2_EXTRACTED))
     assert "Spreset" not in plain
     cell = controlled.split(".ends crest_c2_1")[0]
-    for node, rail, _ in PRESETS:
+    for node, rail in RAILS.items():
         assert f"Spreset_{node} {node} {rail} preset_{node} VSS crest_preset" in cell
 
 
@@ -382,10 +518,59 @@ def test_split_without_an_extracted_netlist_refused(tmp_path):
         extracted_cells(tmp_path)
 
 
-def test_preset_opens_before_each_joining_edge():
-    for node, _, starts in PRESETS:
-        joins = [start for _, joined, start in JOINS if joined == node]
-        assert [start + 10 for start in starts] == joins
+def switch_times(node):
+    """(closes, opens) of the preset switch of one node, ns, from its PWL control."""
+    line = next(line for line in preset_lines() if line.startswith(f"Vpreset_{node} "))
+    points = line.split("PWL(")[1].rstrip(")").split()
+    times = [float(word.rstrip("n")) for word in points[0::2]]
+    levels = [float(word) for word in points[1::2]]
+    edges = [(times[index - 1], times[index], levels[index]) for index in range(1, len(times))
+             if levels[index] != levels[index - 1]]
+    closes = [end for _, end, level in edges if level == 1]
+    opens = [end for _, end, level in edges if level == 0]
+    return closes, opens
+
+
+@pytest.mark.parametrize("node", RAILS)
+def test_preset_opens_before_each_joining_edge(node):
+    joins = [join for join in JOINS if join.node == node]
+    closes, opens = switch_times(node)
+    assert len(opens) == len(joins)
+    for join, closing, opening in zip(joins, closes, opens):
+        assert join.start - 10 < closing < opening
+        assert opening == pytest.approx(join.edge - 0.01)
+
+
+def bench_inputs():
+    """Breakpoints (ns, level 0 or 1) of the A and B sources of the bench."""
+    text = BENCH.read_text().replace("\n+", " ")
+    inputs = {}
+    for name in ("A", "B"):
+        words = re.search(rf"^V{name} {name} 0 PWL\(([^)]*)\)", text, re.M)[1].split()
+        inputs[name] = [(float(time.rstrip("n")), 0 if level == "0" else 1)
+                        for time, level in zip(words[0::2], words[1::2])]
+    return inputs
+
+
+def level_at(points, time):
+    for before, after in zip(points, points[1:]):
+        if before[0] <= time <= after[0]:
+            return before[1] + (after[1] - before[1]) * (time - before[0]) / (after[0] - before[0])
+    return points[-1][1]
+
+
+# gate next to zb and gate next to the rail, and the level that turns each on
+GATES = {"n1": ("A", "B", 1), "n2": ("B", "A", 1), "p1": ("A", "B", 0), "p2": ("B", "A", 0)}
+
+
+@pytest.mark.parametrize("join", JOINS, ids=lambda join: f"{join.sequence}_{join.node}")
+def test_joining_edge_is_the_bench_edge(join):
+    inputs = bench_inputs()
+    zb_side, rail_side, on = GATES[join.node]
+    assert level_at(inputs[zb_side], join.edge) == pytest.approx(1 - on)
+    assert level_at(inputs[zb_side], join.edge + 0.05) == pytest.approx(on)
+    rail_on = level_at(inputs[rail_side], join.edge) == pytest.approx(on)
+    assert rail_on is join.sequence.endswith("_swap")
 
 
 # -----------------------------------------------------------------------------
@@ -405,9 +590,14 @@ def test_coupling_within_the_divider(order, coupling, ok):
             check_divider(coupling, dividers)
 
 
-def test_divider_of_the_wrong_sense_refused():
+@pytest.mark.parametrize("dividers", [[-12.0, 14.0], [0.0, 14.0], [14.0, 0.0]])
+def test_divider_of_the_wrong_sense_refused(dividers):
     with pytest.raises(SizingError, match="wrong sense"):
-        check_divider(8.0, [-12.0, 14.0])
+        check_divider(8.0, dividers)
+
+
+def test_small_divider_of_the_right_sense_taken():
+    assert check_divider(8.0, [0.01, 14.0]) == (0.01, 14.0)
 
 
 @pytest.mark.parametrize("coupling, dividers", [(float("nan"), [12.0, 14.0]), (8.0, [12.0]), (8.0, [12.0, float("inf")])])
