@@ -45,15 +45,19 @@ The table below keeps the serious findings.
      - A per-cell area goal at the kit's gate loop cannot be met on a 6.72 um
        row.
      - Area is recorded without a bound and compared at block level.
-     - signoff run: goals record crest_inv_1 at 12.90 um2 and crest_c2_1 at
-       41.93 um2, with no bound.
+     - signoff run on 5231483: goals record crest_inv_1 and crest_inv_2 at
+       12.902 um2 and the 12-site crest_c2_1 at 38.707 um2, with no bound.
    * - R5
      - Under a layout fault signoff probes only labelled nets, and zb had no
        label, so a bench on it would crash.
-     - Metal1 text labels on zb and every stack and keeper node.
-     - crest_c2_1 carries labels zb, n1, n2, kn1, kn2, p1, p2, kp1 and kp2
-       (tests/test_layout.py), and signoff run passes lvs and lef with them.
-       The fault run itself waits for crest_c24_1.
+     - A Metal1 text label on zb. The stack and keeper nodes of crest_c2_1
+       are uncontacted diffusion since the stick redraw and carry no Metal1,
+       so they have no label, and a bench under a layout fault can probe only
+       zb and the ports.
+     - crest_c2_1 carries the label zb and its port labels only
+       (tests/test_layout.py, test_c2_labels_zb_and_its_ports_only), and
+       signoff run on 5231483 passes lvs and lef with them. The fault run
+       itself waits for crest_c24_1.
    * - R6
      - The first fault patch also cut the keepers, two changes in one.
      - The patch replaces only the stacks. A fault the glitch row misses stays
@@ -263,8 +267,9 @@ requirements and the plan. The findings of that review are listed below.
        the A-to-zb wiring, and the switching stacks narrowed to
        0.30 um (NMOS) and 0.60 um (PMOS). Edges stay at 50 ps, and the figure
        with inputs driven through crest_inv_1 is printed beside it.
-     - signoff run: glitch_c2_seq1_zb and glitch_c2_seq2_zb at every corner,
-       at -40 C and 125 C, worst 8.91 % at slow_0p81V_m40C, -40 C.
+     - signoff run on 5231483: glitch_c2_seq1_zb and glitch_c2_seq2_zb at
+       every corner, at -40 C and 125 C, worst 8.9663 % (zb dip) and
+       8.4633 % (zb bump) at slow_0p81V_m40C, -40 C.
        ``python3 -m crest.sizing split-c2`` for coupling against charge
        sharing (doc/sizing.rst, section 5).
    * - S3
@@ -318,3 +323,133 @@ requirements and the plan. The findings of that review are listed below.
      - The testbench prints each sequence's figure beside the row's worst.
      - benches/charge_sharing_c2.sp prints every sequence. The C2.4 testbench
        is not built yet (signoff/pending, plan:review3:s3_c24_variants).
+
+5. Review of the own checks after the stick redraw
+==================================================
+
+The change after the stick redraw was reviewed by removing or weakening the
+project's own checks one at a time on a copy of the tree and running every
+test after each. 26 of 27 such changes left every test passing. The same
+review added a cell by the README and the documents alone. The findings are
+listed below. "Mutation run" means one check changed on a copy of the tree and
+the test files named run there, and each check named below failed at least one
+test in that run on this issue's commits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - The stick parser's refusals of an Activ break before a net, a device
+       after a device, a size of zero or less, two nets in a row and a strip
+       that starts on no net, and its finger comparison of gate and anchor,
+       could each be removed with every test passing.
+     - serious
+     - A case file for each, refused with its file and line, and a case on
+       the other side where a limit exists (a width of 0.005 um is read).
+     - tests/test_layout.py, test_stick_refused and test_least_width_is_read.
+       Mutation run on tests/test_layout.py: each of the seven removals fails
+       at least one case.
+   * - T2
+     - The generator's PMOS band check, common-Activ check, contact-room
+       check, gate-inside-Activ check, Manhattan check, guard-gap reach and
+       the m of the finger count could each be removed or weakened with
+       every test passing. The check that a device has a right-hand diffusion
+       could not fail, because the parser already refuses such a strip.
+     - serious
+     - A case at each limit and one grid step past it: PMOS of 1.78 and
+       1.79 um, anchored at 6.03 and 6.04 um, a jog sharing 0.15 and 0.12 um,
+       a contacted device of 0.30 and 0.295 um, a gate taken to its Activ edge
+       and 0.01 um inside, guard contacts 9.60 and 9.62 um apart, and a
+       schematic with m = 2. The right-hand diffusion check was deleted.
+     - tests/test_layout.py, test_layout_refusal_names_its_line,
+       test_layout_at_its_limit_builds, test_guard_contact_reach,
+       test_guard_reach_names_the_widest_stretch and test_finger_count_takes_m.
+       Mutation run: each weakening fails at least one case.
+   * - T3
+     - The LEF writer's gate area without m, its refusals of a missing cell,
+       a missing prBoundary, a wrong height, a pin shape with two labels, a
+       pin spelled two ways and an extra pin could each be removed with every
+       test passing. A boundary away from the origin and a cell placed inside
+       another cell were accepted.
+     - serious
+     - A case for each, built in the test from klayout.db shapes, with the
+       accepted case beside each refused one. The writer now refuses a
+       boundary that does not start at the origin and a cell that is not a
+       top cell.
+     - tests/test_lef.py. Mutation run on tests/test_lef.py: each of the nine
+       removals fails at least one case.
+   * - T4
+     - The sizing study's least charge over the hold vectors, its '>' marker,
+       its two refusals of a Z level before the pulse and its refusal of a
+       zero divider could each be removed with every test passing. The '>'
+       marker was printed when one hold vector flipped and the other did not.
+     - serious
+     - The summary is a function that takes the least over the vectors that
+       flipped and gives '>' only when none did, tested with two vectors in
+       either order and one that never flipped. Each refusal has a case on
+       each side.
+     - tests/test_sizing.py. Mutation run on tests/test_sizing.py: each of the
+       five changes fails at least one case.
+   * - T5
+     - The coupling split opened its preset switch while the rail-side device
+       of a swap or lead window was still on, so in 8 of 12 windows the node
+       had left zb's rail by the joining edge (n2 at 0.238 V of 0.81 V), and
+       the split reported their charge sharing as coupling.
+     - serious
+     - Each joined node is measured at its joining edge in the preset run. A
+       node more than 2 % of VDD from zb's held rail is reported as not
+       separated and enters neither column. In a lead window the switch is
+       held through the leading edge. The swap windows cannot be separated by
+       a switch on the node, because the same edge joins it to zb, and are
+       given whole.
+     - ``make split`` on 98277dc prints every window's node level at its
+       edge and whether it separated (crest_c2_1 sizing study, section 5).
+       tests/test_sizing.py holds the 2 % limit on each rail either side, a
+       missing measure and the switch timing.
+   * - T6
+     - R4 gave crest_c2_1 as 41.93 um2 and S2 gave 8.91 %, R5 said the stack
+       and keeper nodes carry labels, the cells datasheet said the cells abut
+       in every pair, and the sizing study said every stack B gate sits on its
+       bus with a 0.615 um stack limit.
+     - minor
+     - Each row was rewritten from signoff run on 5231483 (38.707 um2,
+       8.9663 %, labels zb and the ports). The abutment sentence gives what
+       signoff's check places. The stack limit is the drawn one, 0.435 um and
+       1.265 um.
+     - Rows R4, R5 and S2 above, the cells datasheet, section 1, and the
+       crest_c2_1 sizing study, sections 1 and 3.
+   * - T7
+     - A strap, poly contact, poly path or pin on a net the schematic lacks
+       was drawn and passed every check, and the generator's refusals named
+       the stick but not its line.
+     - serious
+     - Every net on a poly, pc, m1, pin or label line must be a net of the
+       schematic, and a pin must name a port. Every refusal of the parser and
+       the generator gives the stick's file and line. A refusal with no line
+       of its own (a device not drawn, a stripe with no contact) names the
+       cell line, and an edge or poly refusal names the line of the shape
+       nearest the edge or off its band.
+     - tests/test_layout.py, test_schematic_refusal_names_its_line,
+       test_layout_refusal_names_its_line and
+       test_edge_refusal_names_the_nearest_shape, each with the accepted case
+       beside it.
+   * - T8
+     - A new cell was named in four lists, nothing wrote lef/ from the build,
+       and neither the stick docstring nor the row datasheet gave X0, the
+       contact pads or the default wire widths.
+     - minor
+     - The cell list is [library] cells of signoff/crest.toml. The Makefile
+       reads it, and the netlist writer refuses a listed cell with no source
+       and a source that is not listed. Cell sources are found by scanning
+       crest/netlists/sources/. ``make views`` refreshes cells/ and lef/. The
+       README has a section on adding a cell, and the stick docstring and the
+       crest row datasheet, section 3, give X0, the pads and the widths from
+       crest/row.py.
+     - tests/test_netlists.py, the library-list cases. signoff run, rebuilt,
+       holds cells/ and lef/ to the build.
