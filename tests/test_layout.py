@@ -230,6 +230,11 @@ def test_schematic_refusal_names_its_line(name, line, message):
         generate.check_devices(parsed, INV)
 
 
+def test_stick_of_another_cell_refused(tmp_path):
+    with pytest.raises(generate.LayoutError, match=at("stick_inv_good.stick", 2, "names cell crest_inv_1, not stick_inv_good")):
+        generate.generate("stick_inv_good", CASES, ROOT / "cells", tmp_path)
+
+
 def test_wiring_nets_of_the_schematic_pass():
     parsed = stick.read(CASES / "stick_inv2_fingers.stick")
     netlist = ROOT / "cells" / "crest_inv_2.spice"
@@ -280,6 +285,7 @@ def test_layout_refused(name, message):
     ("stick_width_edge_close.stick", 4, "Metal1 comes 0.105 um from the right edge"),
     ("stick_poly_gap_low.stick", 13, "GatPoly at y = 2.775 to 2.780 um leaves"),
     ("stick_guard_none.stick", 1, "no contact on the p_guard stripe"),
+    ("stick_extra_device.stick", 7, "gate of unknown device mp"),
 ])
 def test_layout_refusal_names_its_line(name, line, message):
     with pytest.raises(generate.LayoutError, match=at(name, line, message)):

@@ -439,6 +439,7 @@ class CellLayout:
             self.texts.append(("Metal1.text", net, x, y))
 
     def draw_row(self):
+        self.line = self.stick.cell_line
         width, height = self.width, row.ROW_HEIGHT
         self.add("prBoundary", 0, 0, width, height)
 
