@@ -13,10 +13,10 @@ and build/signoff/crest/spec/table.md. They are taken on the netlist that
 The cells below are drawn, clean in the kit's DRC and LVS, and have LEF
 views. Liberty and Verilog views are not written yet. Side by side, signoff's
 abutment check places every pair of cells in every flip, a cell against itself
-included, and found no violation on the 105 junctions in 14 rows of
-``signoff run signoff/crest.toml --only abutment`` at cce36ca. Above and below,
-across a shared rail, it places each cell against itself and against only a
-sample of the others.
+included. It found no violation on the 105 junctions in 14 rows of
+``signoff run signoff/crest.toml`` in the clean-clone CI run of 6fb0d3a.
+Above and below, across a shared rail, it places each cell against itself and
+against only a sample of the others.
 
 .. list-table::
    :header-rows: 1
