@@ -119,32 +119,32 @@ The Drawn column applies the limits of section 1. Only stack_n040, stack_n035,
 stack_n030 and stack_small can be drawn in single fingers. keeper_p,
 stack_small_wide and keeper_n_wide exceed a keeper or inverter limit. The
 other eight have NMOS stacks of 0.45 um or 0.60 um, which the drawn stack of
-0.435 um cannot hold. The figures were made before the stack limit was
-lowered to the drawn one (section 8), so every stack ran as one finger, and
-two fingers were used only for the keepers and inverters past their limits. In
-the kit's model a device of two fingers carries about half the drain diffusion
-of a single finger, so keeper_p, stack_small_wide and keeper_n_wide also take
-less capacitance on zb and the keeper nodes than their widths suggest.
+0.435 um cannot hold. Every device past its limit runs as two fingers, which
+gives two-finger NMOS stacks to those eight and to keeper_p and keeper_n_wide,
+and two-finger keepers or inverters to keeper_p, stack_small_wide and
+keeper_n_wide. In the kit's model a device of two fingers carries about half
+the drain diffusion of a single finger, so these candidates take less
+capacitance on zb and on the stack and keeper nodes than their widths suggest.
 
 =================  ====  ====  ====  ====  ====  ====  =====  =====  =====  ====  =====  ================
 Candidate          WNS   WPS   WNK   WPK   WNZ   WPZ   Drawn  Total  zb     Z     Delay  Verdict
                                                               width  (%)    (%)   (ps)
 =================  ====  ====  ====  ====  ====  ====  =====  =====  =====  ====  =====  ================
-first              0.60  0.90  0.60  1.35  0.60  1.12  no     15.52  10.36  3.74  609    fails limit
-keeper_p           0.60  0.90  0.60  1.45  0.60  1.12  no     15.92  10.43  3.77  592    fails limit
-inverter_p         0.60  0.90  0.60  1.35  0.60  1.45  no     15.85  10.21  3.70  629    fails limit
-keeper_small       0.60  0.90  0.45  0.90  0.60  1.12  no     13.12  11.33  3.21  523    fails limit
-inverter_small     0.60  0.90  0.60  1.35  0.45  0.75  no     15.00  10.82  4.33  648    fails limit
-stack_n            0.45  0.90  0.60  1.35  0.60  1.12  no     14.92  10.01  3.71  683    fails limit
-stack_p            0.60  0.60  0.60  1.35  0.60  1.12  no     14.32  9.33   3.54  778    within limit
-stack_narrow       0.45  0.60  0.60  1.35  0.60  1.12  no     13.72  8.94   3.44  759    within limit
+first              0.60  0.90  0.60  1.35  0.60  1.12  no     15.52  10.19  3.73  598    fails limit
+keeper_p           0.60  0.90  0.60  1.45  0.60  1.12  no     15.92  10.25  3.76  581    fails limit
+inverter_p         0.60  0.90  0.60  1.35  0.60  1.45  no     15.85  10.04  3.70  618    fails limit
+keeper_small       0.60  0.90  0.45  0.90  0.60  1.12  no     13.12  11.14  3.20  512    fails limit
+inverter_small     0.60  0.90  0.60  1.35  0.45  0.75  no     15.00  10.65  4.24  637    fails limit
+stack_n            0.45  0.90  0.60  1.35  0.60  1.12  no     14.92  9.88   3.70  656    within limit
+stack_p            0.60  0.60  0.60  1.35  0.60  1.12  no     14.32  9.13   3.46  761    within limit
+stack_narrow       0.45  0.60  0.60  1.35  0.60  1.12  no     13.72  8.79   3.42  747    within limit
 stack_n040         0.40  0.60  0.60  1.35  0.60  1.12  yes    13.52  8.81   3.43  753    within limit
 stack_n035         0.35  0.60  0.60  1.35  0.60  1.12  yes    13.32  8.67   3.41  795    within limit
 stack_n030         0.30  0.60  0.60  1.35  0.60  1.12  yes    13.12  8.54   3.40  888    within limit
-stack_square       0.45  0.45  0.60  1.35  0.60  1.12  no     13.12  8.33   3.30  932    within limit
+stack_square       0.45  0.45  0.60  1.35  0.60  1.12  no     13.12  8.16   3.25  915    within limit
 stack_small        0.30  0.45  0.60  1.35  0.60  1.12  yes    12.52  7.90   3.23  906    within limit
 stack_small_wide   0.30  0.45  0.60  1.45  0.60  1.45  no     13.25  7.81   3.21  910    within limit
-keeper_n_wide      0.60  0.90  0.90  1.35  0.74  1.12  no     16.86  10.27  3.73  619    fails limit
+keeper_n_wide      0.60  0.90  0.90  1.35  0.74  1.12  no     16.86  10.10  3.72  608    fails limit
 =================  ====  ====  ====  ====  ====  ====  =====  =====  =====  ====  =====  ================
 
 Every worst figure falls at ss, 0.81 V, -40 C, where the keepers are weakest.
@@ -153,9 +153,21 @@ edge at a held vector couples zb through the gate overlap of the switching
 device next to zb, and that overlap scales with the stack width while the rest
 of zb's capacitance does not. Wider keepers or a wider inverter move the
 figure by 0.15 % of VDD at most, either way, and narrower keepers make it
-worse. Every step down in stack width costs delay, because the same stack must
-then move zb on its own. No candidate meets the 3 % Z target on the schematic,
-so the sweep picks none by itself.
+worse. Every candidate with narrower stacks than first is slower than it,
+because the same stack must then move zb on its own. With 0.60 um PMOS stacks
+the delay grows at each step of the NMOS stack from 0.45 um (747 ps) down to
+0.30 um (888 ps). No candidate meets the 3 % Z target on the schematic, so the
+sweep picks none by itself, and the choice rests on the extracted cell
+(section 4).
+
+Two-finger NMOS stacks lowered the zb figures of the ten candidates that have
+them by 0.13 % to 0.20 % of VDD, their Z figures by at most 0.09 % and their
+delays by 11 ps to 27 ps, against the previous sweep at commit f0a251b, in
+which every stack ran as one finger. stack_n went from 10.01 % to 9.88 % and
+is now within the limit, and stack_narrow now reads 8.79 %, under the zb
+target and below stack_n040, but its stacks cannot be drawn. The other five
+rows, among them every drawable candidate, read the same as before to every
+printed digit. stack_n030 therefore remains the choice.
 
 4. Extracted cell
 =================
@@ -182,8 +194,10 @@ WNS (um)    WPS (um)    zb (%)      Z (%)       Delay (ps)
 
 The first row was taken before the testbench printed delays. 0.30 um and
 0.60 um is the fastest pair under the 9 % target, and it is the one drawn. The
-extracted figures of the narrowed stacks lie 0.35 % to 0.55 % of VDD above the
+extracted figures of the narrowed stacks lie 0.36 % to 0.70 % of VDD above the
 schematic figures of the same widths in section 3, and their delays lie below.
+At the 0.45 um NMOS stacks the gaps, 0.50 % and 0.70 %, also include the step
+from the drawn single finger to the two fingers that section 3 runs there.
 
 The drawn cell was then run by ``signoff run signoff/crest.toml`` at every
 corner, at -40 C and 125 C. The worst figures of three drawings are listed
@@ -270,8 +284,8 @@ from zb.
 The split of the drawing with contacted stack nodes opened the swap and lead
 switches while the rail-side device was still on and measured no node at its
 edge. Its figures are therefore not given. The figures of this section come
-from the commands of section 8, run on commit cce36ca with the edge measure
-and the lead-window switch timing of this section added to crest/sizing.py.
+from ``make split`` at commit 98277dc, which lays out the cells and runs the
+last two commands of section 8, in 2 minutes 45 seconds.
 
 The worst glitch of the cell, 8.97 % at the A fall of dip2 with B low, joins
 no stack node at all and reads the same in both runs, so it is coupling alone.
@@ -293,24 +307,25 @@ double-exponential current pulse (rise 5 ps, fall 50 ps), that flips the cell
 or drives Z across VDD/2 while the gate holds its state. The pulse charge is
 A x (50 ps - 5 ps), the integral of A x (exp(-t/50 ps) - exp(-t/5 ps)). It is
 found by bisection over 0 fC to 102.4 fC in 10 steps, which resolves 0.1 fC,
-for each stored state and both hold vectors, at tt 25 C, on the schematic. The
-least figure over the hold vectors is listed below in fC. The kit's gate-loop
-C2 (o21ai_1 with two nand2_1) flips at 20.8 fC at 1.2 V and 12.4 fC at 0.9 V
-on its weakest node.
+for each stored state and both hold vectors, at tt 25 C, on the schematic.
+first and stack_narrow run their NMOS stacks as two fingers, as in section 3.
+The least figure over the hold vectors is listed below in fC. The kit's
+gate-loop C2 (o21ai_1 with two nand2_1) flips at 20.8 fC at 1.2 V and 12.4 fC
+at 0.9 V on its weakest node.
 
 =================  ==========  =========  ==========  =========
 Candidate          1.2 V,      1.2 V,     0.9 V,      0.9 V,
                    zb high     zb low     zb high     zb low
 =================  ==========  =========  ==========  =========
-first              26.7        24.5       17.5        15.2
-stack_narrow       25.4        23.2       16.5        14.2
+first              26.4        24.1       17.2        14.9
+stack_narrow       25.2        23.0       16.3        14.0
 stack_n035         25.2        22.9       16.2        14.0
 stack_n030         25.0        22.7       16.1        13.8
 stack_small        24.6        22.3       15.8        13.5
 =================  ==========  =========  ==========  =========
 
 The weaker state is zb low, which the NMOS keepers hold. Narrower stacks take
-capacitance off zb, so the chosen sizes lose 1.8 fC at 1.2 V and 1.4 fC at
+capacitance off zb, so the chosen sizes lose 1.4 fC at 1.2 V and 1.1 fC at
 0.9 V against the first ones, and still clear the kit's loop at both supplies
 (22.7 fC and 13.8 fC against 20.8 fC and 12.4 fC).
 
@@ -345,12 +360,10 @@ run.
 8. Runs
 =======
 
-The table of section 3 was made by ``make sizing``, which runs the first command
-below, with 150 runs in 51 minutes 30 seconds on 8 workers, while other work
-shared the cores for part of that time. The table of section 6 was made by the
-second, with 400 runs in 48 seconds, and the check of section 6 by the third,
-in 24 seconds. Section 5 comes from the last two, which ``make split`` also
-runs, with four runs in about 2 minutes.
+The table of section 3 is made by the first command below, which
+``make sizing`` runs. The table of section 6 is made by the second and its
+check by the third. Section 5 comes from the last two, which ``make split``
+also runs, with four runs in about 2 minutes.
 
 .. code-block:: sh
 
@@ -361,12 +374,17 @@ runs, with four runs in about 2 minutes.
    signoff extract signoff/crest.toml crest_c2_1 crest_inv_1
    python3 -m crest.sizing split-c2 --out build/sizing/split_c2
 
-The tables of sections 3 and 6 were made at commits f0a251b and e378168, when
-every stack in them ran as one finger. With the limits of section 1 the
-wrapper now gives a stack of more than 0.435 um (NMOS) or 1.265 um (PMOS) two
-fingers. That changes the circuit of first, keeper_p, inverter_p,
-keeper_small, inverter_small, stack_n, stack_p, stack_narrow, stack_square and
-keeper_n_wide. Neither table was run again.
+The tables of sections 3 and 6 were made with the limits of section 1, so the
+wrapper gave two fingers to every stack of more than 0.435 um (NMOS) or
+1.265 um (PMOS). ``make sizing`` ran the first command at commit 98277dc, with
+150 runs in 46 minutes 56 seconds on 8 workers, while a ``signoff run`` of
+another tree shared the cores for about 6 minutes of that time. The second
+command, with the five candidates of section 6, then ran at commit 7d496bc,
+with 400 runs in 1 minute 23 seconds. Between the two commits only the layout
+generator, its tests and other documents changed, so both runs used the same
+sizing code, schematics and testbench. The check of section 6 was not run
+again. It was made at commit e378168, in 24 seconds, on stack_n030, whose
+stacks are one finger under both the old and the present limits.
 
 The wrapper decks include the kit's models, the schematic subcircuits of the
 candidate and the testbench as signoff runs it. For stack_n030 at ss, 0.81 V,
