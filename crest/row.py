@@ -165,9 +165,12 @@ NMOS_UNDER_BAR = round(NMOS_GATE_CONTACT - POLY_WIDTH / 2 - RULES["Gat.b"] - RUL
 PMOS_OVER_BAR = round(PMOS_GATE_CONTACT + POLY_WIDTH / 2 + RULES["Gat.b"] + RULES["Gat.c"], 3)   # 4.455
 
 # Widest finger of a gate on its bus that passes under the other input's
-# bar, and of a gate that clears a bus and reaches the gate-contact row
+# bar, of a gate that clears a bus and passes under the bar, and of a gate
+# that clears a bus and reaches the gate-contact row
 BUSSED_MAX_WIDTH = {"nmos": round(NMOS_UNDER_BAR - NMOS_ON_BUS, 3),       # 0.615
                     "pmos": round(PMOS_ON_BUS - PMOS_OVER_BAR, 3)}        # 1.445
+STACKED_MAX_WIDTH = {"nmos": round(NMOS_UNDER_BAR - NMOS_OFF_BUS, 3),      # 0.435
+                     "pmos": round(PMOS_OFF_BUS - PMOS_OVER_BAR, 3)}      # 1.265
 CLEARED_MAX_WIDTH = {"nmos": round(NMOS_ACTIV_TOP_MAX - NMOS_OFF_BUS, 3),  # 0.64
                      "pmos": round(PMOS_OFF_BUS - PMOS_ACTIV_BOTTOM_MIN, 3)}  # 1.47
 

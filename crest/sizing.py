@@ -15,8 +15,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from crest.netlists import read
-from crest.row import (BUSSED_MAX_WIDTH, CLEARED_MAX_WIDTH, GATE_LENGTH, KIT, NMOS_OFF_BUS, NMOS_UNDER_BAR,
-                       PMOS_OFF_BUS, PMOS_OVER_BAR)
+from crest.row import BUSSED_MAX_WIDTH, CLEARED_MAX_WIDTH, GATE_LENGTH, KIT, STACKED_MAX_WIDTH
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "charge_sharing_c2.sp"
@@ -115,12 +114,9 @@ C2_DEVICES = schematic_devices()
 # A bar, which leaves the stacks the narrowest limit of the row. A keeper's B
 # or Z gate sits on its bus and passes under the A bar. The output inverter's
 # gates clear a bus and reach the gate-contact row.
-STACK_MAX_WIDTH = {"nmos": round(NMOS_UNDER_BAR - NMOS_OFF_BUS, 3),    # 0.435
-                   "pmos": round(PMOS_OFF_BUS - PMOS_OVER_BAR, 3)}     # 1.265
-
 DRAWABLE = {
-    "wns": min(STACK_MAX_WIDTH["nmos"], CLEARED_MAX_WIDTH["nmos"]),
-    "wps": min(STACK_MAX_WIDTH["pmos"], CLEARED_MAX_WIDTH["pmos"]),
+    "wns": min(STACKED_MAX_WIDTH["nmos"], CLEARED_MAX_WIDTH["nmos"]),
+    "wps": min(STACKED_MAX_WIDTH["pmos"], CLEARED_MAX_WIDTH["pmos"]),
     "wnk": min(BUSSED_MAX_WIDTH["nmos"], CLEARED_MAX_WIDTH["nmos"]),
     "wpk": min(BUSSED_MAX_WIDTH["pmos"], CLEARED_MAX_WIDTH["pmos"]),
     "wnz": CLEARED_MAX_WIDTH["nmos"],

@@ -130,6 +130,7 @@ def test_named_rows_follow_the_rules():
     assert (names["gap"], names["pad"]) == (2.95, 0.13)
     assert (row.CONTACTED_PITCH, row.UNCONTACTED_PITCH, row.STEPPED_PITCH) == (0.51, 0.31, 0.43)
     assert row.BUSSED_MAX_WIDTH == {"nmos": 0.615, "pmos": 1.445}
+    assert row.STACKED_MAX_WIDTH == {"nmos": 0.435, "pmos": 1.265}
     assert row.CLEARED_MAX_WIDTH == {"nmos": 0.64, "pmos": 1.47}
 
 
