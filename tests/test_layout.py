@@ -287,6 +287,7 @@ def test_layout_refused(name, message):
     ("stick_poly_gap_low.stick", 13, "GatPoly at y = 2.775 to 2.780 um leaves"),
     ("stick_guard_none.stick", 1, "no contact on the p_guard stripe"),
     ("stick_extra_device.stick", 7, "gate of unknown device mp"),
+    ("stick_offgrid_0305.stick", 4, r"Cont shape \(0.37, 0.772, 0.53, 0.932\) is off the 0.005 um grid"),
 ])
 def test_layout_refusal_names_its_line(name, line, message):
     with pytest.raises(generate.LayoutError, match=at(name, line, message)):
@@ -310,6 +311,7 @@ def test_edge_refusal_names_the_nearest_shape(name, line, side):
     "stick_pmos_anchor_edge.stick",    # top at 6.03 um
     "stick_jog_common_015.stick",      # 0.15 um shared, Act.a
     "stick_contact_room_030.stick",    # 0.16 um inside Cnt.c, one contact
+    "stick_ongrid_031.stick",          # one contact centred on the grid
     "stick_gate_to_activ_edge.stick",  # gate taken to its Activ's top edge
 ])
 def test_layout_at_its_limit_builds(name):

@@ -152,6 +152,10 @@ class CellLayout:
         if right - left < 1e-6 or top - bottom < 1e-6:
             raise LayoutError(f"{self.where}empty {layer} shape at ({left}, {bottom})")
         box = self.box(left, bottom, right, top)
+        grid = round(row.GRID * 1000)
+        if any(edge % grid for edge in (box.left, box.bottom, box.right, box.top)):
+            corners = ", ".join(f"{value:.4f}".rstrip("0") for value in (left, bottom, right, top))
+            raise LayoutError(f"{self.where}{layer} shape ({corners}) is off the {row.GRID:g} um grid")
         self.shapes[layer].insert(box)
         self.origins.append((layer, box, self.line))
 
