@@ -20,7 +20,7 @@ SITE_LEF := crest_site.lef
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all layouts lef views signoff test unit sizing split clean
+.PHONY: all layouts lef benches views signoff study test unit sizing kit-check split clean
 
 all: signoff
 
@@ -50,33 +50,50 @@ layouts: $(GDS)
 
 lef: $(LEF)
 
+# kit comparison decks, generated; signoff's rebuilt check holds benches/ to them
+benches:
+	@rm -f build/benches/kit_*.sp
+	$(PYTHON) -m crest.kitloop write build/benches
+
 # committed views: cells/ from the netlist build, then lef/ from layouts of those
-views: netlists
+views: netlists benches
 	$(MAKE) lef
 	rm -f lef/*.lef
 	cp $(LEF) build/lef/$(SITE_LEF) lef/
+	cp build/benches/kit_*.sp benches/
 
 # ----------------------------------------------------------------------------
 # Sign-off
 # ----------------------------------------------------------------------------
-signoff: built-netlists layouts lef
+signoff: built-netlists layouts lef benches
 	signoff run signoff/crest.toml
+	$(PYTHON) -m crest.study check
 
-unit: $(VENV)/.done built-netlists layouts lef
+# every kit comparison row must carry a value at every corner
+study:
+	$(PYTHON) -m crest.study check
+
+unit: $(VENV)/.done built-netlists layouts lef benches
 	$(VENV_PYTHON) -m pytest -q -rxs tests
 
 test: built-netlists unit
 	signoff run signoff/crest.toml
+	$(PYTHON) -m crest.study check
 
 # ----------------------------------------------------------------------------
 # Sizing study and glitch split (not part of the test run)
 # ----------------------------------------------------------------------------
 sizing: $(VENV)/.done
+	signoff extract signoff/crest.toml sg13g2_nand2_1 sg13g2_o21ai_1 sg13g2_inv_1
 	$(VENV_PYTHON) -m crest.sizing c2 --out build/sizing/c2
+
+kit-check:
+	signoff extract signoff/crest.toml sg13g2_nand2_1 sg13g2_o21ai_1 sg13g2_inv_1
+	$(VENV_PYTHON) -m crest.sizing kit-check --out build/sizing/kit_check
 
 split: layouts
 	signoff extract signoff/crest.toml crest_c2_1 crest_inv_1
 	$(VENV_PYTHON) -m crest.sizing split-c2 --out build/sizing/split_c2
 
 clean:
-	rm -rf build/gds build/lef build/netlists build/signoff build/extracted build/sizing
+	rm -rf build/gds build/lef build/netlists build/benches build/signoff build/extracted build/sizing

@@ -22,6 +22,12 @@ xdb2  bi bd VDD VSS crest_inv_1
 xdrv  ad bd zd VDD VSS crest_c2_1
 xdrvl zd yd VDD VSS crest_inv_1
 
+* the kit's gate-loop C2 on the same inputs and load, printed without a limit
+xkx   kx A B VDD VSS sg13g2_nand2_1
+xky   ky A B kz VDD VSS sg13g2_o21ai_1
+xkz   kz kx ky VDD VSS sg13g2_nand2_1
+xkl   kz yk VDD VSS crest_inv_1
+
 * -----------------------------------------------------------------------------
 *  Vectors, 10 ns each with 50 ps edges
 * -----------------------------------------------------------------------------
@@ -104,6 +110,15 @@ VB B 0 PWL(0 0 10n 0 10.05n {vdd} 20n {vdd} 20.05n 0 70n 0 70.05n {vdd}
 .meas tran seq2_zb_pct param='max(max(bump1_zb_pct, bump2_zb_pct), max(bump_swap_zb_pct, bump_lead_zb_pct))'
 .meas tran seq1_z_pct  param='max(max(dip1_z_pct, dip2_z_pct), max(dip_swap_z_pct, dip_lead_z_pct))'
 .meas tran seq2_z_pct  param='max(max(bump1_z_pct, bump2_z_pct), max(bump_swap_z_pct, bump_lead_z_pct))'
+
+* -----------------------------------------------------------------------------
+*  Kit loop, worst of each held interval on Y and Z, no limit
+* -----------------------------------------------------------------------------
+* Y is held at the complement of Z.
+.meas tran kit_seq1_y_pct max par('100*(vdd-v(ky))/vdd') from=10n  to=120n
+.meas tran kit_seq2_y_pct max par('100*v(ky)/vdd')       from=130n to=240n
+.meas tran kit_seq1_z_pct max par('100*v(kz)/vdd')       from=10n  to=120n
+.meas tran kit_seq2_z_pct max par('100*(vdd-v(kz))/vdd') from=130n to=240n
 
 * -----------------------------------------------------------------------------
 *  Delay of the two setting edges, A to Z at VDD/2, no limit

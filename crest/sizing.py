@@ -14,6 +14,7 @@ from concurrent.futures import FIRST_EXCEPTION, ProcessPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
+from crest import kitloop
 from crest.netlists import read
 from crest.row import BUSSED_MAX_WIDTH, CLEARED_MAX_WIDTH, GATE_LENGTH, KIT, STACKED_MAX_WIDTH
 
@@ -35,6 +36,7 @@ STATE_CHECKS = ("low_start_z_pct", "low_end_z_pct", "high_start_z_pct", "high_en
 DELAYS = ("z_rise_ps", "z_fall_ps")
 DRIVEN = tuple(f"driven_{figure}" for figure in FIGURES) + ("driven_a_fall_ps", "driven_a_rise_ps")
 BENCH_NAMES = FIGURES + PER_SEQUENCE + STATE_CHECKS + DELAYS + DRIVEN
+KIT_GLITCH = ("kit_seq1_y_pct", "kit_seq2_y_pct", "kit_seq1_z_pct", "kit_seq2_z_pct")
 
 
 class SizingError(Exception):
@@ -65,6 +67,9 @@ POINTS = (
 )
 
 QCRIT_POINTS = (Point("tt", 1.20, 25), Point("tt", 0.90, 25))
+
+# the four corners of the specification, at their own temperatures
+KIT_POINTS = (Point("tt", 1.20, 25), Point("ss", 1.08, 125), Point("tt", 0.90, 25), Point("ss", 0.81, -40))
 
 
 # -----------------------------------------------------------------------------
@@ -114,14 +119,28 @@ C2_DEVICES = schematic_devices()
 # A bar, which leaves the stacks the narrowest limit of the row. A keeper's B
 # or Z gate sits on its bus and passes under the A bar. The output inverter's
 # gates clear a bus and reach the gate-contact row.
+#
+# A column's contacts are centred on its Activ, so a contacted device's width
+# must be a whole number of 10 nm to keep them on the 5 nm grid; the limits
+# are rounded down to it.
+def whole(width):
+    return round(math.floor(round(width / 0.01, 6)) * 0.01, 2)
+
+
 DRAWABLE = {
-    "wns": min(STACKED_MAX_WIDTH["nmos"], CLEARED_MAX_WIDTH["nmos"]),
-    "wps": min(STACKED_MAX_WIDTH["pmos"], CLEARED_MAX_WIDTH["pmos"]),
-    "wnk": min(BUSSED_MAX_WIDTH["nmos"], CLEARED_MAX_WIDTH["nmos"]),
-    "wpk": min(BUSSED_MAX_WIDTH["pmos"], CLEARED_MAX_WIDTH["pmos"]),
-    "wnz": CLEARED_MAX_WIDTH["nmos"],
-    "wpz": CLEARED_MAX_WIDTH["pmos"],
+    "wns": whole(min(STACKED_MAX_WIDTH["nmos"], CLEARED_MAX_WIDTH["nmos"])),
+    "wps": whole(min(STACKED_MAX_WIDTH["pmos"], CLEARED_MAX_WIDTH["pmos"])),
+    "wnk": whole(min(BUSSED_MAX_WIDTH["nmos"], CLEARED_MAX_WIDTH["nmos"])),
+    "wpk": whole(min(BUSSED_MAX_WIDTH["pmos"], CLEARED_MAX_WIDTH["pmos"])),
+    "wnz": whole(CLEARED_MAX_WIDTH["nmos"]),
+    "wpz": whole(CLEARED_MAX_WIDTH["pmos"]),
 }
+
+
+# The output inverter and the keepers may take two fingers, as crest_inv_2
+# does; a stack's node must stay one uncontacted Activ range, so a stack
+# device keeps one finger.
+MAX_FINGERS = {"wns": 1, "wps": 1, "wnk": 2, "wpk": 2, "wnz": 2, "wpz": 2}
 
 
 def fingers(name, width):
@@ -145,34 +164,32 @@ class Sizes:
         return [(name, getattr(self, size)) for name, _, size in C2_DEVICES]
 
     def drawable(self):
-        return all(getattr(self, size) <= DRAWABLE[size] + 1e-9 for size in DRAWABLE)
+        return all(getattr(self, size) <= DRAWABLE[size] * MAX_FINGERS[size] + 1e-9 for size in DRAWABLE)
 
     def total_width(self):
         return round(sum(width for _, width in self.widths()), 3)
 
 
 CANDIDATES = (
-    #     name                     wns   wps   wnk   wpk   wnz   wpz
-    Sizes("first",                 0.60, 0.90, 0.60, 1.35, 0.60, 1.12),
-    Sizes("keeper_p",              0.60, 0.90, 0.60, 1.45, 0.60, 1.12),
-    Sizes("inverter_p",            0.60, 0.90, 0.60, 1.35, 0.60, 1.45),
-    Sizes("keeper_small",          0.60, 0.90, 0.45, 0.90, 0.60, 1.12),
-    Sizes("inverter_small",        0.60, 0.90, 0.60, 1.35, 0.45, 0.75),
-    Sizes("stack_n",               0.45, 0.90, 0.60, 1.35, 0.60, 1.12),
-    Sizes("stack_p",               0.60, 0.60, 0.60, 1.35, 0.60, 1.12),
-    Sizes("stack_narrow",          0.45, 0.60, 0.60, 1.35, 0.60, 1.12),
-    Sizes("stack_n040",            0.40, 0.60, 0.60, 1.35, 0.60, 1.12),
-    Sizes("stack_n035",            0.35, 0.60, 0.60, 1.35, 0.60, 1.12),
-    Sizes("stack_n030",            0.30, 0.60, 0.60, 1.35, 0.60, 1.12),
-    Sizes("stack_square",          0.45, 0.45, 0.60, 1.35, 0.60, 1.12),
-    Sizes("stack_small",           0.30, 0.45, 0.60, 1.35, 0.60, 1.12),
-    Sizes("stack_small_wide",      0.30, 0.45, 0.60, 1.45, 0.60, 1.45),
-    Sizes("keeper_n_wide",         0.60, 0.90, 0.90, 1.35, 0.74, 1.12),
+    #     name                     wns    wps   wnk   wpk   wnz   wpz
+    Sizes("stack_n030",            0.30,  0.60, 0.60, 1.35, 0.60, 1.12),
+    Sizes("inverter_2f",           0.30,  0.60, 0.60, 1.35, 1.20, 2.24),
+    Sizes("wide_n",                0.43,  0.60, 0.60, 1.35, 1.20, 2.24),
+    Sizes("wide_n_p075",           0.43,  0.75, 0.60, 1.35, 1.20, 2.24),
+    Sizes("wide_n_p045",           0.43,  0.45, 0.60, 1.20, 1.20, 2.24),
+    Sizes("wide_n_kp120",          0.43,  0.60, 0.60, 1.20, 1.20, 2.24),
+    Sizes("wide_n_p075_kp120",     0.43,  0.75, 0.60, 1.20, 1.20, 2.24),
+    Sizes("wide_n_k055",           0.43,  0.60, 0.55, 1.15, 1.20, 2.24),
+    Sizes("wide_n_k045",           0.43,  0.60, 0.45, 1.00, 1.20, 2.24),
+    Sizes("wide_n_keeper_2f",      0.43,  0.60, 1.20, 2.70, 1.20, 2.24),
+    Sizes("wide_n_inverter_15",    0.43,  0.60, 0.60, 1.20, 0.90, 1.70),
+    Sizes("wide_n_inverter_1f",    0.43,  0.60, 0.60, 1.20, 0.60, 1.12),
+    Sizes("wide_n_p075_inv_25",    0.43,  0.75, 0.60, 1.20, 1.28, 2.94),
 )
 
-# The fastest candidate that stays under the zb target on the extracted cell
-# at ss, 0.81 V, -40 C, where wiring adds to the schematic figure.
-CHOSEN = "stack_n030"
+# Under the glitch targets and at the kit loop's critical charge or above, the
+# smallest worst shortfall against the kit loop
+CHOSEN = "wide_n_k055"
 
 
 def candidate(name):
@@ -366,11 +383,40 @@ def run_all(function, jobs):
 # -----------------------------------------------------------------------------
 #  Charge-sharing sweep
 # -----------------------------------------------------------------------------
+KIT_CELLS = ("sg13g2_nand2_1", "sg13g2_o21ai_1", "sg13g2_inv_1")
+
+
+def kit_cells(folder=None):
+    """The kit loop's cells as signoff extract writes them."""
+    folder = Path(folder) if folder else EXTRACTED
+    texts = []
+    for cell in KIT_CELLS:
+        path = folder / f"{cell}.spice"
+        if not path.is_file():
+            raise SizingError(f"no {path}; run signoff extract signoff/crest.toml {' '.join(KIT_CELLS)}")
+        texts.append(path.read_text())
+    return "\n".join(texts)
+
+
 def sweep_run(sizes, point, out):
     folder = out / "runs" / sizes.name / point.name
     title = f"crest_c2_1 charge-sharing replay, {sizes.name} at {point.name}"
-    values = simulate(folder, wrapper(title, point, subcircuits(sizes), bench_body()), point.temp, BENCH_NAMES)
+    cells = subcircuits(sizes) + "\n" + kit_cells()
+    values = simulate(folder, wrapper(title, point, cells, bench_body()), point.temp, BENCH_NAMES + KIT_GLITCH)
     return sizes, point, values, state_faults(values)
+
+
+def kit_run(sizes, point, out):
+    """The kit comparison bench on the candidate's schematic and the extracted kit loop."""
+    item = kitloop.loop("c2")
+    folder = out / "kit" / sizes.name / point.name
+    title = f"crest_c2_1 against the kit loop, {sizes.name} at {point.name}"
+    cells = subcircuits(sizes) + "\n" + kit_cells()
+    values = simulate(folder, wrapper(title, point, cells, kitloop.body(item)), point.temp, kitloop.figure_names(item))
+    try:
+        return sizes, point, kitloop.compare(item, values)
+    except kitloop.KitLoopError as error:
+        raise SizingError(f"{folder}: {error}") from None
 
 
 def summarise(results, candidates=CANDIDATES):
@@ -397,6 +443,56 @@ def fastest(rows):
     if not meeting:
         return None
     return min(meeting, key=lambda row: row["delay"][0])
+
+
+def kit_summary(results):
+    """Least ratio of every kind over the corners and loads, per candidate, with where it fell."""
+    found = {}
+    for sizes, point, figures in results:
+        mine = found.setdefault(sizes.name, {})
+        for count in kitloop.LOADS:
+            for what in ("rise", "fall", "cycle", "energy"):
+                entry = (figures[f"{what}_ratio_l{count}"], f"{point.name} l{count}")
+                mine[what] = least(mine.get(what), entry)
+        cap = min((figures[name], name.split("_")[1].upper()) for name in figures if name.startswith("cap_"))
+        mine["cap"] = least(mine.get("cap"), (cap[0], f"{point.name} {cap[1]}"))
+    for mine in found.values():
+        mine["edge"] = least(mine["rise"], mine["fall"])
+        mine["shortfall"] = 1 - min(mine[what][0] for what in ("rise", "fall", "energy", "cap"))
+    return found
+
+
+def least(held, entry):
+    """The lower of two (ratio, where) pairs; a NaN counts as lowest."""
+    if held is None or math.isnan(entry[0]):
+        return entry
+    if math.isnan(held[0]):
+        return held
+    return entry if entry[0] < held[0] else held
+
+
+def best_edge(rows, kit):
+    """Greatest worse-edge ratio among the drawable candidates that meet the targets."""
+    meeting = [row for row in rows if row["verdict"] == "meets targets" and row["sizes"].drawable()
+               and row["sizes"].name in kit]
+    if not meeting:
+        return None
+    return max(meeting, key=lambda row: kit[row["sizes"].name]["edge"][0])
+
+
+def front_table(rows, kit):
+    head = (f"{'candidate':<22} {'zb %':>5} {'Z %':>5}  {'rise':>5} {'fall':>5} {'cycle':>5} "
+            f"{'energy':>6} {'cap':>5}  {'worse edge at':<24} shortfall")
+    lines = [head, "-" * len(head)]
+    for row in rows:
+        name = row["sizes"].name
+        if name not in kit:
+            continue
+        mine = kit[name]
+        lines.append(f"{name:<22} {row['zb'][0]:5.2f} {row['z'][0]:5.2f}  {mine['rise'][0]:5.3f} "
+                     f"{mine['fall'][0]:5.3f} {mine['cycle'][0]:5.3f} {mine['energy'][0]:6.3f} "
+                     f"{mine['cap'][0]:5.3f}  {mine['edge'][1]:<24} {mine['shortfall']:.3f}")
+    return "\n".join(lines)
 
 
 def sweep_table(rows):
@@ -427,15 +523,31 @@ def write_csv(path, results):
                              *(f"{values[name]:.4f}" for name in BENCH_NAMES), " ".join(faults) or "held"])
 
 
+def write_kit_csv(path, results):
+    names = kitloop.ratio_names(kitloop.loop("c2"))
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["candidate", "point", *names])
+        for sizes, point, figures in results:
+            writer.writerow([sizes.name, point.name, *(f"{figures[name]:.4f}" for name in names)])
+
+
 def sweep(out):
     shutil.rmtree(out / "runs", ignore_errors=True)
+    shutil.rmtree(out / "kit", ignore_errors=True)
     out.mkdir(parents=True, exist_ok=True)
 
     jobs = [(sizes, point, out) for sizes in CANDIDATES for point in POINTS]
     results = run_all(sweep_run, jobs)
     write_csv(out / "results.csv", results)
-
     rows = summarise(results)
+
+    # kit loop beside every candidate under the zb target
+    under = [row["sizes"] for row in rows if not row["lost"] and grade(row["zb"][0], TARGET_ZB_PCT) == "pass"]
+    kit_results = run_all(kit_run, [(sizes, point, out) for sizes in under for point in KIT_POINTS])
+    write_kit_csv(out / "kit.csv", kit_results)
+    kit = kit_summary(kit_results)
+
     text = [sweep_table(rows), ""]
     meeting = sum(row["verdict"] == "meets targets" for row in rows)
     text.append(f"meeting the glitch targets: {meeting} of {len(rows)}")
@@ -444,9 +556,13 @@ def sweep(out):
         text.append("no drawable candidate meets the glitch targets")
     else:
         text.append(f"fastest meeting them: {best['sizes'].name}")
+    text += ["", "against the kit loop, least ratio kit / crest over the four corners and both loads:", "",
+             front_table(rows, kit), ""]
+    best = best_edge(rows, kit)
+    text.append("best worse-edge ratio meeting the targets: " + (best["sizes"].name if best else "none"))
     text.append(f"chosen: {CHOSEN}")
-    text += ["", f"runs: {len(results)}, bench {BENCH.relative_to(ROOT)}, glitches in % of VDD, "
-                 "worst-edge delay A to Z in ps"]
+    text += ["", f"runs: {len(results)} replays, {len(kit_results)} kit comparisons; bench "
+                 f"{BENCH.relative_to(ROOT)}, glitches in % of VDD, worst-edge delay A to Z in ps"]
     (out / "table.txt").write_text("\n".join(text) + "\n")
     print("\n".join(text))
 
@@ -627,6 +743,51 @@ def qcrit_check(out, name):
         swept = first_flip(charges, flips)
         lines.append(f"{state:<8} {vector:>4} {bisected:13.2f} {swept:16.2f} {agree(bisected, swept, CHECK_STEP_FC):10.2f}")
     lines += ["", f"{sizes.name} at {CHECK_POINT.name}, linear sweep in {CHECK_STEP_FC} fC steps"]
+    (out / "check.txt").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+
+
+# -----------------------------------------------------------------------------
+#  Second simulation of the kit loop's edges
+# -----------------------------------------------------------------------------
+KIT_CHECK = ROOT / "benches" / "probes" / "kit_c2_check.sp"
+KIT_CHECK_LOG = ROOT / "build" / "signoff" / "crest" / "spec" / "kit_c2" / "typ_1p20V_25C" / "run.log"
+KIT_CHECK_PCT = 2.0
+KIT_CHECK_PAIRS = (("check_rise_b_ps", "k1_rise_b_ps"), ("check_fall_b_ps", "k1_fall_b_ps"))
+
+
+def kit_agree(second, bench, name):
+    """The bench's figure lies within KIT_CHECK_PCT of the second simulation's."""
+    if not (second > 0 and bench > 0):
+        raise SizingError(f"{name}: delays {second:g} ps and {bench:g} ps must both be positive")
+    difference = 100 * (bench - second) / second
+    if abs(difference) > KIT_CHECK_PCT:
+        raise SizingError(f"{name}: kit_c2 gives {bench:.2f} ps, the second simulation {second:.2f} ps "
+                          f"({difference:+.2f} %, more than {KIT_CHECK_PCT:g} %)")
+    return difference
+
+
+def kit_check(out, log=KIT_CHECK_LOG):
+    try:
+        text = Path(log).read_text()
+    except OSError as error:
+        raise SizingError(f"{log}: {error}; run signoff run signoff/crest.toml first") from None
+    try:
+        bench = kitloop.parse(text, [name for _, name in KIT_CHECK_PAIRS], log)
+    except kitloop.KitLoopError as error:
+        raise SizingError(str(error)) from None
+
+    point = Point("tt", 1.20, 25)
+    title = f"kit gate-loop C2, second simulation at {point.name}"
+    second = simulate(out / "runs", wrapper(title, point, kit_cells(), bench_body(KIT_CHECK)), point.temp,
+                      [name for name, _ in KIT_CHECK_PAIRS])
+    lines = [f"{'figure':<14} {'second ps':>10} {'kit_c2 ps':>10} {'difference':>10}"]
+    for ours, theirs in KIT_CHECK_PAIRS:
+        difference = kit_agree(second[ours], bench[theirs], theirs)
+        lines.append(f"{theirs:<14} {second[ours]:10.2f} {bench[theirs]:10.2f} {difference:+9.2f}%")
+    lines += ["", f"kit loop alone at {point.name}, one sg13g2_inv_1, crossing times at a 0.5 ps step, "
+                  f"against {Path(log).relative_to(ROOT) if Path(log).is_relative_to(ROOT) else log}"]
+    out.mkdir(parents=True, exist_ok=True)
     (out / "check.txt").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
 
@@ -876,6 +1037,8 @@ def main(argv=None):
     check_parser = commands.add_parser("qcrit-check", help="one critical charge by bisection and by a linear sweep")
     check_parser.add_argument("--out", type=Path, default=ROOT / "build" / "sizing" / "qcrit_check")
     check_parser.add_argument("--candidate", default=CHOSEN)
+    kit_parser = commands.add_parser("kit-check", help="the kit loop's edges of kit_c2 by a second simulation")
+    kit_parser.add_argument("--out", type=Path, default=ROOT / "build" / "sizing" / "kit_check")
     split_parser = commands.add_parser("split-c2", help="coupling and charge sharing apart on the extracted C2")
     split_parser.add_argument("--out", type=Path, default=ROOT / "build" / "sizing" / "split_c2")
     arguments = parser.parse_args(argv)
@@ -887,6 +1050,8 @@ def main(argv=None):
             qcrit(arguments.out, arguments.candidate)
         elif arguments.command == "split-c2":
             split(arguments.out)
+        elif arguments.command == "kit-check":
+            kit_check(arguments.out)
         else:
             qcrit_check(arguments.out, arguments.candidate)
     except SizingError as error:

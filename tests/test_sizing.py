@@ -2,16 +2,20 @@
 #  tests/test_sizing.py    log parser and verdicts of the C2 sizing sweep
 # =============================================================================
 
+import math
 import re
 from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
-from crest.sizing import (BENCH, BENCH_NAMES, FIGURES, JOIN_NAMES, JOINS, LEVEL_NAMES, LIMIT_PCT, PER_SEQUENCE,
-                          QCRIT_HIGH_FC, RAILS, STATE_CHECKS, TARGET_Z_PCT, TARGET_ZB_PCT, Part, Point,
+from crest.sizing import (BENCH, BENCH_NAMES, CANDIDATES, CHOSEN, FIGURES, JOIN_NAMES, JOINS, LEVEL_NAMES, LIMIT_PCT, MAX_FINGERS,
+                          PER_SEQUENCE,
+                          KIT_CHECK_PCT, QCRIT_HIGH_FC, RAILS, STATE_CHECKS, TARGET_Z_PCT, TARGET_ZB_PCT, Part, Point,
                           Sizes, SizingError, agree, candidate, check_divider, check_temperature, extracted_cells,
-                          fastest, fingers, first_flip, flipped, grade, least_charge, main, parse_log, preset_lines,
+                          best_edge, fastest, fingers, first_flip, flipped, grade, kit_agree, kit_check, kit_summary,
+                          least, least_charge, main, whole,
+                          parse_log, preset_lines,
                           schematic_devices, separation, split_parts, split_table, state_faults, subcircuits,
                           summarise, worst)
 
@@ -134,8 +138,11 @@ def test_state_either_side_of_limit(name, margin, lost):
     assert faults == ([name.removesuffix("_z_pct")] if lost else [])
 
 
+FIRST = Sizes("first", 0.60, 0.90, 0.60, 1.35, 0.60, 1.12)
+
+
 def verdict(values, faults=()):
-    sizes = candidate("first")
+    sizes = FIRST
     return summarise([(sizes, Point("ss", 0.81, -40), values, list(faults))], [sizes])[0]["verdict"]
 
 
@@ -162,7 +169,7 @@ def test_lost_state_fails_limit():
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_summary_takes_worst_point_and_edge(order):
-    sizes = candidate("first")
+    sizes = FIRST
     cool = (sizes, Point("tt", 1.20, 25), figures(seq1_zb_pct=4.0, seq2_z_pct=2.5, z_fall_ps=150.0), [])
     hot = (sizes, Point("ss", 0.81, 125), figures(seq2_zb_pct=6.0, seq1_z_pct=1.0, z_rise_ps=300.0), [])
     row = summarise([cool, hot][::order], [sizes])[0]
@@ -192,7 +199,7 @@ def summary(sizes, delay, verdict="meets targets"):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_fastest_skips_what_the_row_cannot_draw(order):
-    fast_but_wide = Sizes("wide_keeper", 0.30, 0.30, 0.90, 0.30, 0.30, 0.30)
+    fast_but_wide = Sizes("wide_stack", 0.50, 0.30, 0.60, 0.30, 0.30, 0.30)
     assert not fast_but_wide.drawable() and NARROW.drawable()
     rows = [summary(fast_but_wide, 100.0), summary(NARROW, 200.0)][::order]
     assert fastest(rows)["sizes"].name == "narrow"
@@ -229,20 +236,31 @@ def test_schematic_without_a_role_is_refused(tmp_path):
 #  Single fingers of the drawn row
 # -----------------------------------------------------------------------------
 LIMITS = [
-    ("wns", "mna1", 0.435, 0.44),
-    ("wps", "mpb2", 1.265, 1.27),
-    ("wnk", "mnkz1", 0.615, 0.62),
-    ("wpk", "mpka", 1.445, 1.45),
-    ("wnz", "mnz", 0.64, 0.645),
-    ("wpz", "mpz", 1.47, 1.475),
+    ("wns", "mna1", 0.43, 0.44),
+    ("wps", "mpb2", 1.26, 1.27),
+    ("wnk", "mnkz1", 0.61, 0.62),
+    ("wpk", "mpka", 1.44, 1.45),
+    ("wnz", "mnz", 0.64, 0.65),
+    ("wpz", "mpz", 1.47, 1.48),
 ]
+
+
+@pytest.mark.parametrize("width, whole_width", [(0.435, 0.43), (0.43, 0.43), (1.445, 1.44), (0.639999999, 0.64)])
+def test_drawable_width_is_a_whole_number_of_10_nm(width, whole_width):
+    assert whole(width) == whole_width
 
 
 @pytest.mark.parametrize("size, name, limit, past", LIMITS)
 def test_drawable_either_side_of_limit(size, name, limit, past):
     base = candidate("stack_n030")
-    assert replace(base, **{size: limit}).drawable()
-    assert not replace(base, **{size: past}).drawable()
+    count = MAX_FINGERS[size]
+    assert replace(base, **{size: round(limit * count, 3)}).drawable()
+    assert not replace(base, **{size: round(past * count, 3)}).drawable()
+
+
+def test_only_inverter_and_keepers_take_two_fingers():
+    assert {size for size, count in MAX_FINGERS.items() if count == 2} == {"wnk", "wpk", "wnz", "wpz"}
+    assert MAX_FINGERS["wns"] == MAX_FINGERS["wps"] == 1
 
 
 @pytest.mark.parametrize("size, name, limit, past", LIMITS)
@@ -252,9 +270,12 @@ def test_fingers_either_side_of_limit(size, name, limit, past):
 
 
 def test_drawn_stacks_fit_their_limit():
-    chosen = candidate("stack_n030")
-    assert chosen.drawable()
-    assert not candidate("stack_narrow").drawable()
+    assert candidate(CHOSEN).drawable()
+    assert not Sizes("stack_narrow", 0.45, 0.60, 0.60, 1.35, 0.60, 1.12).drawable()
+
+
+def test_every_candidate_is_drawable():
+    assert all(sizes.drawable() for sizes in CANDIDATES)
 
 
 def netlist_line(text, name):
@@ -262,7 +283,7 @@ def netlist_line(text, name):
 
 
 def test_wide_keeper_and_output_take_two_fingers_in_the_wrapper():
-    text = subcircuits(candidate("keeper_n_wide"))
+    text = subcircuits(Sizes("keeper_n_wide", 0.60, 0.90, 0.90, 1.35, 0.74, 1.12))
     for name in ("mna1", "mnkz1", "mnka", "mnkz2", "mnkb", "mnz"):
         assert " ng=2 " in netlist_line(text, name)
     for name in ("mpa1", "mpkz1", "mpz"):
@@ -270,7 +291,7 @@ def test_wide_keeper_and_output_take_two_fingers_in_the_wrapper():
 
 
 def test_load_inverter_keeps_its_drawn_fingers():
-    text = subcircuits(candidate("keeper_n_wide")).split(".subckt crest_inv_1")[1]
+    text = subcircuits(Sizes("keeper_n_wide", 0.60, 0.90, 0.90, 1.35, 0.74, 1.12)).split(".subckt crest_inv_1")[1]
     assert "w=0.74u l=0.13u ng=1 " in netlist_line(text, "mn")
     assert "w=1.12u l=0.13u ng=1 " in netlist_line(text, "mp")
 
@@ -604,3 +625,110 @@ def test_small_divider_of_the_right_sense_taken():
 def test_garbled_divider_refused(coupling, dividers):
     with pytest.raises(SizingError, match="one finite figure"):
         check_divider(coupling, dividers)
+
+
+# -----------------------------------------------------------------------------
+#  Second simulation of the kit loop's edges
+# -----------------------------------------------------------------------------
+@pytest.mark.parametrize("bench", [101.99, 98.01])
+def test_kit_check_agrees_inside_its_margin(bench):
+    assert abs(kit_agree(100.0, bench, "k1_rise_b_ps")) < KIT_CHECK_PCT
+
+
+@pytest.mark.parametrize("bench", [102.01, 97.99])
+def test_kit_check_refuses_just_past_its_margin(bench):
+    with pytest.raises(SizingError, match="second simulation"):
+        kit_agree(100.0, bench, "k1_rise_b_ps")
+
+
+def test_kit_check_refuses_a_swapped_edge():
+    with pytest.raises(SizingError, match="k1_fall_b_ps"):
+        kit_agree(142.39, 82.41, "k1_fall_b_ps")
+
+
+@pytest.mark.parametrize("second, bench", [(0.0, 82.0), (82.0, -1.0)])
+def test_kit_check_refuses_a_delay_that_is_not_positive(second, bench):
+    with pytest.raises(SizingError, match="must both be positive"):
+        kit_agree(second, bench, "k1_rise_b_ps")
+
+
+def test_kit_check_without_a_signoff_log_fails(tmp_path):
+    with pytest.raises(SizingError, match="run signoff run"):
+        kit_check(tmp_path / "out", tmp_path / "run.log")
+
+
+def test_kit_check_with_a_log_missing_its_figure_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Doing analysis at TEMP = 25.000000\nk1_rise_b_ps        =  8.24100e+01\n")
+    with pytest.raises(SizingError, match="missing figure k1_fall_b_ps"):
+        kit_check(tmp_path / "out", log)
+
+
+# -----------------------------------------------------------------------------
+#  Kit loop scores of the sweep
+# -----------------------------------------------------------------------------
+def kit_figures(rise=1.0, fall=1.0, cycle=1.0, energy=1.0, cap_a=1.0, cap_b=1.0):
+    figures = {"cap_a_ratio": cap_a, "cap_b_ratio": cap_b}
+    for count in (1, 4):
+        figures.update({f"rise_ratio_l{count}": rise, f"fall_ratio_l{count}": fall,
+                        f"cycle_ratio_l{count}": cycle, f"energy_ratio_l{count}": energy})
+    return figures
+
+
+TT = Point("tt", 1.20, 25)
+SS = Point("ss", 0.81, -40)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_takes_the_lower_ratio(order):
+    assert least(*[(0.9, "tt"), (0.7, "ss")][::order]) == (0.7, "ss")
+
+
+def test_least_takes_a_nan_as_lowest():
+    assert math.isnan(least((0.7, "ss"), (float("nan"), "tt"))[0])
+    assert math.isnan(least((float("nan"), "tt"), (0.7, "ss"))[0])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_kit_summary_takes_the_least_corner(order):
+    results = [(NARROW, TT, kit_figures(rise=0.8)), (NARROW, SS, kit_figures(rise=0.6))][::order]
+    assert kit_summary(results)["narrow"]["rise"] == (0.6, "ss_0p81V_m40C l1")
+
+
+@pytest.mark.parametrize("rise, fall, edge", [(0.6, 1.1, (0.6, "rise")), (1.1, 0.6, (0.6, "fall"))])
+def test_kit_summary_scores_the_worse_edge(rise, fall, edge):
+    mine = kit_summary([(NARROW, TT, kit_figures(rise=rise, fall=fall))])["narrow"]
+    assert mine["edge"][0] == edge[0]
+    assert mine[edge[1]] == mine["edge"]
+
+
+@pytest.mark.parametrize("cap_a, cap_b, pin", [(0.8, 0.9, "A"), (0.9, 0.8, "B")])
+def test_kit_summary_takes_the_worse_input(cap_a, cap_b, pin):
+    mine = kit_summary([(NARROW, TT, kit_figures(cap_a=cap_a, cap_b=cap_b))])["narrow"]
+    assert mine["cap"] == (0.8, f"tt_1p20V_25C {pin}")
+
+
+@pytest.mark.parametrize("least", ["rise", "fall", "energy", "cap_a", "cap_b"])
+def test_shortfall_is_the_worst_target_against_the_kit(least):
+    ratios = dict(rise=0.9, fall=0.95, energy=0.92, cap_a=0.93, cap_b=0.94, cycle=0.5)
+    ratios[least] = 0.7
+    mine = kit_summary([(NARROW, TT, kit_figures(**ratios))])["narrow"]
+    assert mine["shortfall"] == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_best_edge_takes_the_greatest_worse_edge(order):
+    rows = [summary(NARROW, 180.0), summary(WIDE, 140.0)][::order]
+    kit = kit_summary([(NARROW, TT, kit_figures(rise=0.7)), (WIDE, TT, kit_figures(fall=0.6))])
+    assert best_edge(rows, kit)["sizes"].name == "narrow"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_best_edge_takes_only_what_meets_targets(order):
+    rows = [summary(NARROW, 180.0), summary(WIDE, 140.0, "within limit")][::order]
+    kit = kit_summary([(NARROW, TT, kit_figures(rise=0.6)), (WIDE, TT, kit_figures(rise=0.9))])
+    assert best_edge(rows, kit)["sizes"].name == "narrow"
+
+
+def test_best_edge_of_none_run_against_the_kit():
+    assert best_edge([summary(NARROW, 180.0)], {}) is None
