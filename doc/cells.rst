@@ -42,9 +42,9 @@ against only a sample of the others.
      - sg13g2_inv_2, 7.26
    * - crest_c2_1
      - Z = C(A, B), static
-     - 12
-     - 38.71
-     - 6.41
+     - 13
+     - 41.93
+     - 7.01
      - o21ai_1 with two nand2_1, 23.59
    * - crest_tap_1
      - guard stripes tied to the rails
@@ -126,30 +126,33 @@ listed below. Every length is 0.13 um.
      - PMOS (um)
    * - Switching, first half
      - zb, A, n1, B, rail
-     - 0.30
+     - 0.43
      - 0.60
    * - Switching, second half (reversed)
      - zb, B, n2, A, rail
-     - 0.30
+     - 0.43
      - 0.60
    * - Keeper stacks
      - zb, Z, kn1 (kp1), A, rail and zb, Z, kn2 (kp2), B, rail
-     - 0.60
-     - 1.35
-   * - Output inverter
+     - 0.55
+     - 1.15
+   * - Output inverter, two fingers
      - Z, zb, rail
-     - 0.60
-     - 1.12
+     - 1.20
+     - 2.24
 
 The keepers are cut by the inputs during a transition, so they never fight the
 switching stacks. The B and Z gates run on poly buses beside the rails and pass
 under the A poly bars in the gate-contact rows, and the A gates clear the buses.
 A single finger in this arrangement is therefore at most 0.615 um (NMOS) and
 1.445 um (PMOS) on a bus, and 0.64 um and 1.47 um clear of one (crest row,
-section 3). The switching stacks are narrower than that, because an input edge
-couples into zb through the gate overlap of the switching device next to zb,
-and that overlap grows with the stack width. The sizes and the reason for them
-are given in the crest_c2_1 sizing study.
+section 3). A stack's B gate also passes under the A bar, which leaves the
+stacks 0.43 um and 1.26 um as whole numbers of 10 nm, and the NMOS stacks are
+drawn at that limit. The output inverter is drawn as two fingers of 0.60 um
+and 1.12 um, which share the Z column, so its gate adds capacitance to zb that
+no input couples to and holds the glitch under the target with the wider
+stacks. The sizes and the reason for them are given in the crest_c2_1 sizing
+study.
 
 The A pin sits at the left edge on the second vertical track, next to the B
 pin, and reaches only from the NMOS to the PMOS gate-contact row. zb leaves its
@@ -157,53 +160,65 @@ two diffusion columns on Metal1 straps, which are joined between the guard
 stripes and run from there to the output inverter gates. zb crosses the A poly
 bars but never runs over them. The strips start at x = 1.07 um, 0.20 um further
 right than in the contacted drawing, so that the guard contact at x = 1.44 um
-fits between the A pin and the first zb strap.
+fits between the A pin and the first zb strap. A second guard contact stands
+0.48 um from the right edge. The Z pin runs on the eleventh vertical track over
+the shared Z column of the output inverter, and the Z poly buses take their
+contacts 0.16 um left of it, midway between the two inverter fingers.
 
 The stack nodes n1, n2, p1 and p2 and the keeper nodes kn1, kn2, kp1 and kp2
 carry no contact. The stack nodes and kn2 and kp2 lie between two gates of one
 Activ range, 0.31 um apart. kn1 and kp1 join a keeper gate on the Z bus to an A
 gate that clears it, so their gates stand at the stepped pitch of 0.43 um. The
 table below gives the diffusion of each node, as the sum of the ad and as
-values on that node in the extracted netlist, for the previous drawing with
-every node contacted (13 sites, from the pex check of ``signoff run``) and for
-this one (12 sites, from ``signoff extract``, which gives the same values as
-that check).
+values on that node in the extracted netlist. The first two columns are the
+earlier stack_n030 drawings, with every node contacted (13 sites, from the pex
+check of ``signoff run``) and uncontacted (12 sites, from ``signoff
+extract``). The last is the present drawing, from the pex check of ``signoff
+run`` on this resize.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 25 25
+   :widths: 28 24 24 24
 
    * - Node
      - Contacted (um2)
      - Uncontacted (um2)
+     - Present (um2)
    * - n1, n2
      - 0.114
      - 0.054
+     - 0.077
    * - p1, p2
      - 0.230
+     - 0.108
      - 0.108
    * - kn2
      - 0.228
      - 0.108
+     - 0.099
    * - kp2
      - 0.513
      - 0.243
+     - 0.207
    * - kn1 (jogged)
      - 0.242
      - 0.209
+     - 0.194
    * - kp1 (jogged)
      - 0.527
      - 0.434
+     - 0.374
    * - zb
      - 1.085
      - 1.083
+     - 1.037
 
 The charge-sharing replay of benches/charge_sharing_c2.sp, with one crest_inv_1
 on Z, gives the worst figures below over the four corners, each at -40 C and
 125 C. Each figure is the worst over every held vector of its state, with two
-direct input swaps, at 50 ps edges. The previous drawing, with every node
-contacted, is given beside the present one, both from ``signoff run
-signoff/crest.toml``.
+direct input swaps, at 50 ps edges. The previous drawing (stack_n030,
+uncontacted, 12 sites) is given beside the present one, both from ``signoff
+run signoff/crest.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -212,64 +227,92 @@ signoff/crest.toml``.
    * - Figure
      - Limit
      - Worst
-     - Contacted
+     - Previous
      - Where
    * - zb dip with Z held low (% of VDD)
      - 10
+     - 8.44
      - 8.97
-     - 8.91
      - slow_0p81V_m40C at -40 C
    * - zb bump with Z held high (% of VDD)
      - 10
+     - 8.07
      - 8.46
-     - 8.55
      - slow_0p81V_m40C at -40 C
    * - Z bump with Z held low (% of VDD)
      - 10
+     - 2.05
      - 2.86
-     - 2.84
      - slow_0p81V_m40C at -40 C
    * - Z dip with Z held high (% of VDD)
      - 10
+     - 2.10
      - 2.75
-     - 2.72
      - slow_0p81V_m40C at -40 C
 
-Halving the stack node diffusion moved the worst zb figures by less than 0.1 %
-of VDD, because they are input edges at a held vector, coupled into zb through
+The worst zb figures are input edges at a held vector, coupled into zb through
 the gate overlap of the switching devices next to zb and through the input
-wiring. In the split of the present drawing (crest_c2_1 sizing study,
-section 5), a stack node that an edge joins to zb added at most 0.03 % of VDD
-in the four windows where the node still held zb's rail at its joining edge.
-The other eight windows, the input swaps and the lead sequences, could not be
-split, and their whole glitches are part of the figures above. The same
-replay checks that Z is still low at the end of the held-low interval and
-still high at the end of the held-high interval at every point.
+wiring. The present drawing widens the NMOS stacks, which adds overlap, and
+doubles the output inverter, whose gate adds more zb capacitance than that,
+so every figure fell. Leaving the stack nodes uncontacted had moved the worst
+zb figures by less than 0.1 % of VDD. In the split of the previous drawing
+(crest_c2_1 sizing study, section 5), a stack node that an edge joins to zb
+added at most 0.03 % of VDD in the four windows where the node still held
+zb's rail at its joining edge. The other eight windows, the input swaps and
+the lead sequences, could not be split, and their whole glitches are part of
+the figures above. The same replay checks that Z is still low at the end of
+the held-low interval and still high at the end of the held-high interval at
+every point.
 
 The replay also prints, without a limit, the A-to-Z delay of the two setting
 edges and the worst glitch with the same vectors driven through two crest_inv_1
-on each input. Both are listed below for each point.
+on each input. Both are listed below for each point, for the present drawing.
 
 =========================  ===========  ===========  ==============  ==============
 Point                      Z rise (ps)  Z fall (ps)  zb driven, low  zb driven, high
                                                      (% of VDD)      (% of VDD)
 =========================  ===========  ===========  ==============  ==============
-typ_1p20V_25C at -40 C     143          142          5.25            4.01
-typ_1p20V_25C at 125 C     155          147          4.88            4.10
-slow_1p08V_125C at -40 C   233          229          5.08            4.19
-slow_1p08V_125C at 125 C   237          225          4.81            4.19
-typ_0p90V_25C at -40 C     328          305          4.57            4.01
-typ_0p90V_25C at 125 C     288          261          4.43            4.24
-slow_0p81V_m40C at -40 C   776          685          4.04            3.63
-slow_0p81V_m40C at 125 C   560          487          4.25            3.85
+typ_1p20V_25C at -40 C     109          138          5.18            4.13
+typ_1p20V_25C at 125 C     115          140          4.84            4.13
+slow_1p08V_125C at -40 C   175          225          4.90            4.41
+slow_1p08V_125C at 125 C   175          216          4.60            4.28
+typ_0p90V_25C at -40 C     250          298          4.60            4.19
+typ_0p90V_25C at 125 C     214          250          4.39            4.26
+slow_0p81V_m40C at -40 C   577          680          4.24            3.95
+slow_0p81V_m40C at 125 C   409          473          4.29            4.03
 =========================  ===========  ===========  ==============  ==============
 
-The contacted drawing gave 147 ps and 146 ps at typ_1p20V_25C, -40 C, and
-803 ps and 706 ps at slow_0p81V_m40C, -40 C. At typ_1p20V_25C the driven figure
-is larger than the 50 ps one (5.25 % against 4.50 % at -40 C). The driven A
-edges there take 27 ps falling and 32 ps rising from 20 % to 80 %, close to the
-30 ps of the 50 ps ramp, so the edge time alone does not explain the
-difference. No run has separated its cause yet.
+The previous drawing gave 143 ps and 142 ps at typ_1p20V_25C, -40 C, and
+776 ps and 685 ps at slow_0p81V_m40C, -40 C. At typ_1p20V_25C the driven figure
+is larger than the 50 ps one (5.18 % against 4.46 % at -40 C), as it was on
+the previous drawing. The driven A edges there take 27 ps falling and 32 ps
+rising from 20 % to 80 % on both drawings, close to the 30 ps of the 50 ps
+ramp, so the edge time alone does not explain the difference. No run has
+separated its cause yet.
+
+crest_c2_1 is also run beside the kit's gate-loop C2 (sg13g2_nand2_1 on A and
+B, sg13g2_o21ai_1 on A, B and Z, sg13g2_nand2_1 on the two) in
+benches/kit_c2.sp, which crest/kitloop.py generates. Each copy has its own
+supply and input sources and drives one or four sg13g2_inv_1. Every input
+rises last and falls last once, so each edge's delay is that of its slower
+last input, 50 % to 50 %. The energy is the supply charge times VDD over one
+full cycle, the mean of the two cycles, and an input's capacitance is its
+source's charge over the rising and falling edges of the cycle in which it
+sets Z, over twice VDD. signoff prints each ratio, kit over crest, as a
+stretch row at every corner. The least ratios over the corners are listed
+below, from ``signoff run signoff/crest.toml`` on this resize. The figures at
+each corner are in the crest_c2_1 sizing study, section 7.
+
+==================  =========  ==========  ===================
+Ratio, kit / crest  One load   Four loads  Where least
+==================  =========  ==========  ===================
+Rise                0.654      0.722       slow_0p81V_m40C
+Fall                0.930      1.048       slow_0p81V_m40C
+Rise plus fall      0.803      0.899       slow_0p81V_m40C
+Energy per cycle    0.910      0.923       slow_0p81V_m40C
+Input A             0.836                  slow_0p81V_m40C
+Input B             0.870                  slow_0p81V_m40C
+==================  =========  ==========  ===================
 
 4. crest_inv_2
 ==============

@@ -45,21 +45,24 @@ edge, one end cap and one poly space clear of the bus, so that the stack node
 has one Activ range and the 0.31 um pitch. The stack's B gate must still end
 short of the A bar, which makes the stacks the narrowest devices of the row.
 The output inverter's gates clear the bus in the same way and reach the
-gate-contact row. The widest single finger of each size is listed below.
+gate-contact row. A contacted column centres its contacts on the Activ, so a
+width must be a whole number of 10 nm to keep them on the 5 nm grid, and the
+generator refuses a shape off that grid. The widest single finger of each
+size is listed below.
 
-==========  =========  =========
-Size        NMOS (um)  PMOS (um)
-==========  =========  =========
-WNS, WPS    0.435      1.265
-WNK, WPK    0.615      1.445
-WNZ, WPZ    0.64       1.47
-==========  =========  =========
+==========  =========  =========  =======
+Size        NMOS (um)  PMOS (um)  Fingers
+==========  =========  =========  =======
+WNS, WPS    0.43       1.26       1
+WNK, WPK    0.61       1.44       2
+WNZ, WPZ    0.64       1.47       2
+==========  =========  =========  =======
 
-A wider device runs in the sweep as two fingers of the same total width, and
-the cell would have to grow to draw it. A stack with its B gate on the bus
-would reach 0.615 um and 1.445 um, but its node would then jog between the two
-gates, which would stand 0.43 um apart. The chosen 0.30 um and 0.60 um stacks
-are within the drawn limits.
+The output inverter and the keepers may take two fingers, as crest_inv_2
+does, and the cell grows to hold them. A stack keeps one finger, because its
+node must stay one uncontacted Activ range between its two gates. A stack with
+its B gate on the bus would reach 0.61 um and 1.44 um, but its node would then
+jog between the two gates, which would stand 0.43 um apart.
 
 2. Testbench
 ============
@@ -111,63 +114,75 @@ ss 1.08 V and ss 0.81 V at -40 and 125 C. The targets are 9 % of VDD on zb and
 
 Widths are in um, and the total is the sum over the eighteen devices. The
 worst figure of each candidate over the ten points is listed below with the
-point where it occurred, and the delay is the slower of the two setting edges.
-Every candidate held its state at every point, and every set vector switched
-it.
+point where it occurred, and the delay is the slower of the two setting edges
+of the testbench. Every candidate held its state at every point, and every set
+vector switched it. Every candidate can be drawn within the limits of
+section 1, the output inverters of 0.90 um NMOS and wider in two fingers and
+the keepers of wide_n_keeper_2f in two fingers.
 
-The Drawn column applies the limits of section 1. Only stack_n040, stack_n035,
-stack_n030 and stack_small can be drawn in single fingers. keeper_p,
-stack_small_wide and keeper_n_wide exceed a keeper or inverter limit. The
-other eight have NMOS stacks of 0.45 um or 0.60 um, which the drawn stack of
-0.435 um cannot hold. Every device past its limit runs as two fingers, which
-gives two-finger NMOS stacks to those eight and to keeper_p and keeper_n_wide,
-and two-finger keepers or inverters to keeper_p, stack_small_wide and
-keeper_n_wide. In the kit's model a device of two fingers carries about half
-the drain diffusion of a single finger, so these candidates take less
-capacitance on zb and on the stack and keeper nodes than their widths suggest.
+=====================  ====  ====  ====  ====  ====  ====  =====  =====  ====  =====  ================
+Candidate              WNS   WPS   WNK   WPK   WNZ   WPZ   Total  zb     Z     Delay  Verdict
+                                                           width  (%)    (%)   (ps)
+=====================  ====  ====  ====  ====  ====  ====  =====  =====  ====  =====  ================
+stack_n030             0.30  0.60  0.60  1.35  0.60  1.12  13.12  8.54   3.40  888    within limit
+inverter_2f            0.30  0.60  0.60  1.35  1.20  2.24  14.84  7.53   2.50  912    meets targets
+wide_n                 0.43  0.60  0.60  1.35  1.20  2.24  15.36  7.85   2.56  755    meets targets
+wide_n_p075            0.43  0.75  0.60  1.35  1.20  2.24  15.96  8.40   2.68  689    meets targets
+wide_n_p045            0.43  0.45  0.60  1.20  1.20  2.24  14.16  7.35   2.31  932    meets targets
+wide_n_kp120           0.43  0.60  0.60  1.20  1.20  2.24  14.76  7.97   2.45  737    meets targets
+wide_n_p075_kp120      0.43  0.75  0.60  1.20  1.20  2.24  15.36  8.54   2.57  659    meets targets
+wide_n_k055            0.43  0.60  0.55  1.15  1.20  2.24  14.36  8.04   2.39  717    meets targets
+wide_n_k045            0.43  0.60  0.45  1.00  1.20  2.24  13.36  8.23   2.23  671    meets targets
+wide_n_keeper_2f       0.43  0.60  1.20  2.70  1.20  2.24  23.16  7.27   3.45  961    within limit
+wide_n_inverter_15     0.43  0.60  0.60  1.20  0.90  1.70  13.92  8.54   2.90  723    meets targets
+wide_n_inverter_1f     0.43  0.60  0.60  1.20  0.60  1.12  13.04  9.07   3.31  735    within limit
+wide_n_p075_inv_25     0.43  0.75  0.60  1.20  1.28  2.94  16.14  8.21   2.45  672    meets targets
+=====================  ====  ====  ====  ====  ====  ====  =====  =====  ====  =====  ================
 
-=================  ====  ====  ====  ====  ====  ====  =====  =====  =====  ====  =====  ================
-Candidate          WNS   WPS   WNK   WPK   WNZ   WPZ   Drawn  Total  zb     Z     Delay  Verdict
-                                                              width  (%)    (%)   (ps)
-=================  ====  ====  ====  ====  ====  ====  =====  =====  =====  ====  =====  ================
-first              0.60  0.90  0.60  1.35  0.60  1.12  no     15.52  10.19  3.73  598    fails limit
-keeper_p           0.60  0.90  0.60  1.45  0.60  1.12  no     15.92  10.25  3.76  581    fails limit
-inverter_p         0.60  0.90  0.60  1.35  0.60  1.45  no     15.85  10.04  3.70  618    fails limit
-keeper_small       0.60  0.90  0.45  0.90  0.60  1.12  no     13.12  11.14  3.20  512    fails limit
-inverter_small     0.60  0.90  0.60  1.35  0.45  0.75  no     15.00  10.65  4.24  637    fails limit
-stack_n            0.45  0.90  0.60  1.35  0.60  1.12  no     14.92  9.88   3.70  656    within limit
-stack_p            0.60  0.60  0.60  1.35  0.60  1.12  no     14.32  9.13   3.46  761    within limit
-stack_narrow       0.45  0.60  0.60  1.35  0.60  1.12  no     13.72  8.79   3.42  747    within limit
-stack_n040         0.40  0.60  0.60  1.35  0.60  1.12  yes    13.52  8.81   3.43  753    within limit
-stack_n035         0.35  0.60  0.60  1.35  0.60  1.12  yes    13.32  8.67   3.41  795    within limit
-stack_n030         0.30  0.60  0.60  1.35  0.60  1.12  yes    13.12  8.54   3.40  888    within limit
-stack_square       0.45  0.45  0.60  1.35  0.60  1.12  no     13.12  8.16   3.25  915    within limit
-stack_small        0.30  0.45  0.60  1.35  0.60  1.12  yes    12.52  7.90   3.23  906    within limit
-stack_small_wide   0.30  0.45  0.60  1.45  0.60  1.45  no     13.25  7.81   3.21  910    within limit
-keeper_n_wide      0.60  0.90  0.90  1.35  0.74  1.12  no     16.86  10.10  3.72  608    fails limit
-=================  ====  ====  ====  ====  ====  ====  =====  =====  =====  ====  =====  ================
+Every worst figure falls at ss, 0.81 V, -40 C. The output inverter is the new
+knob. Its gate adds capacitance to zb that no input couples to, so doubling it
+in two fingers took the zb figure of the 0.30 um stacks from 8.54 % to 7.53 %
+and their Z figure from 3.40 % to 2.50 %, and left room for the widest stack
+that one finger holds. NMOS stacks of 0.43 um then cut the slower edge from
+912 ps to 755 ps at 7.85 %. Narrower keepers speed zb further and lower Z, but
+raise zb slightly, and a one-finger inverter puts zb back over the target.
+Two-finger keepers of twice the width hold zb lowest of all but miss the Z
+target and are the slowest.
 
-Every worst figure falls at ss, 0.81 V, -40 C, where the keepers are weakest.
-The knob that moves the zb glitch is the width of the switching stacks. An
-edge at a held vector couples zb through the gate overlap of the switching
-device next to zb, and that overlap scales with the stack width while the rest
-of zb's capacitance does not. Wider keepers or a wider inverter move the
-figure by 0.15 % of VDD at most, either way, and narrower keepers make it
-worse. Every candidate with narrower stacks than first is slower than it,
-because the same stack must then move zb on its own. With 0.60 um PMOS stacks
-the delay grows at each step of the NMOS stack from 0.45 um (747 ps) down to
-0.30 um (888 ps). No candidate meets the 3 % Z target on the schematic, so the
-sweep picks none by itself, and the choice rests on the extracted cell
-(section 4).
+Every candidate under the 9 % zb target was then run against the kit's
+gate-loop C2 in the comparison testbench of the library (crest cells,
+section 3), with the candidate's schematic beside the extracted kit cells, at
+the four corners of the specification and with one and four sg13g2_inv_1 on
+Z. Each ratio is kit over crest, so above 1 means crest_c2_1 is better, and
+the least over the four corners and both loads is listed below. The sweep
+scores the worse of the rise and fall ratios. The shortfall is one less the
+least of the rise, fall, energy and input capacitance ratios.
 
-Two-finger NMOS stacks lowered the zb figures of the ten candidates that have
-them by 0.13 % to 0.20 % of VDD, their Z figures by at most 0.09 % and their
-delays by 11 ps to 27 ps, against the previous sweep at commit f0a251b, in
-which every stack ran as one finger. stack_n went from 10.01 % to 9.88 % and
-is now within the limit, and stack_narrow now reads 8.79 %, under the zb
-target and below stack_n040, but its stacks cannot be drawn. The other five
-rows, among them every drawable candidate, read the same as before to every
-printed digit. stack_n030 therefore remains the choice.
+=====================  =====  =====  =====  ======  =====  =========
+Candidate              Rise   Fall   Cycle  Energy  Input  Shortfall
+=====================  =====  =====  =====  ======  =====  =========
+stack_n030             0.424  0.852  0.619  0.892   0.893  0.576
+inverter_2f            0.412  0.853  0.609  0.806   0.897  0.588
+wide_n                 0.557  0.835  0.704  0.792   0.829  0.443
+wide_n_p075            0.547  0.985  0.758  0.780   0.771  0.453
+wide_n_p045            0.595  0.676  0.643  0.835   0.929  0.405
+wide_n_kp120           0.583  0.855  0.728  0.822   0.858  0.417
+wide_n_p075_kp120      0.572  1.009  0.784  0.809   0.796  0.428
+wide_n_k055            0.598  0.879  0.747  0.846   0.880  0.402
+wide_n_k045            0.640  0.940  0.800  0.909   0.939  0.360
+wide_n_keeper_2f       0.417  0.655  0.540  0.580   0.603  0.583
+wide_n_inverter_15     0.597  0.872  0.744  0.878   0.856  0.403
+wide_n_p075_inv_25     0.560  0.956  0.756  0.764   0.797  0.440
+=====================  =====  =====  =====  ======  =====  =========
+
+The rising edge of Z is the worse edge of every candidate, and its least ratio
+falls at slow_0p81V_m40C with one load. Z rises when zb is pulled down through
+two NMOS stacks in series pairs, and the kit loop's rising edge is two fast
+NAND stages, so even the widest stack that one finger holds reaches only 0.60
+of the kit's speed at that corner. Only wide_n_p075_kp120 meets a kit target
+at every corner and load, its falling edge at 1.009. wide_n_k045 has the best
+rise, energy and input ratios, but its narrow keepers cost critical charge
+(section 6).
 
 4. Extracted cell
 =================
@@ -200,40 +215,55 @@ At the 0.45 um NMOS stacks the gaps, 0.50 % and 0.70 %, also include the step
 from the drawn single finger to the two fingers that section 3 runs there.
 
 The drawn cell was then run by ``signoff run signoff/crest.toml`` at every
-corner, at -40 C and 125 C. The worst figures of three drawings are listed
+corner, at -40 C and 125 C. The worst figures of four drawings are listed
 below, all with the testbench of section 2. The first drawing has 0.60 um and
-0.90 um stacks. The second has the chosen sizes with every stack and keeper
-node contacted. The present one leaves those nodes uncontacted (crest cells,
-section 3). The first drawing's figures come from ``signoff run
-signoff/crest.toml --only spec`` with that testbench, the others from
-``signoff run signoff/crest.toml``.
+0.90 um stacks. The second has the stack_n030 sizes with every stack and
+keeper node contacted, and the third leaves those nodes uncontacted (12
+sites). The fourth is the present one, wide_n_k055 with the two-finger output
+inverter (13 sites, crest cells, section 3). The first drawing's figures come
+from ``signoff run signoff/crest.toml --only spec`` with that testbench, the
+others from ``signoff run signoff/crest.toml``, the fourth on the tree of this
+resize.
 
-=========================  ======  ======  ======  ======  ======  ======
-Point                      zb      zb      zb      Z       Z       Z
-                           first   second  now     first   second  now
-                           (%)     (%)     (%)     (%)     (%)     (%)
-=========================  ======  ======  ======  ======  ======  ======
-typ_1p20V_25C at -40 C     5.83    4.49    4.50    1.33    1.13    1.16
-typ_1p20V_25C at 125 C     5.81    4.44    4.46    1.48    1.28    1.30
-slow_1p08V_125C at -40 C   7.34    5.67    5.67    1.79    1.56    1.61
-slow_1p08V_125C at 125 C   7.10    5.53    5.55    1.84    1.61    1.65
-typ_0p90V_25C at -40 C     8.35    6.47    6.47    2.31    2.02    2.05
-typ_0p90V_25C at 125 C     7.62    5.95    5.96    2.15    1.89    1.93
-slow_0p81V_m40C at -40 C   11.48   8.91    8.97    3.15    2.84    2.86
-slow_0p81V_m40C at 125 C   10.04   7.84    7.87    2.85    2.56    2.54
-=========================  ======  ======  ======  ======  ======  ======
+=========================  ======  ======  ======  ======  ======  ======  ======  ======
+Point                      zb      zb      zb      zb      Z       Z       Z       Z
+                           first   second  third   now     first   second  third   now
+                           (%)     (%)     (%)     (%)     (%)     (%)     (%)     (%)
+=========================  ======  ======  ======  ======  ======  ======  ======  ======
+typ_1p20V_25C at -40 C     5.83    4.49    4.50    4.46    1.33    1.13    1.16    0.86
+typ_1p20V_25C at 125 C     5.81    4.44    4.46    4.42    1.48    1.28    1.30    0.97
+slow_1p08V_125C at -40 C   7.34    5.67    5.67    5.54    1.79    1.56    1.61    1.17
+slow_1p08V_125C at 125 C   7.10    5.53    5.55    5.43    1.84    1.61    1.65    1.24
+typ_0p90V_25C at -40 C     8.35    6.47    6.47    6.24    2.31    2.02    2.05    1.48
+typ_0p90V_25C at 125 C     7.62    5.95    5.96    5.81    2.15    1.89    1.93    1.43
+slow_0p81V_m40C at -40 C   11.48   8.91    8.97    8.44    3.15    2.84    2.86    2.10
+slow_0p81V_m40C at 125 C   10.04   7.84    7.87    7.56    2.85    2.56    2.54    1.88
+=========================  ======  ======  ======  ======  ======  ======  ======  ======
 
-Each figure is the worse of the Z-low and Z-high rows. The change moved the A
-pin out from between the two zb straps and took zb off the A poly bars, which
-cut the A-to-zb wiring capacitance from 0.41 fF to 0.24 fF, and narrowed the
-switching stacks. At the worst point the layout change alone lowered the zb
-figure from 11.48 % to 10.37 %, and the stacks took it to 8.91 %. Leaving the
-stack nodes uncontacted moved no figure by more than 0.06 % of VDD, because the
-worst figures are coupling (section 5). The extracted cell meets both targets
-at every point.
+Each figure is the worse of the Z-low and Z-high rows. The second drawing moved
+the A pin out from between the two zb straps and took zb off the A poly bars,
+which cut the A-to-zb wiring capacitance from 0.41 fF to 0.24 fF, and
+narrowed the switching stacks. At the worst point that layout change alone
+lowered the zb figure from 11.48 % to 10.37 %, and the stacks took it to
+8.91 %. Leaving the stack nodes uncontacted moved no figure by more than
+0.06 % of VDD, because the worst figures are coupling (section 5). The
+present drawing widens the NMOS stacks to 0.43 um and still lowers every
+figure, because its two-finger output inverter adds zb capacitance that no
+input couples to. Its extracted zb figure lies 0.40 % of VDD above the
+schematic's 8.04 %, and its Z figure 0.29 % below the schematic's 2.39 %. It
+meets both targets at every point.
+
+One other candidate, wide_n_p075_kp120, was drawn and extracted while the
+sweep ran, by ``signoff run signoff/crest.toml --only spec`` on a working
+tree that carried its widths and was not committed. It read 8.76 % on zb and
+2.18 % on Z at slow_0p81V_m40C, -40 C, and 0.633, 1.081, 0.881 and 0.789 as
+its least rise, fall, energy and input ratios against the kit loop.
 
 5. Coupling and charge sharing
 ==============================
+
+This section was made on the third drawing of section 4 (stack_n030, 12
+sites) and was not run again on the present one.
 
 ``python3 -m crest.sizing split-c2`` runs the testbench twice on the extracted
 cell at slow_0p81V_m40C, -40 C. In the second run an ideal switch holds each
@@ -308,88 +338,170 @@ or drives Z across VDD/2 while the gate holds its state. The pulse charge is
 A x (50 ps - 5 ps), the integral of A x (exp(-t/50 ps) - exp(-t/5 ps)). It is
 found by bisection over 0 fC to 102.4 fC in 10 steps, which resolves 0.1 fC,
 for each stored state and both hold vectors, at tt 25 C, on the schematic.
-first and stack_narrow run their NMOS stacks as two fingers, as in section 3.
-The least figure over the hold vectors is listed below in fC. The kit's
-gate-loop C2 (o21ai_1 with two nand2_1) flips at 20.8 fC at 1.2 V and 12.4 fC
-at 0.9 V on its weakest node.
+The least figure over the hold vectors of every candidate that meets the
+glitch targets, and of stack_n030, is listed below in fC. The kit's gate-loop
+C2 flips at 20.8 fC at 1.2 V and 12.4 fC at 0.9 V on its weakest node. That
+figure is the plan's, from a schematic probe, and was not run again here.
 
-=================  ==========  =========  ==========  =========
-Candidate          1.2 V,      1.2 V,     0.9 V,      0.9 V,
-                   zb high     zb low     zb high     zb low
-=================  ==========  =========  ==========  =========
-first              26.4        24.1       17.2        14.9
-stack_narrow       25.2        23.0       16.3        14.0
-stack_n035         25.2        22.9       16.2        14.0
-stack_n030         25.0        22.7       16.1        13.8
-stack_small        24.6        22.3       15.8        13.5
-=================  ==========  =========  ==========  =========
+=====================  ==========  =========  ==========  =========
+Candidate              1.2 V,      1.2 V,     0.9 V,      0.9 V,
+                       zb high     zb low     zb high     zb low
+=====================  ==========  =========  ==========  =========
+stack_n030             25.0        22.7       16.1        13.8
+inverter_2f            24.2        22.7       16.0        14.2
+wide_n                 24.5        23.2       16.2        14.5
+wide_n_p075            24.9        23.4       16.5        14.7
+wide_n_p045            22.0        22.6       14.6        14.0
+wide_n_kp120           22.5        22.8       14.9        14.2
+wide_n_p075_kp120      22.9        23.1       15.2        14.5
+wide_n_k055            21.7        21.4       14.4        13.4
+wide_n_k045            19.5        18.6       12.9        11.8
+wide_n_inverter_15     22.3        22.5       14.8        13.9
+wide_n_p075_inv_25     23.0        24.1       15.4        15.2
+=====================  ==========  =========  ==========  =========
 
-The weaker state is zb low, which the NMOS keepers hold. Narrower stacks take
-capacitance off zb, so the chosen sizes lose 1.4 fC at 1.2 V and 1.1 fC at
-0.9 V against the first ones, and still clear the kit's loop at both supplies
-(22.7 fC and 13.8 fC against 20.8 fC and 12.4 fC).
+The PMOS keepers hold zb high and the NMOS keepers hold it low, so each side's
+figure follows its own keeper width. wide_n_k045 flips at 18.6 fC at 1.2 V and
+11.8 fC at 0.9 V, under the kit loop at both supplies, and is out. Every other
+candidate clears the kit loop at both. wide_n_k055, with keepers of 0.55 um
+and 1.15 um, clears it by 0.6 fC at 1.2 V and 1.0 fC at 0.9 V.
 
-One figure was taken a second way. For the chosen sizes at tt 1.20 V 25 C,
-hold vector 10, a linear sweep in 0.1 fC steps over 1 fC either side of the
-bisection's figure first flips the cell at 25.0 fC with zb high and at 22.7 fC
-with zb low, the same as the bisection.
+One figure was taken a second way, before this sweep. For stack_n030 at tt
+1.20 V 25 C, hold vector 10, a linear sweep in 0.1 fC steps over 1 fC either
+side of the bisection's figure first flips the cell at 25.0 fC with zb high
+and at 22.7 fC with zb low, the same as the bisection.
 
 7. Chosen sizes
 ===============
 
-The chosen sizes are listed below in um.
+The chosen point meets 9 % on zb and 3 % on Z at every point on the extracted
+cell, and clears the kit loop's critical charge at both supplies. Among the
+candidates that do, it has the smallest worst shortfall against the kit loop
+in section 3. wide_n_k055 leads wide_n_inverter_15 and wide_n_p045 by 0.001
+and 0.003 there, which is less than the step from schematic to extracted. It
+keeps more zb and Z margin than wide_n_inverter_15, and a faster falling edge
+than wide_n_p045 (0.879 against 0.676). The sizes are listed below in um.
 
-====  ========  ========
-Size  NMOS      PMOS
-====  ========  ========
-WNS   0.30
-WPS             0.60
-WNK   0.60
-WPK             1.35
-WNZ   0.60
-WPZ             1.12
-====  ========  ========
+====  ========  ========  =======
+Size  NMOS      PMOS      Fingers
+====  ========  ========  =======
+WNS   0.43                1
+WPS             0.60      1
+WNK   0.55                1
+WPK             1.15      1
+WNZ   1.20                2
+WPZ             2.24      2
+====  ========  ========  =======
 
-They meet the zb and Z targets at every point on the extracted cell, with
-8.97 % and 2.86 % as the worst figures. They cost delay: the slower edge at
-ss, 0.81 V, -40 C takes 776 ps on the extracted cell (803 ps with contacted
-stack nodes). Energy and input
-capacitance were not part of this study, and the sf and fs processes were not
-run.
+The cell grew from 12 to 13 sites, 41.93 um2, to hold the second inverter
+finger. The comparison with the kit loop on the extracted cells, from
+``signoff run signoff/crest.toml`` before and after the resize, is listed
+below. The ratios are kit over crest at typ_1p20V_25C and slow_0p81V_m40C, with
+one and four sg13g2_inv_1 on Z. "Before" is the 12-site stack_n030 drawing,
+run with the kit testbench of this change before the cell was redrawn.
+
+=========================  ===========  ===========  ===========  ===========
+Figure                     tt 1.2 V,    tt 1.2 V,    ss 0.81 V,   ss 0.81 V,
+                           before       after        before       after
+=========================  ===========  ===========  ===========  ===========
+Rise ratio, one load       0.572        0.758        0.487        0.654
+Rise ratio, four loads     0.613        0.844        0.525        0.722
+Fall ratio, one load       1.047        1.078        0.927        0.930
+Fall ratio, four loads     1.089        1.183        0.995        1.048
+Cycle ratio, one load      0.808        0.937        0.693        0.803
+Cycle ratio, four loads    0.851        1.033        0.748        0.899
+Energy ratio, one load     1.009        0.916        1.006        0.910
+Energy ratio, four loads   0.993        0.929        0.994        0.923
+Input ratio, A             0.866        0.848        0.854        0.836
+Input ratio, B             0.904        0.888        0.886        0.870
+zb glitch (%)              4.50         4.46         8.97         8.44
+Z glitch (%)               1.30         0.97         2.86         2.10
+=========================  ===========  ===========  ===========  ===========
+
+The glitch rows give the worse of -40 C and 125 C. At tt 1.2 V with one load
+the rising edge went from 144.0 ps to 108.7 ps against the kit's 82.4 ps, and
+the falling edge from 142.3 ps to 138.2 ps against 149.0 ps. The energy per
+cycle went from 35.1 fJ to 38.7 fJ against the kit's 35.5 fJ, and the A input
+from 6.56 fF to 6.70 fF against 5.68 fF. The critical charge of zb on the
+schematic went from 25.0 fC and 22.7 fC to 21.7 fC and 21.4 fC at 1.2 V
+(zb high, zb low), and from 16.1 fC and 13.8 fC to 14.4 fC and 13.4 fC at
+0.9 V.
+
+In the same replay the kit loop holds its internal node Y better than
+crest_c2_1 holds zb, and its output worse: 5.88 % on Y and 3.81 % on Z at
+worst, against 8.44 % on zb and 2.10 % on Z. crest_c2_1 is therefore the more
+robust gate at its output only, as the plan expected.
+
+The targets still missed stand on signoff/pending under plan:sizing: keys,
+with the least ratio over the corners.
+
+- The rising edge, 0.654 at slow_0p81V_m40C with one load. Z rises when zb is
+  pulled down through two series pairs of 0.43 um NMOS, the widest single
+  finger under the A bar. Going from 0.30 um to 0.43 um raised the least
+  schematic ratio from 0.412 to 0.557 at the same keepers and inverter. If
+  that trend held, reaching the kit would need stacks of 1.6 to 2 times the
+  present width at the same zb load. Each half stack would then take two fingers, which in this
+  row means two strips per half, as the C2.4 draws its stacks, and the zb
+  glitch would rise with the overlap of the wider input devices.
+- The falling edge, 0.930 at slow_0p81V_m40C with one load. With four loads
+  and at the other corners it meets the kit. PMOS stacks of 0.75 um meet it
+  at every corner on the schematic (wide_n_p075_kp120), at the cost of the
+  rising edge and the input capacitance.
+- The energy, 0.910 at slow_0p81V_m40C with one load. The keeper drains and
+  the larger inverter gate switch with zb every cycle. Narrower keepers raise
+  the ratio (0.909 on the schematic with 0.45 um and 1.00 um) but give up the
+  critical charge.
+- The input capacitance, 0.836 on A. Each input drives six gates, two of them
+  keepers, and its wiring. Keepers gated by Z alone would unload the inputs
+  but fight the stacks on every transition, which the input-gated keepers
+  avoid.
 
 8. Runs
 =======
 
-The table of section 3 is made by the first command below, which
-``make sizing`` runs. The table of section 6 is made by the second and its
-check by the third. Section 5 comes from the last two, which ``make split``
-also runs, with four runs in about 2 minutes.
+The tables of section 3 are made by the first command below, which
+``make sizing`` runs after extracting the kit cells. The table of section 6 is
+made by the second. The check of section 6 and section 5 come from the
+commands after it, which ``make split`` also runs.
 
 .. code-block:: sh
 
+   signoff extract signoff/crest.toml sg13g2_nand2_1 sg13g2_o21ai_1 sg13g2_inv_1
    python3 -m crest.sizing c2 --out build/sizing/c2
    python3 -m crest.sizing qcrit-c2 --out build/sizing/qcrit_c2 --candidate \
-       first stack_narrow stack_n035 stack_n030 stack_small
+       stack_n030 inverter_2f wide_n wide_n_p075 wide_n_p045 wide_n_kp120 \
+       wide_n_p075_kp120 wide_n_k055 wide_n_k045 wide_n_inverter_15 \
+       wide_n_p075_inv_25
    python3 -m crest.sizing qcrit-check
    signoff extract signoff/crest.toml crest_c2_1 crest_inv_1
    python3 -m crest.sizing split-c2 --out build/sizing/split_c2
 
-The tables of sections 3 and 6 were made with the limits of section 1, so the
-wrapper gave two fingers to every stack of more than 0.435 um (NMOS) or
-1.265 um (PMOS). ``make sizing`` ran the first command at commit 98277dc, with
-150 runs in 46 minutes 56 seconds on 8 workers, while a ``signoff run`` of
-another tree shared the cores for about 6 minutes of that time. The second
-command, with the five candidates of section 6, then ran at commit 7d496bc,
-with 400 runs in 1 minute 23 seconds. Between the two commits only the layout
-generator, its tests and other documents changed, so both runs used the same
-sizing code, schematics and testbench. The check of section 6 was not run
-again. It was made at commit e378168, in 24 seconds, on stack_n030, whose
-stacks are one finger under both the old and the present limits.
+``make sizing`` ran the first two commands on the tree of this resize before
+CHOSEN was set, with the sizing code, candidates, testbenches and schematic
+topology that it commits. It made 130 replays and 48 kit comparisons in
+60 minutes 17 seconds on 8 workers, while a ``signoff run --only spec`` of
+another drawing shared the cores for about 10 minutes of that time. The
+second command then ran on the same tree, with 880 runs in 2 minutes
+58 seconds. The check of section 6 was made at commit e378168 and was not run
+again. Section 5 was made by ``make split`` at commit 98277dc on the third
+drawing of section 4 and was not run again on the present one.
 
 The wrapper decks include the kit's models, the schematic subcircuits of the
-candidate and the testbench as signoff runs it. For stack_n030 at ss, 0.81 V,
--40 C, ``signoff sim signoff/crest.toml charge_sharing_c2 --schematic --corner
-slow_0p81V_m40C --at temp=-40`` gives the same figures as the sweep to every
-printed digit (zb 8.5389 % and 7.5156 %, Z 3.3966 % and 3.0914 %, delays
-888.47 ps and 740.59 ps). The figures of section 4 after the change come from
-``signoff run signoff/crest.toml``.
+candidate, the kit cells that ``signoff extract`` writes and the testbench as
+signoff runs it. A keeper of two fingers runs as one device of ng = 2 on each
+side of its node, where the layout would draw two parallel stacks. For
+stack_n030 at ss, 0.81 V, -40 C, ``signoff sim signoff/crest.toml
+charge_sharing_c2 --schematic --corner slow_0p81V_m40C --at temp=-40`` gave
+the same figures as the previous sweep to every printed digit (zb 8.5389 % and
+7.5156 %, Z 3.3966 % and 3.0914 %, delays 888.47 ps and 740.59 ps), and the
+present sweep reads the same 8.54 %, 3.40 % and 888 ps for it. The figures of
+sections 4 and 7 after the resize come from ``signoff run
+signoff/crest.toml``.
+
+The kit comparison testbench was checked once by a second simulation.
+``make kit-check`` runs benches/probes/kit_c2_check.sp, the kit loop alone with
+one sg13g2_inv_1, other vectors and each delay taken as the difference of two
+crossing times at a 0.5 ps step, at typ_1p20V_25C, and compares it with the
+kit loop's figures in the signoff run's log. It gave 82.16 ps and 142.39 ps for
+the rising and falling edges with B last, against 82.41 ps and 142.61 ps in
+kit_c2 (0.30 % and 0.15 %), and fails beyond 2 %.

@@ -7,12 +7,12 @@ from crest.netlists.devices import Cell
 # -----------------------------------------------------------------------------
 #  Sizes, um
 # -----------------------------------------------------------------------------
-WNS = 0.30    # switching NMOS, each half stack
+WNS = 0.43    # switching NMOS, each half stack
 WPS = 0.60    # switching PMOS, each half stack
-WNK = 0.60    # NMOS keeper
-WPK = 1.35    # PMOS keeper
-WNZ = 0.60    # output inverter NMOS
-WPZ = 1.12    # output inverter PMOS
+WNK = 0.55    # NMOS keeper
+WPK = 1.15    # PMOS keeper
+WNZ = 1.20    # output inverter NMOS, two fingers
+WPZ = 2.24    # output inverter PMOS, two fingers
 
 # -----------------------------------------------------------------------------
 #  Static C2
@@ -45,5 +45,5 @@ crest_c2_1.pmos("mpkz2", d="zb", g="Z", s="kp2", w=WPK)
 crest_c2_1.pmos("mpkb", d="kp2", g="B", s="VDD", w=WPK)
 
 # output inverter
-crest_c2_1.nmos("mnz", d="Z", g="zb", s="VSS", w=WNZ)
-crest_c2_1.pmos("mpz", d="Z", g="zb", s="VDD", w=WPZ)
+crest_c2_1.nmos("mnz", d="Z", g="zb", s="VSS", w=WNZ, ng=2)
+crest_c2_1.pmos("mpz", d="Z", g="zb", s="VDD", w=WPZ, ng=2)
