@@ -4,12 +4,12 @@
 """python3 -m crest.kitloop write OUT      writes benches/kit_LOOP.sp for every loop
 python3 -m crest.kitloop post LOOP       reads $SIGNOFF_DIR/run.log, prints the ratios"""
 
-import math
 import os
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
+
+from crest import spicelog
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -216,38 +216,11 @@ def deck(loop):
 # -----------------------------------------------------------------------------
 #  Log and ratios
 # -----------------------------------------------------------------------------
-VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(.*)$")
-ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
-                   r"no such command|unable to open|undefined parameter|\bfailed!", re.I)
-
-
 def parse(text, names, where="run"):
-    if not text.strip():
-        raise KitLoopError(f"{where}: the run printed nothing")
-    errors = [line.strip() for line in text.splitlines() if ERROR.search(line)]
-    if errors:
-        raise KitLoopError(f"{where}: ngspice: {errors[0]}")
-
-    wanted, values = {name.lower() for name in names}, {}
-    for line in text.splitlines():
-        match = VALUE.match(line)
-        if not match or match[1].lower() not in wanted:
-            continue
-        name, word, rest = match[1].lower(), match[2], match[3].strip()
-        if word.lower() == "failed":
-            raise KitLoopError(f"{where}: the measure {name} failed")
-        try:
-            value = float(word)
-        except ValueError:
-            raise KitLoopError(f"{where}: garbled figure line: {line.strip()}") from None
-        if not math.isfinite(value) or rest and not rest.startswith(("at=", "from=", "targ=")):
-            raise KitLoopError(f"{where}: garbled figure line: {line.strip()}")
-        values[name] = value
-
-    missing = [name for name in names if name.lower() not in values]
-    if missing:
-        raise KitLoopError(f"{where}: missing figure {', '.join(missing)}")
-    return values
+    try:
+        return spicelog.parse(text, names, where)
+    except spicelog.LogError as error:
+        raise KitLoopError(str(error)) from None
 
 
 def slowest(values, tag, edge, inputs):

@@ -14,7 +14,7 @@ from concurrent.futures import FIRST_EXCEPTION, ProcessPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
-from crest import kitloop
+from crest import kitloop, spicelog
 from crest.netlists import read
 from crest.row import BUSSED_MAX_WIDTH, CLEARED_MAX_WIDTH, GATE_LENGTH, KIT, STACKED_MAX_WIDTH
 
@@ -279,44 +279,21 @@ def run_deck(folder, text):
 # -----------------------------------------------------------------------------
 #  Log parsing
 # -----------------------------------------------------------------------------
-VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)(.*)$")
-ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
-                   r"no such command|unable to open|undefined parameter|too (few|many) parameters|\bfailed!", re.I)
 TEMPERATURE = re.compile(r"Doing analysis at TEMP = (\S+)")
 
 
 def check_errors(text, where="run"):
-    errors = [line.strip() for line in text.splitlines() if ERROR.search(line)]
-    if errors:
-        raise SizingError(f"{where}: ngspice: {errors[0]}")
+    try:
+        spicelog.check_errors(text, where)
+    except spicelog.LogError as error:
+        raise SizingError(str(error)) from None
 
 
 def parse_log(text, names, where="run"):
-    """The figures named, from the lines 'name = number' of an ngspice log."""
-    if not text.strip():
-        raise SizingError(f"{where}: the run printed nothing")
-    check_errors(text, where)
-
-    values = {}
-    for line in text.splitlines():
-        match = VALUE.match(line)
-        if not match or match[1].lower() not in names:
-            continue
-        name, word = match[1].lower(), match[2]
-        if word.lower() == "failed":
-            raise SizingError(f"{where}: the measure {name} failed")
-        try:
-            value = float(word)
-        except ValueError:
-            raise SizingError(f"{where}: garbled figure line: {line.strip()}") from None
-        if not math.isfinite(value) or match[3].strip() and not match[3].strip().startswith(("at=", "from=")):
-            raise SizingError(f"{where}: garbled figure line: {line.strip()}")
-        values[name] = value
-
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise SizingError(f"{where}: missing figure {', '.join(missing)}")
-    return values
+    try:
+        return spicelog.parse(text, names, where)
+    except spicelog.LogError as error:
+        raise SizingError(str(error)) from None
 
 
 def check_temperature(text, temp, where="run"):

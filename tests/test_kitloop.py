@@ -108,6 +108,13 @@ def test_trailing_words_on_a_figure_fail():
         parse(text, figure_names(C2))
 
 
+@pytest.mark.parametrize("word", ["nan", "inf", "-inf"])
+def test_a_figure_that_is_not_a_number_fails(word):
+    text = good().replace("k1_cap_a_ff         =  5.68152e+00", f"k1_cap_a_ff         =  {word}")
+    with pytest.raises(KitLoopError, match="garbled figure line"):
+        parse(text, figure_names(C2))
+
+
 def test_empty_log_fails():
     with pytest.raises(KitLoopError, match="printed nothing"):
         parse("\n", figure_names(C2))
