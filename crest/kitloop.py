@@ -1,7 +1,7 @@
 # =============================================================================
 #  crest/kitloop.py    C-elements against the kit's gate loops
 # =============================================================================
-"""python3 -m crest.kitloop write OUT      writes benches/kit_LOOP.sp for every loop
+"""python3 -m crest.kitloop write OUT      writes OUT/kit_LOOP.sp for every loop
 python3 -m crest.kitloop post LOOP       reads $SIGNOFF_DIR/run.log, prints the ratios"""
 
 import os
@@ -89,6 +89,9 @@ def cycles(loop):
     return events, time
 
 
+LEVELS = ("0", "{vdd}")
+
+
 def pwl(events, name):
     points, level = ["0 0"], 0
     for event in events:
@@ -98,9 +101,6 @@ def pwl(events, name):
         points.append(f"{event.time_ns + EDGE_PS / 1000:g}n {LEVELS[event.level]}")
         level = event.level
     return f"PWL({' '.join(points)})"
-
-
-LEVELS = ("0", "{vdd}")
 
 
 # -----------------------------------------------------------------------------
@@ -137,7 +137,7 @@ def measures(loop, tag, events):
     for event in events:
         if not event.sets:
             continue
-        edge = "rise" if event.sets == "rise" else "fall"
+        edge = event.sets
         name = f"{tag}_{edge}_{event.input.lower()}"
         td = f"{event.time_ns - 0.1:g}n"
         lines.append(f".meas tran {name} trig v({pins[event.input]}) val='vdd/2' td={td} {edge}=1 "
@@ -154,7 +154,7 @@ def measures(loop, tag, events):
         pin = pins[name]
         rise = next(e for e in events if e.cycle == index and e.input == name and e.level == 1)
         fall = next(e for e in events if e.cycle == index and e.input == name and e.level == 0)
-        for event, sign, edge in ((rise, "-", "rise"), (fall, "", "fall")):
+        for event, edge in ((rise, "rise"), (fall, "fall")):
             lines.append(f".meas tran {tag}_q{name.lower()}_{edge} integ i(v{pin}) "
                          f"from={event.time_ns:g}n to={event.time_ns + STEP_NS:g}n")
         lines.append(f".meas tran {tag}_cap_{name.lower()}_ff "
