@@ -20,7 +20,7 @@ SITE_LEF := crest_site.lef
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all layouts lef benches views signoff study test unit sizing kit-check split clean
+.PHONY: all layouts lef benches views signoff study test unit kit-cells sizing kit-check split clean
 
 all: signoff
 
@@ -67,7 +67,7 @@ views: netlists benches
 # ----------------------------------------------------------------------------
 signoff: built-netlists layouts lef benches
 	signoff run signoff/crest.toml
-	$(PYTHON) -m crest.study check
+	$(MAKE) study
 
 # every kit comparison row must carry a value at every corner
 study:
@@ -78,17 +78,19 @@ unit: $(VENV)/.done built-netlists layouts lef benches
 
 test: built-netlists unit
 	signoff run signoff/crest.toml
-	$(PYTHON) -m crest.study check
+	$(MAKE) study
 
 # ----------------------------------------------------------------------------
 # Sizing study and glitch split (not part of the test run)
 # ----------------------------------------------------------------------------
-sizing: $(VENV)/.done
+# the kit gate-loop cells, extracted as signoff runs them
+kit-cells:
 	signoff extract signoff/crest.toml sg13g2_nand2_1 sg13g2_o21ai_1 sg13g2_inv_1
+
+sizing: $(VENV)/.done kit-cells
 	$(VENV_PYTHON) -m crest.sizing c2 --out build/sizing/c2
 
-kit-check:
-	signoff extract signoff/crest.toml sg13g2_nand2_1 sg13g2_o21ai_1 sg13g2_inv_1
+kit-check: $(VENV)/.done kit-cells
 	$(VENV_PYTHON) -m crest.sizing kit-check --out build/sizing/kit_check
 
 split: layouts
