@@ -13,14 +13,22 @@ endif
 VENV          := build/venv
 VENV_PYTHON   := $(VENV)/bin/python
 KLAYOUT       := klayout==0.30.12
-VENV_PACKAGES := $(KLAYOUT) pytest==9.2.0
+VENV_PACKAGES := $(KLAYOUT) pytest==9.2.0 liberty-parser==0.0.29
 
 SITE_LEF := crest_site.lef
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all layouts lef benches views signoff study test unit kit-cells sizing kit-check split clean
+# cells with logic, C-elements first, characterised on their extracted netlists
+CHAR_CELLS := $(shell $(PYTHON) -m crest.char cells)
+EXTRACTED  := $(CHAR_CELLS:%=build/extracted/%.spice)
+ifeq ($(strip $(CHAR_CELLS)),)
+$(error no cells to characterise; $(PYTHON) -m crest.char cells must print the library cells with logic)
+endif
+
+.PHONY: all layouts lef benches views signoff study test unit extracted lib verilog char-check \
+        kit-cells sizing kit-check split clean
 
 all: signoff
 
@@ -55,17 +63,50 @@ benches:
 	@rm -f build/benches/kit_*.sp
 	$(PYTHON) -m crest.kitloop write build/benches
 
-# committed views: cells/ from the netlist build, then lef/ from layouts of those
+# ----------------------------------------------------------------------------
+# Extraction, Liberty and Verilog
+# ----------------------------------------------------------------------------
+build/extracted/%.spice: build/gds/%.gds cells/%.spice
+	signoff extract signoff/crest.toml $*
+
+extracted: $(EXTRACTED)
+
+# every corner in one pool; the areas come from the committed LEF
+build/lib/.done: $(EXTRACTED) $(wildcard crest/char/*.py) $(CELLS:%=lef/%.lef) signoff/crest.limits.toml
+	rm -rf build/char build/lib
+	$(PYTHON) -m crest.char lib
+	touch $@
+
+build/verilog/.done: build/lib/.done $(VENV)/.done
+	rm -rf build/verilog
+	$(VENV_PYTHON) -m crest.char verilog
+	touch $@
+
+lib: build/lib/.done
+
+verilog: build/verilog/.done
+
+# one grid point of the typical Liberty against a second simulation
+char-check: build/lib/.done $(VENV)/.done
+	$(VENV_PYTHON) -m crest.char check
+
+# committed views: cells/ from the netlist build, then lef/ from layouts of
+# those, then lib/ and verilog/ from the extracted layouts
 views: netlists benches
 	$(MAKE) lef
 	rm -f lef/*.lef
 	cp $(LEF) build/lef/$(SITE_LEF) lef/
 	cp build/benches/kit_*.sp benches/
+	$(MAKE) lib verilog
+	rm -rf lib verilog
+	for corner in build/lib/*/; do mkdir -p lib/$$(basename $$corner); cp $$corner/crest.lib lib/$$(basename $$corner)/; done
+	mkdir -p verilog
+	cp build/verilog/*.v verilog/
 
 # ----------------------------------------------------------------------------
 # Sign-off
 # ----------------------------------------------------------------------------
-signoff: built-netlists layouts lef benches
+signoff: built-netlists layouts lef benches lib verilog
 	signoff run signoff/crest.toml
 	$(MAKE) study
 
@@ -73,10 +114,10 @@ signoff: built-netlists layouts lef benches
 study:
 	$(PYTHON) -m crest.study check
 
-unit: $(VENV)/.done built-netlists layouts lef benches
+unit: $(VENV)/.done built-netlists layouts lef benches lib verilog
 	$(VENV_PYTHON) -m pytest -q -rxs tests
 
-test: built-netlists unit
+test: built-netlists unit char-check
 	signoff run signoff/crest.toml
 	$(MAKE) study
 
@@ -98,4 +139,5 @@ split: layouts
 	$(VENV_PYTHON) -m crest.sizing split-c2 --out build/sizing/split_c2
 
 clean:
-	rm -rf build/gds build/lef build/netlists build/benches build/signoff build/extracted build/sizing
+	rm -rf build/gds build/lef build/netlists build/benches build/signoff build/extracted build/sizing \
+	    build/char build/lib build/verilog

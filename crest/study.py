@@ -32,9 +32,22 @@ def load(path):
     included = config.get("include")
     if included:
         parent = load(ROOT / included)
-        for key in ("corner", "spec"):
-            config[key] = parent.get(key, []) + config.get(key, [])
+        config["spec"] = parent.get("spec", []) + config.get("spec", [])
+        config["corner"] = merged(parent.get("corner", []), config.get("corner", []), path)
     return config
+
+
+def merged(first, second, path):
+    """Corners of both files; one named twice takes the keys of both, and none may differ."""
+    corners = {}
+    for corner in first + second:
+        name = corner.get("name")
+        known = corners.setdefault(name, {})
+        for key, value in corner.items():
+            if key in known and known[key] != value:
+                raise StudyError(f"{path}: corner {name} gives {key} twice, as {known[key]!r} and {value!r}")
+            known[key] = value
+    return list(corners.values())
 
 
 def places(row, corners):

@@ -87,6 +87,9 @@ The table below keeps the serious findings.
      - The step budgets summed to 60 minutes on 8 cores.
      - Budget in core-minutes, critical charge by 10 bisection steps.
      - The closing note of each issue gives its measured core-minutes.
+       Characterisation of the three cells with logic at four corners takes
+       about 10 core-minutes of ngspice (doc/characterisation.rst, section
+       7), against 60 in the plan, of which 31 were for crest_c24_1.
 
 2. Minor findings of the first review
 =====================================
@@ -131,7 +134,10 @@ The table below keeps the minor findings.
      - An ngspice run that hangs is only ended by the CI time limit.
      - None. Limits are counts, and a run that prints no measure is an error.
      - crest/sizing.py fails on an empty, garbled or short log
-       (tests/test_sizing.py).
+       (tests/test_sizing.py). The characteriser fails on a missing measure,
+       a garbled figure, a run that stopped before its last window and a run
+       at the wrong temperature (tests/test_char.py), and every deck ends
+       with a measure after its last window.
    * - M7
      - Metal1 0.10 um from each side gives 0.20 um across an abutment.
      - Metal1 keeps 0.11 um from a side edge.

@@ -10,14 +10,15 @@ static keepers that the inputs cut during a transition.
 
 The datasheet is in the documents below.
 
-==================  ==========================================================
-Document            Content
-==================  ==========================================================
-row.rst             site, tracks, vertical plan, edges, pins and tap policy
-cells.rst           the drawn cells, their areas, pins and charge-sharing figures
-sizing.rst          sizing study of crest_c2_1
-design_review.rst   findings of the plan's reviews and the runs that cover them
-==================  ==========================================================
+======================  ==========================================================
+Document                Content
+======================  ==========================================================
+row.rst                 site, tracks, vertical plan, edges, pins and tap policy
+cells.rst               the drawn cells, their areas, pins and charge-sharing figures
+characterisation.rst    Liberty and Verilog views, their method and figures
+sizing.rst              sizing study of crest_c2_1
+design_review.rst       findings of the plan's reviews and the runs that cover them
+======================  ==========================================================
 
 The open items of the library stand on signoff/pending. The library is
 released only after ``signoff run signoff/crest.toml --release`` ends with

@@ -45,6 +45,18 @@ def test_every_kit_ratio_and_kit_glitch_is_a_comparison_row():
     assert len(ROWS["kit_c2_glitch_seq1_y"]) == 8
 
 
+def test_a_corner_named_again_adds_its_keys():
+    corners = load(CASES / "study_corner_lib.toml")["corner"]
+    assert [corner["name"] for corner in corners] == [
+        "typ_1p20V_25C", "slow_1p08V_125C", "typ_0p90V_25C", "slow_0p81V_m40C"]
+    assert corners[2]["vdd"] == 0.90 and corners[2]["lib"] == ["lib/typ_0p90V_25C/crest.lib"]
+
+
+def test_a_corner_named_again_with_another_value_fails():
+    with pytest.raises(StudyError, match="gives vdd twice"):
+        load(CASES / "study_corner_clash.toml")
+
+
 def test_places_cover_every_corner_and_temperature():
     corners = [{"name": "typ"}, {"name": "slow"}]
     assert places({"at": {"temp": [-40, 125]}}, corners) == ["typ temp=-40", "typ temp=125",

@@ -1,0 +1,111 @@
+# =============================================================================
+#  crest/char/cells.py    logic of the crest cells, as characterised
+# =============================================================================
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+
+
+class CellError(ValueError):
+    pass
+
+
+# -----------------------------------------------------------------------------
+#  Cells
+# -----------------------------------------------------------------------------
+# A C-element's output follows its inputs when they agree and holds otherwise.
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    kind: str
+    inputs: tuple = ()
+    output: str = ""
+    drive: int = 1
+
+    @property
+    def logic(self):
+        return self.kind in ("inverter", "celement")
+
+    @property
+    def function(self):
+        return f"!{self.inputs[0]}" if self.kind == "inverter" else "IQ"
+
+    def settle(self, vector, state):
+        if self.kind == "inverter":
+            return 1 - vector[self.inputs[0]]
+        values = {vector[pin] for pin in self.inputs}
+        return values.pop() if len(values) == 1 else state
+
+    def sequence(self):
+        """Input edges from every input low: each input rises and falls last once."""
+        if self.kind == "inverter":
+            return [(self.inputs[0], 1), (self.inputs[0], 0)]
+        steps = []
+        for last in self.inputs:
+            others = [pin for pin in self.inputs if pin != last]
+            steps += [(pin, 1) for pin in others] + [(last, 1)]
+            steps += [(pin, 0) for pin in others] + [(last, 0)]
+        return steps
+
+    def states(self):
+        """Every input vector with each output value that it can hold."""
+        found = []
+        for code in range(2 ** len(self.inputs)):
+            vector = {pin: (code >> place) & 1 for place, pin in enumerate(reversed(self.inputs))}
+            for state in (0, 1):
+                if self.settle(vector, state) == state:
+                    found.append((vector, state))
+        return found
+
+
+CELLS = {cell.name: cell for cell in (
+    Cell("crest_inv_1", "inverter", ("A",), "Y", 1),
+    Cell("crest_inv_2", "inverter", ("A",), "Y", 2),
+    Cell("crest_c2_1",  "celement", ("A", "B"), "Z", 1),
+    Cell("crest_tap_1", "tap"),
+    Cell("crest_fill_1", "fill"),
+    Cell("crest_fill_2", "fill"),
+    Cell("crest_fill_4", "fill"),
+)}
+
+
+def cell(name):
+    if name not in CELLS:
+        raise CellError(f"no characterisation entry for {name!r}")
+    return CELLS[name]
+
+
+# -----------------------------------------------------------------------------
+#  Views read
+# -----------------------------------------------------------------------------
+SIZE = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", re.M)
+
+
+def area(name, folder=ROOT / "lef"):
+    path = Path(folder) / f"{name}.lef"
+    try:
+        width, height = (float(value) for value in SIZE.search(path.read_text()).groups())
+    except OSError as error:
+        raise CellError(f"{path}: {error}") from None
+    except (AttributeError, ValueError):
+        raise CellError(f"{path}: no readable SIZE line") from None
+    return round(width * height, 4)
+
+
+SUBCKT = re.compile(r"^[ \t]*\.subckt[ \t]+(\S+)((?:[ \t]+\S+)*)[ \t]*$", re.I | re.M)
+
+
+def ports(path, name):
+    """The port order of the subcircuit NAME in an extracted netlist."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise CellError(f"{path}: {error}") from None
+    for match in SUBCKT.finditer(text):
+        if match[1].lower() == name.lower():
+            return tuple(match[2].split())
+    raise CellError(f"{path}: no subcircuit {name}")

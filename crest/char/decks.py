@@ -1,0 +1,212 @@
+# =============================================================================
+#  crest/char/decks.py    ngspice decks of the characteriser
+# =============================================================================
+
+from dataclasses import dataclass
+
+from crest.char.corners import kit_models
+
+# -----------------------------------------------------------------------------
+#  Grid
+# -----------------------------------------------------------------------------
+# The kit's own 7 x 7 index: input transition (20 % to 80 %) by output load for
+# a drive of 1; loads scale with the drive.
+SLEWS_NS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+LOADS_PF = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+
+DELAY_PCT = 50
+SLEW_LOW_PCT = 20
+SLEW_HIGH_PCT = 80
+
+# a straight input ramp, whose 20 % to 80 % time is the index value
+RAMP_PER_SLEW = 1 / 0.6
+
+# windows and steps, as counts of the run; no run is timed
+LEAD_NS = 2.0
+SETTLE_NS = 1.0
+SETTLE_NS_PER_PF = 60.0
+STEPS_PER_WINDOW = 500
+STEPS_PER_RAMP = 4
+LEAST_STEP_PS = 1.0
+TAIL_NS = 0.1
+SETTLED_PCT = 2
+
+
+@dataclass(frozen=True)
+class Grid:
+    slews: tuple = SLEWS_NS
+    loads: tuple = LOADS_PF
+
+    def scaled(self, cell):
+        return tuple(round(load * cell.drive, 6) for load in self.loads)
+
+    @property
+    def middle(self):
+        return len(self.slews) // 2, len(self.loads) // 2
+
+    def points(self):
+        return [Point(slew, load, self) for slew in range(len(self.slews)) for load in range(len(self.loads))]
+
+
+GRID = Grid()
+
+
+@dataclass(frozen=True)
+class Point:
+    slew: int
+    load: int
+    grid: Grid = GRID
+
+    @property
+    def name(self):
+        return f"t{self.slew}_{self.load}"
+
+    @property
+    def slew_ns(self):
+        return self.grid.slews[self.slew]
+
+    def load_pf(self, cell):
+        return self.grid.scaled(cell)[self.load]
+
+
+# -----------------------------------------------------------------------------
+#  Timing deck
+# -----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Step:
+    pin: str
+    value: int
+    start: float
+    before: int
+    after: int
+
+    @property
+    def switches(self):
+        return self.before != self.after
+
+
+def window_ns(cell, point):
+    ramp = point.slew_ns * RAMP_PER_SLEW
+    return ramp + SETTLE_NS + SETTLE_NS_PER_PF * point.load_pf(cell) / cell.drive
+
+
+def steps(cell, point):
+    """The input edges of the sequence, with the output before and after each."""
+    window = window_ns(cell, point)
+    vector = {pin: 0 for pin in cell.inputs}
+    state = cell.settle(vector, 0)
+    found = []
+    for index, (pin, value) in enumerate(cell.sequence()):
+        vector[pin] = value
+        after = cell.settle(vector, state)
+        found.append(Step(pin, value, LEAD_NS + index * window, state, after))
+        state = after
+    return found
+
+
+def number(value):
+    return f"{value:.9g}"
+
+
+def header(title, corner, netlist):
+    models = kit_models() / "models" / "cornerMOSlv.lib"
+    return [
+        f"* {title}",
+        f".lib {models} mos_{corner.process}",
+        f".include {netlist}",
+        f".temp {corner.temp:g}",
+        f".param vdd={corner.vdd:g}",
+        "",
+        "vvdd vdd 0 {vdd}",
+        "vvss vss 0 0",
+    ]
+
+
+def instance(cell, ports):
+    return f"xdut {' '.join(port.lower() for port in ports)} {cell.name}"
+
+
+def timing_deck(cell, corner, point, ports, netlist):
+    vdd = corner.vdd
+    ramp = point.slew_ns * RAMP_PER_SLEW
+    window = window_ns(cell, point)
+    sequence = steps(cell, point)
+    last = LEAD_NS + len(sequence) * window
+    stop = last + TAIL_NS
+    step = max(LEAST_STEP_PS * 1e-3, min(ramp / STEPS_PER_RAMP, window / STEPS_PER_WINDOW))
+    out = cell.output.lower()
+
+    lines = header(f"{cell.name} {corner.name} slew {point.slew} load {point.load}", corner, netlist)
+    for pin in cell.inputs:
+        points = ["0 0"]
+        level = 0
+        for edge in sequence:
+            if edge.pin == pin:
+                points += [f"{number(edge.start)}n {level * vdd:g}",
+                           f"{number(edge.start + ramp)}n {edge.value * vdd:g}"]
+                level = edge.value
+        lines.append(f"vin_{pin.lower()} {pin.lower()} 0 pwl({' '.join(points)})")
+    lines += [
+        instance(cell, ports),
+        f"cload {out} 0 {number(point.load_pf(cell))}p",
+        "",
+        f".tran {number(step)}n {number(stop)}n 0 {number(step)}n",
+    ]
+
+    for index, edge in enumerate(sequence):
+        name = f"s{index}"
+        start, end = edge.start, edge.start + window
+        if edge.switches:
+            sense = "rise" if edge.after else "fall"
+            for pct in (SLEW_LOW_PCT, DELAY_PCT, SLEW_HIGH_PCT):
+                lines.append(f".meas tran {name}_t{pct} when v({out})={number(pct / 100 * vdd)} "
+                             f"{sense}=1 td={number(start)}n")
+        lines += [
+            f".meas tran {name}_q integ i(vvdd) from={number(start)}n to={number(end)}n",
+            f".meas tran {name}_qin integ i(vin_{edge.pin.lower()}) from={number(start)}n to={number(end)}n",
+            f".meas tran {name}_end find v({out}) at={number(end)}n",
+        ]
+    lines += [f".meas tran stop_vdd find v(vdd) at={number(last + TAIL_NS / 2)}n", ".end", ""]
+    return "\n".join(lines), sequence, window
+
+
+def timing_names(sequence):
+    names = ["stop_vdd"]
+    for index, edge in enumerate(sequence):
+        if edge.switches:
+            names += [f"s{index}_t{pct}" for pct in (SLEW_LOW_PCT, DELAY_PCT, SLEW_HIGH_PCT)]
+        names += [f"s{index}_q", f"s{index}_qin", f"s{index}_end"]
+    return names
+
+
+# -----------------------------------------------------------------------------
+#  Leakage deck
+# -----------------------------------------------------------------------------
+# One operating point per held state; the nodeset picks the stored value.
+def leakage_deck(cell, corner, vector, state, ports, netlist):
+    out = cell.output.lower()
+    code = "".join(str(vector[pin]) for pin in cell.inputs)
+    lines = header(f"{cell.name} {corner.name} leakage {code} {cell.output}={state}", corner, netlist)
+    for pin in cell.inputs:
+        lines.append(f"vin_{pin.lower()} {pin.lower()} 0 {vector[pin] * corner.vdd:g}")
+    lines += [
+        instance(cell, ports),
+        f".nodeset v({out})={state * corner.vdd:g}",
+        "",
+        ".control",
+        "op",
+        "let supply_a = -i(vvdd)",
+    ]
+    lines += [f"let in_{pin.lower()}_a = -i(vin_{pin.lower()})" for pin in cell.inputs]
+    lines += [
+        f"let out_v = v({out})",
+        f"print {' '.join(leakage_names(cell))}",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def leakage_names(cell):
+    return ["supply_a"] + [f"in_{pin.lower()}_a" for pin in cell.inputs] + ["out_v"]
