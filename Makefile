@@ -28,7 +28,7 @@ $(error no cells to characterise; $(PYTHON) -m crest.char cells must print the l
 endif
 
 .PHONY: all layouts lef benches views signoff study test unit extracted lib verilog char-check \
-        kit-cells sizing kit-check split clean
+        kit-char kit-cells sizing kit-check split clean
 
 all: signoff
 
@@ -90,6 +90,10 @@ verilog: build/verilog/.done
 char-check: build/lib/.done $(VENV)/.done
 	$(VENV_PYTHON) -m crest.char check
 
+# the kit's inverters through the characteriser, against the kit's tables
+kit-char: $(VENV)/.done kit-cells
+	$(VENV_PYTHON) -m crest.char kit
+
 # committed views: cells/ from the netlist build, then lef/ from layouts of
 # those, then lib/ and verilog/ from the extracted layouts
 views: netlists benches
@@ -126,7 +130,7 @@ test: built-netlists unit char-check
 # ----------------------------------------------------------------------------
 # the kit gate-loop cells, extracted as signoff runs them
 kit-cells:
-	signoff extract signoff/crest.toml sg13g2_nand2_1 sg13g2_o21ai_1 sg13g2_inv_1
+	signoff extract signoff/crest.toml sg13g2_nand2_1 sg13g2_o21ai_1 sg13g2_inv_1 sg13g2_inv_2
 
 sizing: $(VENV)/.done kit-cells
 	$(VENV_PYTHON) -m crest.sizing c2 --out build/sizing/c2

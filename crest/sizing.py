@@ -6,15 +6,13 @@ import argparse
 import csv
 import math
 import os
-import re
 import shutil
-import subprocess
 import sys
 from concurrent.futures import FIRST_EXCEPTION, ProcessPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
-from crest import kitloop, spicelog
+from crest import kitloop, ngspice, spicelog
 from crest.netlists import read
 from crest.row import BUSSED_MAX_WIDTH, CLEARED_MAX_WIDTH, GATE_LENGTH, KIT, STACKED_MAX_WIDTH
 
@@ -226,12 +224,10 @@ def subcircuits(sizes, injection=""):
 #  Wrapper decks and runs
 # -----------------------------------------------------------------------------
 def kit_folder():
-    if "PDK_ROOT" not in os.environ:
-        raise SizingError("PDK_ROOT is not set")
-    folder = Path(os.environ["PDK_ROOT"]) / KIT / "libs.tech" / "ngspice"
-    if not (folder / "models" / "cornerMOSlv.lib").is_file():
-        raise SizingError(f"no cornerMOSlv.lib under {folder}")
-    return folder
+    try:
+        return ngspice.kit_folder()
+    except ngspice.NgspiceError as error:
+        raise SizingError(str(error)) from None
 
 
 def bench_body(path=BENCH):
@@ -258,37 +254,15 @@ def wrapper(title, point, cells, body):
 
 
 def run_deck(folder, text):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(text)
-
-    # ngspice reads .spiceinit from the working folder; the copy also pins one thread
-    spiceinit = (kit_folder() / ".spiceinit").read_text()
-    (folder / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
-
-    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                          capture_output=True, text=True)
-    (folder / "run.log").write_text(done.stdout)
-    (folder / "run.err").write_text(done.stderr)
-    check_errors(done.stdout + "\n" + done.stderr, folder)
-    if done.returncode != 0:
-        raise SizingError(f"{folder}: ngspice exited with code {done.returncode}")
-    return done.stdout
+    try:
+        return ngspice.run(folder, text)
+    except ngspice.NgspiceError as error:
+        raise SizingError(str(error)) from None
 
 
 # -----------------------------------------------------------------------------
 #  Log parsing
 # -----------------------------------------------------------------------------
-TEMPERATURE = re.compile(r"Doing analysis at TEMP = (\S+)")
-
-
-def check_errors(text, where="run"):
-    try:
-        spicelog.check_errors(text, where)
-    except spicelog.LogError as error:
-        raise SizingError(str(error)) from None
-
-
 def parse_log(text, names, where="run"):
     try:
         return spicelog.parse(text, names, where)
@@ -298,13 +272,9 @@ def parse_log(text, names, where="run"):
 
 def check_temperature(text, temp, where="run"):
     try:
-        found = {float(value) for value in TEMPERATURE.findall(text)}
-    except ValueError:
-        raise SizingError(f"{where}: garbled temperature line") from None
-    if not found:
-        raise SizingError(f"{where}: the deck ran no analysis")
-    if any(abs(value - temp) > 0.01 for value in found):
-        raise SizingError(f"{where}: ran at {sorted(found)} C, not {temp:g} C")
+        ngspice.check_temperature(text, temp, where)
+    except ngspice.NgspiceError as error:
+        raise SizingError(str(error)) from None
 
 
 def simulate(folder, text, temp, names):

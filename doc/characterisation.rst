@@ -44,8 +44,9 @@ marked is_filler_cell. Their Verilog modules are empty.
 =========
 
 Each table is 7 x 7, input transition by output load, on the kit's own index.
-The loads of a cell scale with its drive, so crest_inv_2 is loaded twice as
-heavily as crest_inv_1.
+The loads of a cell scale with its drive but for the lightest, which is 1 fF at
+every drive as in the kit's index, so crest_inv_2 and sg13g2_inv_2 share one
+index.
 
 ==========================  =====================================================
 Index                       Values
@@ -122,22 +123,16 @@ a drive of 1).
 
 The table below gives each cell's figures at the middle grid point. A delay is
 the slower of its arcs, the energy is the larger rise plus fall of its arcs, and
-the capacitance is the larger of its inputs'. The kit's inverters, at their own
-middle point and on the same index, are given beside the crest ones where the
-kit has the corner.
+the capacitance is the larger of its inputs'.
 
 =================  ============  =========  =========  ===========  ======  =========
 Corner             Cell          Rise (ps)  Fall (ps)  Energy (fJ)  C (fF)  Leak (pW)
 =================  ============  =========  =========  ===========  ======  =========
 typ_1p20V_25C      crest_inv_1   333.8      302.6      4.63         3.90    58.0
-typ_1p20V_25C      sg13g2_inv_1  363.3      337.2      3.41         2.87    63.0
 typ_1p20V_25C      crest_inv_2   331.3      300.6      7.05         6.86    116
-typ_1p20V_25C      sg13g2_inv_2  362.5      336.5      6.07         5.68    126
 typ_1p20V_25C      crest_c2_1    305.8      336.4      36.7         6.21    274
 slow_1p08V_125C    crest_inv_1   448.9      408.7      3.81         3.78    304
-slow_1p08V_125C    sg13g2_inv_1  488.5      460.3      2.88         2.70    307
 slow_1p08V_125C    crest_inv_2   444.8      405.1      5.68         6.62    607
-slow_1p08V_125C    sg13g2_inv_2  487.4      459.4      4.90         5.34    613
 slow_1p08V_125C    crest_c2_1    441.4      492.9      29.5         6.02    1245
 typ_0p90V_25C      crest_inv_1   526.3      483.5      2.66         3.83    25.0
 typ_0p90V_25C      crest_inv_2   521.4      479.3      3.99         6.72    50.0
@@ -147,12 +142,43 @@ slow_0p81V_m40C    crest_inv_2   974.4      934.1      3.40         6.47    0.93
 slow_0p81V_m40C    crest_c2_1    1136       1325       16.7         5.74    3.26
 =================  ============  =========  =========  ===========  ======  =========
 
-The crest inverters use the kit's device sizes. Their tables come from this
-flow on the Magic extraction and the kit's from the kit's own characterisation,
-so the two differ by method as well as by layout. crest_c2_1 is compared with the kit's gate-loop C2 in
-doc/sizing.rst, from the kit_c2 bench.
+crest_c2_1 is compared with the kit's gate-loop C2 in doc/sizing.rst, from the
+kit_c2 bench.
 
-6. Checks
+6. Against the kit's inverters
+==============================
+
+``make kit-char`` extracts sg13g2_inv_1 and sg13g2_inv_2 with ``signoff
+extract`` and runs them through the same characteriser at the two corners where
+the kit ships a Liberty file. Against the kit's own tables, the median
+difference over the 49 points of a table is -3.15 % to -5.10 % in delay and
+-1.27 % to -4.61 % in transition, and no point differs by more than 20 %. The
+figures of its run on the sources of this commit, at the middle grid point,
+are below, beside the crest inverters and the kit's own Liberty.
+
+=================  ============  ============  =========  =========  ===========  ======  =========
+Corner             Cell          Tables        Rise (ps)  Fall (ps)  Energy (fJ)  C (fF)  Leak (pW)
+=================  ============  ============  =========  =========  ===========  ======  =========
+typ_1p20V_25C      crest_inv_1   crest/char    333.8      302.6      4.63         3.90    58.0
+typ_1p20V_25C      sg13g2_inv_1  crest/char    331.3      300.6      3.71         3.10    58.0
+typ_1p20V_25C      sg13g2_inv_1  kit           363.3      337.2      3.41         2.87    63.0
+typ_1p20V_25C      crest_inv_2   crest/char    331.3      300.6      7.05         6.86    116
+typ_1p20V_25C      sg13g2_inv_2  crest/char    330.3      299.7      6.35         5.98    116
+typ_1p20V_25C      sg13g2_inv_2  kit           362.5      336.5      6.07         5.68    126
+slow_1p08V_125C    crest_inv_1   crest/char    448.9      408.7      3.81         3.78    304
+slow_1p08V_125C    sg13g2_inv_1  crest/char    444.9      405.2      3.01         2.98    304
+slow_1p08V_125C    sg13g2_inv_1  kit           488.5      460.3      2.88         2.70    307
+slow_1p08V_125C    crest_inv_2   crest/char    444.8      405.1      5.68         6.62    607
+slow_1p08V_125C    sg13g2_inv_2  crest/char    443.1      403.6      5.06         5.74    607
+slow_1p08V_125C    sg13g2_inv_2  kit           487.4      459.4      4.90         5.34    613
+=================  ============  ============  =========  =========  ===========  ======  =========
+
+The crest inverters use the kit's device sizes. On the same characteriser they
+are within 1 % of the kit's in delay and equal in leakage, and take 11 to 27 %
+more energy and 15 to 27 % more input capacitance, from the longer gate and
+drain wiring of the 6.72 um row.
+
+7. Checks
 =========
 
 signoff simulates the Liberty again at each corner. Its logic check drives
@@ -183,7 +209,7 @@ Z fall energy from B (fJ)          23.92       23.81    -0.45 %
 The load's C VDD^2 at this point is 56 fJ, four times the rise energy, so
 energy charged to the wrong edge would show at once.
 
-7. Run cost
+8. Run cost
 ===========
 
 ``make lib`` runs every cell at every corner in one pool of ``nproc`` ngspice

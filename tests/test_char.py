@@ -271,6 +271,20 @@ def test_check_agrees_within_its_limit(table, fails):
         check.agree(100.0, table, "delay", 2.0)
 
 
+def test_check_refuses_a_liberty_without_the_cell_or_table():
+    from liberty.parser import parse_liberty
+    with pytest.raises(check.CheckError, match="0 cell groups named crest_c2_1"):
+        check.table_value(parse_liberty(kit_text("0.1, 0.2")), "A", "cell_rise")
+    library = parse_liberty(kit_text("0.1, 0.2").replace("sg13g2_inv_1", "crest_c2_1").replace("(Y)", "(Z)"))
+    with pytest.raises(check.CheckError, match="0 internal_power groups of Z related to A"):
+        check.table_value(library, "A", "rise_power")
+    with pytest.raises(check.CheckError, match="0 cell_rise groups"):
+        check.table_value(parse_liberty(kit_text("0.1, 0.2").replace("sg13g2_inv_1", "crest_c2_1")
+                                        .replace("(Y)", "(Z)").replace("cell_rise", "cell_risen")), "A", "cell_rise")
+    with pytest.raises(check.CheckError, match="0 timing groups of Z related to B"):
+        check.table_value(library, "B", "cell_rise")
+
+
 def test_check_refuses_a_figure_that_is_not_positive():
     with pytest.raises(check.CheckError, match="positive"):
         check.agree(100.0, -3.0, "energy", 5.0)
@@ -322,3 +336,42 @@ def test_run_all_names_the_first_failure(tmp_path):
     with pytest.raises(run.RunError, match=r"3 of 3 runs failed; first: crest_inv_1 typ_1p20V_25C leak_0_1: "
                                            r".*no extracted netlist"):
         run.run_all(jobs, tmp_path / "char", run.ReverseExecutor(), extracted=tmp_path)
+
+
+# -----------------------------------------------------------------------------
+#  Kit inverters
+# -----------------------------------------------------------------------------
+def test_loads_scale_with_drive_but_the_lightest():
+    assert decks.GRID.scaled(cells.cell("crest_inv_2")) == (0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6)
+    assert decks.GRID.scaled(INV) == decks.LOADS_PF
+
+
+def test_kit_errors_are_ours_against_the_kit_in_either_order():
+    from crest.char import kit
+    assert kit.errors([[1.1, 0.9]], [[1.0, 1.0]]) == pytest.approx([10.0, -10.0])
+    assert kit.errors([[1.0]], [[1.25]]) == pytest.approx([-20.0])
+
+
+ROW = '"' + ", ".join(["1"] * 7) + '"'
+TABLE = ('%s (t) { index_1 ("{slews}"); index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3"); '
+         'values (' + ", ".join([ROW] * 7) + '); }')
+KIT_TEXT = ('library (k) { cell (sg13g2_inv_1) { pin (Y) { direction : "output"; function : "!A"; '
+            'timing () { related_pin : "A"; '
+            + " ".join(TABLE % name for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"))
+            + ' } } } }')
+
+
+def kit_text(slews):
+    return KIT_TEXT.replace("{slews}", slews)
+
+
+def test_kit_tables_refuse_another_index_or_cell():
+    from liberty.parser import parse_liberty
+    from crest.char import kit
+    other = parse_liberty(kit_text("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.6"))
+    kit.kit_tables(parse_liberty(kit_text("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074")),
+                   cells.cell("sg13g2_inv_1"))
+    with pytest.raises(kit.KitError, match="not the characteriser's grid"):
+        kit.kit_tables(other, cells.cell("sg13g2_inv_1"))
+    with pytest.raises(kit.KitError, match="0 cell groups named sg13g2_inv_2"):
+        kit.kit_tables(other, cells.cell("sg13g2_inv_2"))

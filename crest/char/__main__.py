@@ -4,14 +4,15 @@
 """python3 -m crest.char cells                                    the library cells that have logic
 python3 -m crest.char lib [--corner NAME]... [--cell NAME]...   build/lib/CORNER/crest.lib
 python3 -m crest.char verilog                                  build/verilog/CELL.v from the typical Liberty
-python3 -m crest.char check                                    one grid point against a second simulation"""
+python3 -m crest.char check                                    one grid point against a second simulation
+python3 -m crest.char kit                                      the kit's inverters against the kit's tables"""
 
 import argparse
 import sys
 from pathlib import Path
 
 from crest import library
-from crest.char import cells, corners, decks, liberty, run, tables
+from crest.char import CharError, cells, corners, decks, liberty, run, tables
 
 ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build"
@@ -54,7 +55,7 @@ def characterise(corner_names, cell_names, out=BUILD, executor=None, grid=decks.
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m crest.char")
-    parser.add_argument("command", choices=("cells", "lib", "verilog", "check"))
+    parser.add_argument("command", choices=("cells", "lib", "verilog", "check", "kit"))
     parser.add_argument("--corner", action="append")
     parser.add_argument("--cell", action="append")
     parser.add_argument("--out", default=str(BUILD))
@@ -69,11 +70,13 @@ def main(argv=None):
         elif args.command == "verilog":
             from crest.char import verilog
             verilog.write_all(Path(args.out))
-        else:
+        elif args.command == "check":
             from crest.char import check
             check.check(Path(args.out) / "char" / "check")
-    except (cells.CellError, corners.CornerError, run.RunError, tables.TableError, library.LibraryError,
-            ImportError) as error:
+        else:
+            from crest.char import kit
+            kit.compare(Path(args.out) / "char_kit")
+    except (CharError, library.LibraryError, ImportError) as error:
         print(f"crest.char: {error}", file=sys.stderr)
         return 1
     return 0

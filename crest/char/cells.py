@@ -6,10 +6,12 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from crest.char import CharError
+
 ROOT = Path(__file__).resolve().parents[2]
 
 
-class CellError(ValueError):
+class CellError(CharError):
     pass
 
 
@@ -72,10 +74,19 @@ CELLS = {cell.name: cell for cell in (
 )}
 
 
+# the kit's inverters, run through the same characteriser for comparison
+KIT_CELLS = {cell.name: cell for cell in (
+    Cell("sg13g2_inv_1", "inverter", ("A",), "Y", 1),
+    Cell("sg13g2_inv_2", "inverter", ("A",), "Y", 2),
+)}
+
+
 def cell(name):
-    if name not in CELLS:
-        raise CellError(f"no characterisation entry for {name!r}")
-    return CELLS[name]
+    if name in CELLS:
+        return CELLS[name]
+    if name in KIT_CELLS:
+        return KIT_CELLS[name]
+    raise CellError(f"no characterisation entry for {name!r}")
 
 
 # -----------------------------------------------------------------------------

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from crest.char import cells, corners, run, tables
+from crest.char import CharError, cells, corners, run, tables
 
 ROOT = Path(__file__).resolve().parents[2]
 PROBE = ROOT / "benches" / "probes" / "char_c2_check.sp"
@@ -27,7 +27,7 @@ PAIRS = (
 )
 
 
-class CheckError(Exception):
+class CheckError(CharError):
     pass
 
 
@@ -35,17 +35,22 @@ def text(value):
     return str(value).strip().strip('"')
 
 
+def one(parent, kind, name=None):
+    """The single group of a kind, and of a name where one is given."""
+    found = [group for group in parent.get_groups(kind) if name is None or text(group.args[0]) == name]
+    if len(found) != 1:
+        raise CheckError(f"{len(found)} {kind} groups{' named ' + name if name else ''}, one wanted")
+    return found[0]
+
+
 def table_value(library, pin, group):
     """A table of crest_c2_1's Z read at the probe's transition and load."""
-    cell = library.get_group("cell", CELL)
-    if cell is None:
-        raise CheckError(f"the Liberty has no cell {CELL}")
-    output = cell.get_group("pin", "Z")
+    output = one(one(library, "cell", CELL), "pin", "Z")
     kind = "internal_power" if group.endswith("_power") else "timing"
     found = [entry for entry in output.get_groups(kind) if text(entry["related_pin"]) == pin]
-    if len(found) != 1 or found[0].get_group(group) is None:
-        raise CheckError(f"{CELL}: no single {group} of Z related to {pin}")
-    table = found[0].get_group(group)
+    if len(found) != 1:
+        raise CheckError(f"{CELL}: {len(found)} {kind} groups of Z related to {pin}, one wanted")
+    table = one(found[0], group)
     slews = [float(value) for value in table.get_array("index_1")[0]]
     loads = [float(value) for value in table.get_array("index_2")[0]]
     values = [[float(value) for value in row] for row in table.get_array("values")]

@@ -2,17 +2,19 @@
 #  crest/char/corners.py    specification corners and the kit they run on
 # =============================================================================
 
-import os
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from crest import ngspice
+from crest.char import CharError
+
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "crest.limits.toml"
-KIT = "ihp-sg13g2"
+KIT = ngspice.KIT
 
 
-class CornerError(ValueError):
+class CornerError(CharError):
     pass
 
 
@@ -57,9 +59,7 @@ def corner(name, path=LIMITS):
 
 def kit_models():
     """The kit's ngspice folder, refused unless its MOS corner library is there."""
-    if "PDK_ROOT" not in os.environ:
-        raise CornerError("PDK_ROOT is not set")
-    folder = Path(os.environ["PDK_ROOT"]) / KIT / "libs.tech" / "ngspice"
-    if not (folder / "models" / "cornerMOSlv.lib").is_file():
-        raise CornerError(f"no cornerMOSlv.lib under {folder}")
-    return folder
+    try:
+        return ngspice.kit_folder()
+    except ngspice.NgspiceError as error:
+        raise CornerError(str(error)) from None

@@ -10,7 +10,7 @@ from crest.char.corners import kit_models
 #  Grid
 # -----------------------------------------------------------------------------
 # The kit's own 7 x 7 index: input transition (20 % to 80 %) by output load for
-# a drive of 1; loads scale with the drive.
+# a drive of 1; loads but the lightest scale with the drive.
 SLEWS_NS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
 LOADS_PF = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
 
@@ -38,7 +38,8 @@ class Grid:
     loads: tuple = LOADS_PF
 
     def scaled(self, cell):
-        return tuple(round(load * cell.drive, 6) for load in self.loads)
+        """Loads for the cell's drive; the lightest stays, as in the kit's index."""
+        return self.loads[:1] + tuple(round(load * cell.drive, 6) for load in self.loads[1:])
 
     @property
     def middle(self):

@@ -204,7 +204,7 @@ def library(corner, entries, grid=decks.GRID):
     lines = [BANNER.format(corner=corner.name), HEADER.format(name=library_name(corner), slew_max=grid.slews[-1], delay=decks.DELAY_PCT,
                            low=decks.SLEW_LOW_PCT, high=decks.SLEW_HIGH_PCT, temp=corner.temp, vdd=corner.vdd)]
     for drive in drives:
-        loads = [round(load * drive, 6) for load in grid.loads]
+        loads = grid.scaled(next(cell for cell, _, data in entries if data and cell.drive == drive))
         lines.append(TEMPLATES.format(drive=drive, slews=joined(grid.slews), loads=joined(loads)))
     body = []
     for cell, area, data in entries:

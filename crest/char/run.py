@@ -3,24 +3,22 @@
 # =============================================================================
 
 import os
-import re
 import resource
 import shutil
-import subprocess
 import sys
 from concurrent.futures import Executor, Future, ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from crest import spicelog
-from crest.char import cells, corners, decks
+from crest import ngspice, spicelog
+from crest.char import CharError, cells, corners, decks
 
 ROOT = Path(__file__).resolve().parents[2]
 EXTRACTED = ROOT / "build" / "extracted"
 SEED = 1
 
 
-class RunError(Exception):
+class RunError(CharError):
     pass
 
 
@@ -55,46 +53,24 @@ def jobs(cell, corner, grid=decks.GRID):
 # -----------------------------------------------------------------------------
 #  One run
 # -----------------------------------------------------------------------------
-TEMPERATURE = re.compile(r"Doing analysis at TEMP = (\S+)")
-
-
 def check_run(text, temp, names, where):
     """The figures of one log; a failed, early-stopped or silent run is refused."""
     try:
         values = spicelog.parse(text, names, where)
-    except spicelog.LogError as error:
+        ngspice.check_temperature(text, temp, where)
+    except (spicelog.LogError, ngspice.NgspiceError) as error:
         raise RunError(str(error)) from None
-    try:
-        found = {float(value) for value in TEMPERATURE.findall(text)}
-    except ValueError:
-        raise RunError(f"{where}: garbled temperature line") from None
-    if not found:
-        raise RunError(f"{where}: the deck ran no analysis")
-    if any(abs(value - temp) > 0.01 for value in found):
-        raise RunError(f"{where}: ran at {sorted(found)} C, not {temp:g} C")
     return values
 
 
 def simulate(folder, deck, temp, names):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(deck)
-    spiceinit = (corners.kit_models() / ".spiceinit").read_text()
-    (folder / ".spiceinit").write_text(spiceinit + f"\nset num_threads=1\nset rndseed={SEED}\n")
-
-    environment = dict(os.environ, PDK=corners.KIT, OMP_NUM_THREADS="1")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                          capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    (folder / "run.log").write_text(done.stdout)
-    (folder / "run.err").write_text(done.stderr)
     try:
-        spicelog.check_errors(done.stdout + "\n" + done.stderr, folder)
-    except spicelog.LogError as error:
+        log = ngspice.run(folder, deck, [f"set rndseed={SEED}"])
+    except ngspice.NgspiceError as error:
         raise RunError(str(error)) from None
-    if done.returncode != 0:
-        raise RunError(f"{folder}: ngspice exited with code {done.returncode}")
-    values = check_run(done.stdout, temp, names, folder)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    values = check_run(log, temp, names, folder)
     values["cpu_s"] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     return values
 

@@ -4,7 +4,7 @@
 
 from dataclasses import dataclass, field
 
-from crest.char import decks
+from crest.char import CharError, decks
 
 PS = 1e-12
 NS = 1e-9
@@ -12,7 +12,7 @@ PF = 1e-12
 PJ = 1e-12
 
 
-class TableError(ValueError):
+class TableError(CharError):
     pass
 
 

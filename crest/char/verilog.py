@@ -7,12 +7,12 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from crest.char import corners
+from crest.char import CharError, corners
 
 ROOT = Path(__file__).resolve().parents[2]
 
 
-class VerilogError(ValueError):
+class VerilogError(CharError):
     pass
 
 
