@@ -10,8 +10,9 @@ and build/signoff/crest/spec/table.md. They are taken on the netlist that
 1. Cells drawn
 ==============
 
-The cells below are drawn, clean in the kit's DRC and LVS, and have LEF
-views. Liberty and Verilog views are not written yet. Side by side, signoff's
+The cells below are drawn, clean in the kit's DRC and LVS, and have LEF,
+Liberty and Verilog views. Their timing and power are given in
+characterisation.rst. Side by side, signoff's
 abutment check places every pair of cells in every flip, a cell against itself
 included. It found no violation on the 105 junctions in 14 rows of
 ``signoff run signoff/crest.toml`` in the clean-clone CI run of 6fb0d3a.

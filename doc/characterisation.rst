@@ -218,3 +218,21 @@ runs, one thread each, with the C-elements first. A corner takes 157 runs,
 crest_c2_1, 2 for each inverter). Each run has its own folder
 under build/char/CORNER/CELL/, and the kit's .spiceinit, a fixed random seed
 and the extracted netlist are copied into it.
+
+The cost of characterisation and of signoff's own runs was measured on this
+machine, 8 cores, with nothing else running, on the sources of the commit
+that added the characteriser. Core-minutes are the CPU time of every process.
+
+====================================  ==========  ============  =================
+Step                                  Wall        Core-minutes  Plan, core-minutes
+====================================  ==========  ============  =================
+``make lib``, four corners            1 min 14 s  9.7           60
+ngspice alone, each corner                        2.3 to 2.6
+``signoff run signoff/crest.toml``    4 min 6 s   29.7          80
+====================================  ==========  ============  =================
+
+The plan's 60 core-minutes include crest_c24_1, about 31 of them, which is not
+drawn yet. In the clean-clone CI run of 10b0387, which builds and checks
+everything from scratch, ngspice took 2.65 to 2.69 core-minutes at each corner
+of the characterisation, and the whole run 8 min 41 s wall and 46.5
+core-minutes.
