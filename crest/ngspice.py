@@ -27,6 +27,30 @@ def kit_folder():
     return folder
 
 
+def body(path):
+    """A deck less its title line and .end, as signoff reads it."""
+    lines = Path(path).read_text().splitlines()[1:]
+    return "\n".join(line for line in lines if line.strip().lower() != ".end")
+
+
+def wrap(title, point, cells, text):
+    """A whole deck: the kit's MOS models at the point's process, its temperature and vdd."""
+    models = kit_folder() / "models" / "cornerMOSlv.lib"
+    return "\n".join([
+        f"* {title}",
+        f".lib {models} mos_{point.process}",
+        f".temp {point.temp:g}",
+        "",
+        cells,
+        "",
+        text,
+        "",
+        f".param vdd={point.vdd:g}",
+        ".end",
+        "",
+    ])
+
+
 def run(folder, text, init=()):
     """Run deck.sp in FOLDER with one thread; the log is returned and kept as run.log."""
     folder = Path(folder)

@@ -231,26 +231,14 @@ def kit_folder():
 
 
 def bench_body(path=BENCH):
-    """The bench less its title line and .end, as signoff reads it."""
-    lines = path.read_text().splitlines()[1:]
-    return "\n".join(line for line in lines if line.strip().lower() != ".end")
+    return ngspice.body(path)
 
 
 def wrapper(title, point, cells, body):
-    models = kit_folder() / "models" / "cornerMOSlv.lib"
-    return "\n".join([
-        f"* {title}",
-        f".lib {models} mos_{point.process}",
-        f".temp {point.temp:g}",
-        "",
-        cells,
-        "",
-        body,
-        "",
-        f".param vdd={point.vdd:g}",
-        ".end",
-        "",
-    ])
+    try:
+        return ngspice.wrap(title, point, cells, body)
+    except ngspice.NgspiceError as error:
+        raise SizingError(str(error)) from None
 
 
 def run_deck(folder, text):

@@ -365,6 +365,16 @@ def kit_text(slews):
     return KIT_TEXT.replace("{slews}", slews)
 
 
+def test_kit_tables_refuse_two_timing_groups():
+    from liberty.parser import parse_liberty
+    from crest.char import kit
+    text = kit_text("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074")
+    start = text.index("timing ()")
+    doubled = text[:start] + text[start:-6] + " " + text[start:-6] + text[-6:]
+    with pytest.raises(kit.KitError, match="2 timing groups, one wanted"):
+        kit.kit_tables(parse_liberty(doubled), cells.cell("sg13g2_inv_1"))
+
+
 def test_kit_tables_refuse_another_index_or_cell():
     from liberty.parser import parse_liberty
     from crest.char import kit

@@ -6,7 +6,9 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
+from crest import ngspice
 from crest.char import CharError, cells, corners, run, tables
+from crest.char.verilog import VerilogError, one, text
 
 ROOT = Path(__file__).resolve().parents[2]
 PROBE = ROOT / "benches" / "probes" / "char_c2_check.sp"
@@ -31,26 +33,17 @@ class CheckError(CharError):
     pass
 
 
-def text(value):
-    return str(value).strip().strip('"')
-
-
-def one(parent, kind, name=None):
-    """The single group of a kind, and of a name where one is given."""
-    found = [group for group in parent.get_groups(kind) if name is None or text(group.args[0]) == name]
-    if len(found) != 1:
-        raise CheckError(f"{len(found)} {kind} groups{' named ' + name if name else ''}, one wanted")
-    return found[0]
-
-
 def table_value(library, pin, group):
     """A table of crest_c2_1's Z read at the probe's transition and load."""
-    output = one(one(library, "cell", CELL), "pin", "Z")
     kind = "internal_power" if group.endswith("_power") else "timing"
-    found = [entry for entry in output.get_groups(kind) if text(entry["related_pin"]) == pin]
-    if len(found) != 1:
-        raise CheckError(f"{CELL}: {len(found)} {kind} groups of Z related to {pin}, one wanted")
-    table = one(found[0], group)
+    try:
+        output = one(one(library, "cell", CELL), "pin", "Z")
+        found = [entry for entry in output.get_groups(kind) if text(entry["related_pin"]) == pin]
+        if len(found) != 1:
+            raise CheckError(f"{CELL}: {len(found)} {kind} groups of Z related to {pin}, one wanted")
+        table = one(found[0], group)
+    except VerilogError as error:
+        raise CheckError(str(error)) from None
     slews = [float(value) for value in table.get_array("index_1")[0]]
     loads = [float(value) for value in table.get_array("index_2")[0]]
     values = [[float(value) for value in row] for row in table.get_array("values")]
@@ -72,19 +65,11 @@ def agree(second, table, name, limit):
 
 
 def probe_deck(corner, netlist):
-    lines = PROBE.read_text().splitlines()
-    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
-    models = corners.kit_models() / "models" / "cornerMOSlv.lib"
-    return "\n".join([
-        f"* {lines[0]}",
-        f".lib {models} mos_{corner.process}",
-        f".include {netlist}",
-        f".temp {corner.temp:g}",
-        f".param vdd={corner.vdd:g}",
-        *body,
-        ".end",
-        "",
-    ])
+    title = PROBE.read_text().splitlines()[0]
+    try:
+        return ngspice.wrap(title, corner, f".include {netlist}", ngspice.body(PROBE))
+    except ngspice.NgspiceError as error:
+        raise CheckError(str(error)) from None
 
 
 def check(out, lib=None, extracted=run.EXTRACTED):

@@ -9,7 +9,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from crest.char import CharError, cells, corners, run, tables
-from crest.char.check import CheckError, one
+from crest.char.verilog import VerilogError, one
 
 # corners at which the kit ships a Liberty file
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
@@ -19,10 +19,6 @@ GROUPS = (("cell_rise", "rise", "delay"), ("cell_fall", "fall", "delay"),
 
 class KitError(CharError):
     pass
-
-
-def text(value):
-    return str(value).strip().strip('"')
 
 
 def kit_library(corner):
@@ -39,7 +35,7 @@ def kit_tables(library, cell):
     try:
         timing = one(one(one(library, "cell", cell.name), "pin", cell.output), "timing")
         groups = {name: one(timing, name) for name, _, _ in GROUPS}
-    except CheckError as error:
+    except VerilogError as error:
         raise KitError(f"{cell.name}: {error}") from None
     found = {}
     for name, table in groups.items():

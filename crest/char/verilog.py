@@ -28,6 +28,14 @@ def text(value):
     return str(value).strip().strip('"')
 
 
+def one(parent, kind, name=None):
+    """The single group of a kind, and of a name where one is given."""
+    found = [group for group in parent.get_groups(kind) if name is None or text(group.args[0]) == name]
+    if len(found) != 1:
+        raise VerilogError(f"{len(found)} {kind} groups{' named ' + name if name else ''}, one wanted")
+    return found[0]
+
+
 # -----------------------------------------------------------------------------
 #  Functions
 # -----------------------------------------------------------------------------
