@@ -2,6 +2,7 @@
 #  tests/test_char.py    characteriser, Liberty and Verilog writers
 # =============================================================================
 
+import re
 from pathlib import Path
 
 import pytest
@@ -170,6 +171,91 @@ def test_reduce_refuses_a_missing_grid_point():
 
 
 # -----------------------------------------------------------------------------
+#  Held edges
+# -----------------------------------------------------------------------------
+def test_c2_holds_its_output_on_eight_input_edges():
+    found = [(edge.pin, edge.value, edge.side, edge.state) for edge in C2.held_edges()]
+    assert found == [("A", 1, (("B", 0),), 0), ("A", 0, (("B", 0),), 0),
+                     ("A", 1, (("B", 1),), 1), ("A", 0, (("B", 1),), 1),
+                     ("B", 1, (("A", 0),), 0), ("B", 0, (("A", 0),), 0),
+                     ("B", 1, (("A", 1),), 1), ("B", 0, (("A", 1),), 1)]
+    assert INV.held_edges() == [] and INV.held_tour() == []
+
+
+def test_held_tour_takes_every_held_edge_once_from_every_input_low():
+    vector, state = {"A": 0, "B": 0}, 0
+    named = []
+    for pin, value, held in C2.held_tour():
+        assert vector[pin] != value
+        if held:
+            assert (held.pin, held.value, held.side, held.state) == (pin, value, (tuple((other, vector[other])
+                                                                              for other in C2.inputs if other != pin)), state)
+            named.append(held)
+        vector[pin] = value
+        after = C2.settle(vector, state)
+        assert held is None or after == state
+        state = after
+    assert sorted(named, key=repr) == sorted(C2.held_edges(), key=repr)
+
+
+def test_held_runs_take_every_transition_at_the_second_load():
+    held = [job for job in run.jobs(C2, TYP) if job.kind == "held"]
+    assert [job.label for job in held] == [f"held_t{slew}" for slew in range(7)]
+    assert {job.point.load for job in held} == {1} and held[0].point.load_pf(C2) == 0.0234
+    assert not [job for job in run.jobs(INV, TYP) if job.kind == "held"]
+
+
+HELD_GRID = decks.Grid((decks.SLEWS_NS[1],), decks.LOADS_PF[:2])
+
+
+def c2_held_values(unsettled=None):
+    """One held run of crest_c2_1: edge i draws (i + 1) fC from the supply."""
+    values = {"stop_vdd": 1.2}
+    for index, step in enumerate(decks.held_steps(C2, decks.Point(0, 1, HELD_GRID))):
+        values[f"h{index}_end"] = step.after * 1.2 if index != unsettled else 0.6
+        if step.held:
+            values[f"h{index}_q"] = -(index + 1) * 1e-15
+    return values
+
+
+def c2_leaks():
+    return {(tuple(vector[pin] for pin in C2.inputs), state): (2e-10, 1e-10) for vector, state in C2.states()}
+
+
+def test_held_energy_is_the_supply_less_its_leakage_by_edge_and_side_state():
+    job = run.Job("crest_c2_1", TYP.name, "held", decks.Point(0, 1, HELD_GRID))
+    found = tables.held(C2, TYP, [job], [c2_held_values()], c2_leaks(), HELD_GRID)
+    window = decks.window_ns(C2, decks.Point(0, 1, HELD_GRID)) * 1e-9
+    steps = decks.held_steps(C2, decks.Point(0, 1, HELD_GRID))
+    assert sorted(found) == sorted({(edge.pin, edge.side, edge.state) for edge in C2.held_edges()})
+    for index, step in enumerate(steps):
+        if step.held:
+            edge = "rise" if step.value else "fall"
+            energy = ((index + 1) * 1e-15 * 1.2 - 1e-10 * window) / tables.PJ
+            assert found[step.held.pin, step.held.side, step.held.state][edge] == pytest.approx([energy], **EXACT)
+    assert steps[0].held.value == 1 and found["A", (("B", 0),), 0]["rise"] == pytest.approx(
+        [(1e-15 * 1.2 - 1e-10 * window) / tables.PJ], **EXACT)
+
+
+def test_held_energy_refuses_a_missing_run_or_a_moved_output():
+    job = run.Job("crest_c2_1", TYP.name, "held", decks.Point(0, 1, HELD_GRID))
+    with pytest.raises(tables.TableError, match="no held-edge run at t0"):
+        tables.held(C2, TYP, [], [], c2_leaks(), HELD_GRID)
+    with pytest.raises(tables.TableError, match="held_t0 edge 2: output at 0.6 V"):
+        tables.held(C2, TYP, [job], [c2_held_values(unsettled=2)], c2_leaks(), HELD_GRID)
+
+
+def test_held_deck_measures_the_supply_over_each_held_window():
+    deck, sequence, window = decks.held_deck(C2, TYP, decks.Point(1, 1), ("A", "B", "Z", "VDD", "VSS"), "c2.spice")
+    assert "cload z 0 0.0234p" in deck
+    for index, step in enumerate(sequence):
+        measure = (f".meas tran h{index}_q integ i(vvdd) from={decks.number(step.start)}n "
+                   f"to={decks.number(step.start + window)}n")
+        assert (measure in deck) == bool(step.held)
+    assert decks.held_names(sequence).count("stop_vdd") == 1
+
+
+# -----------------------------------------------------------------------------
 #  Corners and cells
 # -----------------------------------------------------------------------------
 def test_corners_are_the_specification_four():
@@ -237,26 +323,208 @@ def test_verilog_expression_refuses_what_the_writer_never_writes():
         verilog.expression("A+B")
 
 
-def test_committed_verilog_takes_the_middle_of_the_typical_tables():
+def committed_library():
     from liberty.parser import parse_liberty
-    library = parse_liberty((ROOT / "lib" / "typ_1p20V_25C" / "crest.lib").read_text())
-    name, text = verilog.module(library.get_group("cell", "crest_c2_1"))
-    timing = [group for group in library.get_group("cell", "crest_c2_1").get_group("pin", "Z").get_groups("timing")
-              if verilog.text(group["related_pin"]) == "B"][0]
-    rise = float(timing.get_group("cell_rise").get_array("values")[3][3])
-    fall = float(timing.get_group("cell_fall").get_array("values")[3][3])
-    assert f"(B => Z) = ({rise:.4f}, {fall:.4f});" in text
-    assert "always @(A or B)" in text and "IQ = 1'b1" in text
-    assert (ROOT / "verilog" / "crest_c2_1.v").read_text().endswith(text)
+    return parse_liberty((ROOT / "lib" / "typ_1p20V_25C" / "crest.lib").read_text())
 
 
-def test_verilog_refuses_a_statetable_row_it_cannot_read():
+def test_every_verilog_delay_is_the_second_transition_and_second_load():
+    library = committed_library()
+    checked = 0
+    for cell in library.get_groups("cell"):
+        name, text = verilog.module(cell)
+        assert (ROOT / "verilog" / f"{name}.v").read_text().endswith(text)
+        for pin in cell.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                rise = float(timing.get_group("cell_rise").get_array("values")[1][1])
+                fall = float(timing.get_group("cell_fall").get_array("values")[1][1])
+                related = verilog.text(timing["related_pin"])
+                output = verilog.text(pin.args[0])
+                assert f"({related} => {output}) = ({rise:.4f}, {fall:.4f});" in text
+                checked += 1
+    assert checked == 4
+
+
+def test_verilog_reads_the_state_function_of_a_c_element():
+    _, text = verilog.module(committed_library().get_group("cell", "crest_c2_1"))
+    assert "module crest_c2_1 (Z, A, B);" in text and "assign Z = IQ;" in text
+    assert "always @(may_clear or may_set or may_hold)" in text
+
+
+SIMPLE = ('library (x) {{ cell (c) {{ {table} pin (Z) {{ direction : "output"; {function} '
+          'timing () {{ related_pin : "A"; cell_rise (t) {{ values ("1, 1", "1, {rise}"); }} '
+          'cell_fall (t) {{ values ("1, 1", "1, {fall}"); }} }} }} pin (A) {{ direction : "input"; }} }} }}')
+
+
+@pytest.mark.parametrize("rise, fall", [(0.2, -0.1), (-0.1, 0.2), (0.2, 0.0)])
+def test_verilog_refuses_a_delay_that_is_not_positive_on_either_edge(rise, fall):
     from liberty.parser import parse_liberty
-    text = ('library (x) { cell (c) { statetable ("A B", "IQ") { table : "L L : - : L, H : - : H"; } '
-            'pin (Z) { direction : "output"; function : "IQ"; } } }')
-    cell = parse_liberty(text).get_group("cell", "c")
+    text = SIMPLE.format(table="", function='function : "A";', rise=rise, fall=fall)
+    with pytest.raises(verilog.VerilogError, match="not positive"):
+        verilog.module(parse_liberty(text).get_group("cell", "c"))
+
+
+def test_verilog_refuses_an_output_without_a_function():
+    from liberty.parser import parse_liberty
+    text = SIMPLE.format(table="", function="", rise=0.2, fall=0.2)
+    with pytest.raises(verilog.VerilogError, match="no function"):
+        verilog.module(parse_liberty(text).get_group("cell", "c"))
+
+
+@pytest.mark.parametrize("table", ['"L L : - : L, H : - : H"', '"L L : - : L, H H : L : H"',
+                                   '"L L : - : L, H X : - : H"'])
+def test_verilog_refuses_a_statetable_row_it_cannot_read(table):
+    from liberty.parser import parse_liberty
+    text = SIMPLE.format(table=f'statetable ("A B", "IQ") {{ table : {table}; }}', function='state_function : "IQ";',
+                         rise=0.2, fall=0.2)
     with pytest.raises(verilog.VerilogError, match="statetable row"):
-        verilog.module(cell)
+        verilog.module(parse_liberty(text).get_group("cell", "c"))
+
+
+def c2_statetable():
+    from liberty.parser import parse_liberty
+    text = "library (x) { cell (c) {" + liberty.statetable(C2) + "} }"
+    return parse_liberty(text).get_group("cell", "c").get_group("statetable")
+
+
+def model_node(body, vector, node):
+    """The node after one wake of the generated always block, the conditions
+    read as Python; an input is '0', '1', 'x' or 'z'."""
+    def value(condition):
+        condition = condition.replace("&&", " and ").replace("||", " or ").replace("!==", "!=")
+        condition = re.sub(r"!(?!=)", " not ", condition).replace("1'b", "").replace("IQ", "node")
+        condition = re.sub(r"\b([01])\b", r"'\1'", condition)
+        return eval(condition, {}, dict(vector, node=node, **wires))
+
+    wires = {}
+    for line in body:
+        match = re.fullmatch(r"\s*wire\s+(\w+)\s*=\s*(.+);", line)
+        if match:
+            wires[match[1]] = value(match[2])
+    for line in body:
+        match = re.fullmatch(r"\s*(?:else )?if \((.+)\) IQ = 1'b(\w);", line)
+        if match and value(match[1]):
+            return match[2]
+    return node
+
+
+def stored_cases():
+    """Every stored state of crest_c2_1 with each input in turn at x or z."""
+    for vector, state in C2.states():
+        for pin in C2.inputs:
+            for unknown in "xz":
+                completions = {C2.settle(dict(vector, **{pin: level}), state) for level in (0, 1)}
+                expected = str(state) if completions == {state} else "x"
+                yield {name: str(level) for name, level in vector.items()} | {pin: unknown}, str(state), expected
+
+
+@pytest.mark.parametrize("vector, state, expected", list(stored_cases()))
+def test_model_goes_to_x_only_where_an_unknown_input_could_change_the_state(vector, state, expected):
+    assert model_node(verilog.statetable_body(c2_statetable()), vector, state) == expected
+
+
+def test_model_reading_fails_on_a_model_that_holds_through_x():
+    body = [line for line in verilog.statetable_body(c2_statetable()) if "1'bx" not in line]
+    assert model_node(body, {"A": "x", "B": "1"}, "0") == "0"
+
+
+def test_model_conditions_name_the_rows_that_an_unknown_input_could_select():
+    body = "\n".join(verilog.statetable_body(c2_statetable()))
+    assert "may_clear = (A !== 1'b1 && B !== 1'b1);" in body
+    assert "may_set   = (A !== 1'b0 && B !== 1'b0);" in body
+    assert "may_hold  = (A !== 1'b1 && B !== 1'b0) || (A !== 1'b0 && B !== 1'b1);" in body
+    assert "if (!may_set && !may_hold) IQ = 1'b0;" in body
+    assert "else if (!may_clear && !may_hold) IQ = 1'b1;" in body
+    assert "else if (may_clear && IQ !== 1'b0 || may_set && IQ !== 1'b1) IQ = 1'bx;" in body
+
+
+# every figure distinct: transition in the tenths, load in the hundredths,
+# pin B adds 0.001 and the falling edge 0.0001
+WRITE_GRID = decks.Grid(decks.SLEWS_NS[:2], decks.LOADS_PF[:3])
+
+
+def c2_data():
+    def grid_of(base):
+        return [[base + 0.1 * slew + 0.01 * load for load in range(3)] for slew in range(2)]
+
+    arcs = {}
+    for pin, offset in (("A", 1.0), ("B", 1.001)):
+        for edge, shift in (("rise", 0.0), ("fall", 0.0001)):
+            arcs[pin, edge] = {name: grid_of(offset + shift + scale) for name, scale in
+                               (("delay", 0.0), ("slew", 2.0), ("energy", 4.0))}
+    cap = {"mean": 0.006, "rise": 0.0061, "fall": 0.0059, "rise_range": (0.005, 0.007), "fall_range": (0.005, 0.007)}
+    held = {(edge.pin, edge.side, edge.state): {} for edge in C2.held_edges()}
+    for edge in C2.held_edges():
+        sign = 1 if edge.value else -1
+        held[edge.pin, edge.side, edge.state]["rise" if edge.value else "fall"] = [sign * (0.004 + slew / 1e4)
+                                                                                  for slew in range(2)]
+    return {"grid": WRITE_GRID, "arcs": arcs, "pins": {"A": cap, "B": cap}, "held": held,
+            "leakage": {(tuple(vector[pin] for pin in C2.inputs), state): (3e-10, 2e-10)
+                        for vector, state in C2.states()}}
+
+
+def written_c2():
+    from liberty.parser import parse_liberty
+    text = liberty.library(TYP, [(C2, 41.9328, c2_data())], WRITE_GRID)
+    return parse_liberty(text).get_group("cell", "crest_c2_1"), text
+
+
+def test_liberty_writes_a_c_element_in_the_kit_form_for_state_holding_cells():
+    cell, text = written_c2()
+    assert verilog.text(cell["cell_footprint"]) == "crest_c2"
+    internal = cell.get_group("pin", "IQ")
+    assert verilog.text(internal["direction"]) == "internal" and verilog.text(internal["internal_node"]) == "IQ"
+    output = cell.get_group("pin", "Z")
+    assert verilog.text(output["state_function"]) == "IQ" and output["function"] is None
+    assert 'function : "IQ"' not in text.replace("state_function", "")
+
+
+def test_footprints_name_the_structure_and_no_kit_one():
+    assert [liberty.footprint(cells.cell(name)) for name in ("crest_inv_1", "crest_inv_2", "crest_c2_1",
+                                                             "crest_tap_1", "crest_fill_4")] == [
+        "crest_inv", "crest_inv", "crest_c2", "crest_tap", "crest_fill"]
+
+
+@pytest.mark.parametrize("pin", ["A", "B"])
+def test_liberty_tables_keep_their_pin_edge_and_orientation(pin):
+    cell, _ = written_c2()
+    data = c2_data()
+    output = cell.get_group("pin", "Z")
+    timing = [group for group in output.get_groups("timing") if verilog.text(group["related_pin"]) == pin]
+    power = [group for group in output.get_groups("internal_power") if verilog.text(group["related_pin"]) == pin]
+    assert len(timing) == 1 and len(power) == 1
+    for group, parent, edge, figure in (("cell_rise", timing[0], "rise", "delay"),
+                                        ("fall_transition", timing[0], "fall", "slew"),
+                                        ("rise_power", power[0], "rise", "energy"),
+                                        ("fall_power", power[0], "fall", "energy")):
+        values = [[float(value) for value in row] for row in parent.get_group(group).get_array("values")]
+        assert len(values) == 2 and [len(row) for row in values] == [3, 3]
+        assert sum(values, []) == pytest.approx(sum(data["arcs"][pin, edge][figure], []), **EXACT)
+
+
+def test_liberty_held_edges_by_side_state_on_each_input():
+    cell, text = written_c2()
+    assert 'power_lut_template (passive_energy_7) {' in text
+    found = {}
+    for pin in ("A", "B"):
+        for group in cell.get_group("pin", pin).get_groups("internal_power"):
+            for edge in ("rise", "fall"):
+                found[pin, verilog.text(group["when"]), edge] = [
+                    float(value) for value in group.get_group(f"{edge}_power").get_array("values")[0]]
+    assert sorted(found) == sorted((pin, when, edge) for pin, when in (("A", "!B&!Z"), ("A", "B&Z"),
+                                                                       ("B", "!A&!Z"), ("B", "A&Z"))
+                                   for edge in ("rise", "fall"))
+    assert found["A", "!B&!Z", "rise"] == pytest.approx([0.004, 0.0041], **EXACT)
+    assert found["B", "A&Z", "fall"] == pytest.approx([-0.004, -0.0041], **EXACT)
+
+
+def test_liberty_of_an_inverter_has_no_held_edges_or_internal_pin():
+    data = c2_data()
+    data["held"] = {}
+    data["arcs"] = {("A", edge): figures for (pin, edge), figures in data["arcs"].items() if pin == "A"}
+    data["leakage"] = {((0,), 1): (1e-10, 1e-10), ((1,), 0): (1e-10, 1e-10)}
+    text = liberty.library(TYP, [(INV, 12.9024, data)], WRITE_GRID)
+    assert "passive_energy_7" not in text and "pin (IQ)" not in text and 'function : "!A";' in text
 
 
 # -----------------------------------------------------------------------------
@@ -300,6 +568,67 @@ def test_check_reads_the_committed_table_at_the_probe_point():
         timing.get_group("cell_rise").get_array("values")[5][2])
 
 
+@pytest.mark.parametrize("table, fails", [(-4.7249, False), (-4.7251, True), (-4.2751, False), (-4.2749, True)])
+def test_energy_check_takes_either_sign_within_its_limit(table, fails):
+    # 5 % of -4.5 fJ puts the edges at -4.725 and -4.275
+    if fails:
+        with pytest.raises(check.CheckError, match="more than 5 %"):
+            check.agree(-4.5, table, "held", 5.0, positive=False)
+    else:
+        check.agree(-4.5, table, "held", 5.0, positive=False)
+
+
+@pytest.mark.parametrize("second, table", [(-4.45, 3.50), (3.50, -4.45), (0.0, 1.0), (1.0, 0.0)])
+def test_energy_check_refuses_terms_of_other_signs(second, table):
+    with pytest.raises(check.CheckError, match="differ in sign or are zero"):
+        check.agree(second, table, "held", 5.0, positive=False)
+
+
+def test_energy_terms_of_the_committed_liberty():
+    terms = check.energy_terms(committed_library())
+    assert sorted(terms) == sorted(name for name, *_ in check.TERMS)
+    assert all(terms[name] > 10 for name in ("arc_a_rise_fj", "arc_b_rise_fj", "arc_a_fall_fj", "arc_b_fall_fj"))
+    assert all((terms[name] < 0) == ("_rise_" in name) for name in terms if name.startswith("held_"))
+    assert check.compare_energy(terms, terms)
+
+
+@pytest.mark.parametrize("factor, fails", [(1.0499, False), (1.0501, True), (0.9501, False), (0.9499, True)])
+def test_energy_check_holds_each_term_to_five_percent(factor, fails):
+    terms = check.energy_terms(committed_library())
+    moved = dict(terms, held_b_fall_zhigh_fj=terms["held_b_fall_zhigh_fj"] * factor)
+    if fails:
+        with pytest.raises(check.CheckError, match="held_b_fall_zhigh_fj.*more than 5 %"):
+            check.compare_energy(terms, moved)
+    else:
+        check.compare_energy(terms, moved)
+
+
+def exchanged(text, first, second):
+    """The Liberty text with two table groups' names exchanged."""
+    return text.replace(first, "@").replace(second, first).replace("@", second)
+
+
+@pytest.mark.parametrize("first, second, name", [
+    ('rise_power (energy_7x7_x1)', 'fall_power (energy_7x7_x1)', "arc_a_rise_fj"),
+    ('rise_power (passive_energy_7)', 'fall_power (passive_energy_7)', "held_a_rise_zlow_fj"),
+    ('when : "!B&!Z"', 'when : "B&Z"', "held_a_rise_zlow_fj"),
+])
+def test_energy_check_fails_on_two_exchanged_terms(first, second, name):
+    from liberty.parser import parse_liberty
+    text = (ROOT / "lib" / "typ_1p20V_25C" / "crest.lib").read_text()
+    truth = check.energy_terms(parse_liberty(text))
+    swapped = check.energy_terms(parse_liberty(exchanged(text, first, second)))
+    with pytest.raises(check.CheckError, match=name):
+        check.compare_energy(truth, swapped)
+
+
+def test_energy_check_refuses_a_missing_held_group():
+    from liberty.parser import parse_liberty
+    text = (ROOT / "lib" / "typ_1p20V_25C" / "crest.lib").read_text().replace('when : "B&Z"', 'when : "B&!Z"')
+    with pytest.raises(check.CheckError, match="0 internal_power groups of A when B&Z"):
+        check.energy_terms(parse_liberty(text))
+
+
 # -----------------------------------------------------------------------------
 #  Pool
 # -----------------------------------------------------------------------------
@@ -307,20 +636,23 @@ SMALL = decks.Grid((decks.SLEWS_NS[0], decks.SLEWS_NS[3]), (decks.LOADS_PF[0], d
 
 
 def test_pool_and_reverse_order_give_the_same_liberty(tmp_path):
-    extracted = ROOT / "build" / "extracted" / "crest_inv_1.spice"
-    if not extracted.is_file():
-        pytest.fail(f"{extracted} is missing; make extracted runs signoff extract")
-    pool = characterise(["typ_1p20V_25C"], ["crest_inv_1"], tmp_path / "pool", grid=SMALL)
-    reverse = characterise(["typ_1p20V_25C"], ["crest_inv_1"], tmp_path / "reverse", run.ReverseExecutor(), SMALL)
+    for name in ("crest_inv_1", "crest_c2_1"):
+        extracted = ROOT / "build" / "extracted" / f"{name}.spice"
+        if not extracted.is_file():
+            pytest.fail(f"{extracted} is missing; make extracted runs signoff extract")
+    names = ["crest_inv_1", "crest_c2_1"]
+    pool = characterise(["typ_1p20V_25C"], names, tmp_path / "pool", grid=SMALL)
+    reverse = characterise(["typ_1p20V_25C"], names, tmp_path / "reverse", run.ReverseExecutor(), SMALL)
     text = pool[0].read_text()
     assert text == reverse[0].read_text()
     assert 'index_1 ("0.0186, 0.3294");' in text and "cell (crest_inv_1)" in text
+    assert text.count('when : "!B&!Z";') == 1
+    assert text.count("rise_power (passive_energy_7)") == text.count("fall_power (passive_energy_7)") == 4
 
     # the small grid lies inside the probe's index no more
     from liberty.parser import parse_liberty
-    library = parse_liberty(text.replace("crest_inv_1", "crest_c2_1").replace("pin (Y)", "pin (Z)"))
     with pytest.raises(check.CheckError, match="outside the index"):
-        check.table_value(library, "A", "cell_rise")
+        check.table_value(parse_liberty(text), "A", "cell_rise")
 
 
 def test_reverse_executor_completes_last_first():

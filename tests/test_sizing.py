@@ -732,3 +732,17 @@ def test_best_edge_takes_only_what_meets_targets(order):
 
 def test_best_edge_of_none_run_against_the_kit():
     assert best_edge([summary(NARROW, 180.0)], {}) is None
+
+
+# -----------------------------------------------------------------------------
+#  Pulse of the critical charge runs
+# -----------------------------------------------------------------------------
+@pytest.mark.parametrize("state", ["zb_high", "zb_low"])
+def test_pulse_of_45_fc_is_1_ma(state):
+    from crest.sizing import FALL_TAU, RISE_TAU, qcrit_deck
+    deck = qcrit_deck(candidate(CHOSEN), TT, state, (1, 0), 45.0)
+    amplitudes = re.findall(r"EXP\(0 (\S+) ", deck)
+    assert len(amplitudes) == 1
+    amplitude = float(amplitudes[0])
+    assert amplitude == pytest.approx(1e-3, rel=1e-6, abs=0)
+    assert amplitude * (FALL_TAU - RISE_TAU) == pytest.approx(45e-15, rel=1e-6, abs=0)

@@ -55,12 +55,87 @@ class Cell:
     def states(self):
         """Every input vector with each output value that it can hold."""
         found = []
-        for code in range(2 ** len(self.inputs)):
-            vector = {pin: (code >> place) & 1 for place, pin in enumerate(reversed(self.inputs))}
+        for vector in vectors(self.inputs):
             for state in (0, 1):
                 if self.settle(vector, state) == state:
                     found.append((vector, state))
         return found
+
+    def held_edges(self):
+        """Every input edge that leaves the output as it was."""
+        holdable = {(levels(self.inputs, vector), state) for vector, state in self.states()}
+        found = []
+        for pin in self.inputs:
+            others = tuple(other for other in self.inputs if other != pin)
+            for side in vectors(others):
+                for state in (0, 1):
+                    for value in (1, 0):
+                        before = dict(side, **{pin: 1 - value})
+                        after = dict(side, **{pin: value})
+                        if (levels(self.inputs, before), state) in holdable and self.settle(after, state) == state:
+                            found.append(Held(pin, value, levels(others, side), state))
+        return found
+
+    def held_tour(self):
+        """Input edges from every input low that take each held edge at least once.
+
+        Each step is (pin, value, held edge or None); a held edge is named on
+        the first step that takes it, and the steps between reach the next
+        one by the shortest path."""
+        left = self.held_edges()
+        vector = {pin: 0 for pin in self.inputs}
+        state = self.settle(vector, 0)
+        steps = []
+        while left:
+            for pin, value in self.path(vector, state, left):
+                side = levels(tuple(other for other in self.inputs if other != pin), vector)
+                taken = Held(pin, value, side, state)
+                vector = dict(vector, **{pin: value})
+                after = self.settle(vector, state)
+                steps.append((pin, value, taken if taken in left else None))
+                if taken in left:
+                    left.remove(taken)
+                state = after
+        return steps
+
+    def path(self, vector, state, edges):
+        """The shortest run of input edges that ends on one of EDGES."""
+        start = levels(self.inputs, vector), state
+        seen = {start: []}
+        queue = [start]
+        while queue:
+            code, level = queue.pop(0)
+            here = dict(code)
+            for edge in edges:
+                side = levels(tuple(other for other in self.inputs if other != edge.pin), here)
+                if here[edge.pin] != edge.value and side == edge.side and level == edge.state:
+                    return seen[code, level] + [(edge.pin, edge.value)]
+            for pin in self.inputs:
+                moved = dict(here, **{pin: 1 - here[pin]})
+                node = levels(self.inputs, moved), self.settle(moved, level)
+                if node not in seen:
+                    seen[node] = seen[code, level] + [(pin, 1 - here[pin])]
+                    queue.append(node)
+        raise CellError(f"{self.name}: no input sequence reaches {edges[0]}")
+
+
+@dataclass(frozen=True)
+class Held:
+    """An input edge with the output held: the pin, its new level, the other
+    inputs as (pin, level) pairs and the held output."""
+    pin: str
+    value: int
+    side: tuple
+    state: int
+
+
+def vectors(pins):
+    """Every assignment of 0 and 1 to PINS, the last pin changing fastest."""
+    return [{pin: (code >> place) & 1 for place, pin in enumerate(reversed(pins))} for code in range(2 ** len(pins))]
+
+
+def levels(pins, vector):
+    return tuple((pin, vector[pin]) for pin in pins)
 
 
 CELLS = {cell.name: cell for cell in (

@@ -45,6 +45,11 @@ class Grid:
     def middle(self):
         return len(self.slews) // 2, len(self.loads) // 2
 
+    @property
+    def held_load(self):
+        """The one load of the held edges, the second of the index."""
+        return min(1, len(self.loads) - 1)
+
     def points(self):
         return [Point(slew, load, self) for slew in range(len(self.slews)) for load in range(len(self.loads))]
 
@@ -80,6 +85,7 @@ class Step:
     start: float
     before: int
     after: int
+    held: object = None
 
     @property
     def switches(self):
@@ -127,18 +133,9 @@ def instance(cell, ports):
     return f"xdut {' '.join(port.lower() for port in ports)} {cell.name}"
 
 
-def timing_deck(cell, corner, point, ports, netlist):
-    vdd = corner.vdd
-    ramp = point.slew_ns * RAMP_PER_SLEW
-    window = window_ns(cell, point)
-    sequence = steps(cell, point)
-    last = LEAD_NS + len(sequence) * window
-    stop = last + TAIL_NS
-    step = max(LEAST_STEP_PS * 1e-3, min(ramp / STEPS_PER_RAMP, window / STEPS_PER_WINDOW))
-    out = cell.output.lower()
-
-    lines = header(f"{cell.name} {corner.name} slew {point.slew} load {point.load}", corner, netlist)
-    for pin in cell.inputs:
+def sources(sequence, inputs, ramp, vdd):
+    lines = []
+    for pin in inputs:
         points = ["0 0"]
         level = 0
         for edge in sequence:
@@ -147,12 +144,31 @@ def timing_deck(cell, corner, point, ports, netlist):
                            f"{number(edge.start + ramp)}n {edge.value * vdd:g}"]
                 level = edge.value
         lines.append(f"vin_{pin.lower()} {pin.lower()} 0 pwl({' '.join(points)})")
+    return lines
+
+
+def transient(cell, corner, point, ports, netlist, title, sequence, window):
+    """Sources, cell, load and analysis of a deck that runs SEQUENCE."""
+    ramp = point.slew_ns * RAMP_PER_SLEW
+    last = LEAD_NS + len(sequence) * window
+    step = max(LEAST_STEP_PS * 1e-3, min(ramp / STEPS_PER_RAMP, window / STEPS_PER_WINDOW))
+    lines = header(title, corner, netlist) + sources(sequence, cell.inputs, ramp, corner.vdd)
     lines += [
         instance(cell, ports),
-        f"cload {out} 0 {number(point.load_pf(cell))}p",
+        f"cload {cell.output.lower()} 0 {number(point.load_pf(cell))}p",
         "",
-        f".tran {number(step)}n {number(stop)}n 0 {number(step)}n",
+        f".tran {number(step)}n {number(last + TAIL_NS)}n 0 {number(step)}n",
     ]
+    return lines, last
+
+
+def timing_deck(cell, corner, point, ports, netlist):
+    vdd = corner.vdd
+    window = window_ns(cell, point)
+    sequence = steps(cell, point)
+    out = cell.output.lower()
+    lines, last = transient(cell, corner, point, ports, netlist,
+                            f"{cell.name} {corner.name} slew {point.slew} load {point.load}", sequence, window)
 
     for index, edge in enumerate(sequence):
         name = f"s{index}"
@@ -177,6 +193,46 @@ def timing_names(sequence):
         if edge.switches:
             names += [f"s{index}_t{pct}" for pct in (SLEW_LOW_PCT, DELAY_PCT, SLEW_HIGH_PCT)]
         names += [f"s{index}_q", f"s{index}_qin", f"s{index}_end"]
+    return names
+
+
+# -----------------------------------------------------------------------------
+#  Held-edge deck
+# -----------------------------------------------------------------------------
+# Every held edge of a cell at one input transition, each in its own window,
+# with the edges that lead from one to the next; the load does not move.
+def held_steps(cell, point):
+    window = window_ns(cell, point)
+    vector = {pin: 0 for pin in cell.inputs}
+    state = cell.settle(vector, 0)
+    found = []
+    for index, (pin, value, held) in enumerate(cell.held_tour()):
+        vector[pin] = value
+        after = cell.settle(vector, state)
+        found.append(Step(pin, value, LEAD_NS + index * window, state, after, held))
+        state = after
+    return found
+
+
+def held_deck(cell, corner, point, ports, netlist):
+    window = window_ns(cell, point)
+    sequence = held_steps(cell, point)
+    out = cell.output.lower()
+    lines, last = transient(cell, corner, point, ports, netlist,
+                            f"{cell.name} {corner.name} held edges slew {point.slew}", sequence, window)
+    for index, edge in enumerate(sequence):
+        start, end = edge.start, edge.start + window
+        if edge.held:
+            lines.append(f".meas tran h{index}_q integ i(vvdd) from={number(start)}n to={number(end)}n")
+        lines.append(f".meas tran h{index}_end find v({out}) at={number(end)}n")
+    lines += [f".meas tran stop_vdd find v(vdd) at={number(last + TAIL_NS / 2)}n", ".end", ""]
+    return "\n".join(lines), sequence, window
+
+
+def held_names(sequence):
+    names = ["stop_vdd"]
+    for index, edge in enumerate(sequence):
+        names += ([f"h{index}_q"] if edge.held else []) + [f"h{index}_end"]
     return names
 
 

@@ -52,6 +52,13 @@ library ({name}) {{
   default_operating_conditions : {name};
 """
 
+PASSIVE = """\
+  power_lut_template (passive_energy_7) {{
+    variable_1 : input_transition_time;
+    index_1 ("{slews}");
+  }}
+"""
+
 TEMPLATES = """\
   lu_table_template (delay_7x7_x{drive}) {{
     variable_1 : input_net_transition;
@@ -80,6 +87,11 @@ def library_name(corner):
     return f"crest_{corner.name}"
 
 
+def footprint(cell):
+    """The structure, the cell's name less its drive: no kit cell shares it."""
+    return cell.name.rsplit("_", 1)[0]
+
+
 # -----------------------------------------------------------------------------
 #  Cells
 # -----------------------------------------------------------------------------
@@ -91,12 +103,13 @@ def when(cell, vector, state):
 
 
 def table(kind, template, values, slews, loads, indent):
+    """A table by transition and load, or by transition alone where LOADS is None."""
     pad = " " * indent
-    rows = f", \\\n{pad}    ".join(f'"{joined(row)}"' for row in values)
+    rows = f", \\\n{pad}    ".join(f'"{joined(row)}"' for row in (values if loads else [values]))
     return [
         f"{pad}{kind} ({template}) {{",
         f'{pad}  index_1 ("{joined(slews)}");',
-        f'{pad}  index_2 ("{joined(loads)}");',
+        *([f'{pad}  index_2 ("{joined(loads)}");'] if loads else []),
         f"{pad}  values ( \\",
         f"{pad}    {rows} \\",
         f"{pad}  );",
@@ -127,7 +140,7 @@ def logic_cell(cell, area, data):
     lines = [
         f"  cell ({cell.name}) {{",
         f"    area : {figure(area)};",
-        f'    cell_footprint : "{cell.name.rsplit("_", 1)[0].removeprefix("crest_")}";',
+        f'    cell_footprint : "{footprint(cell)}";',
         f"    cell_leakage_power : {figure(sum(leaks.values()) / len(leaks))};",
     ]
     for vector, state in cell.states():
@@ -136,20 +149,24 @@ def logic_cell(cell, area, data):
                   f"      value : {figure(leaks[key])};",
                   f'      when : "{when(cell, vector, state)}";',
                   "    }"]
-    if cell.kind == "celement":
-        lines.append(statetable(cell))
 
+    # state-holding cells in the kit's form: abc refuses a bare function of IQ
+    if cell.kind == "celement":
+        lines += [statetable(cell),
+                  "    pin (IQ) {",
+                  '      direction : "internal";',
+                  '      internal_node : "IQ";',
+                  "    }"]
     sense = "negative_unate" if cell.kind == "inverter" else "positive_unate"
+    function = "state_function" if cell.kind == "celement" else "function"
     lines += [
         f"    pin ({cell.output}) {{",
         '      direction : "output";',
-        f'      function : "{cell.function}";',
+        f'      {function} : "{cell.function}";',
+        f"      max_capacitance : {figure(loads[-1])};",
     ]
-    if cell.kind == "celement":
-        lines.append('      internal_node : "IQ";')
-    lines += [f"      max_capacitance : {figure(loads[-1])};"]
+    arcs = data["arcs"]
     for pin in cell.inputs:
-        arcs = data["arcs"]
         lines += ["      timing () {",
                   f'        related_pin : "{pin}";',
                   f"        timing_sense : {sense};",
@@ -159,7 +176,6 @@ def logic_cell(cell, area, data):
             lines += table(kind, f"delay_7x7_{template}", arcs[pin, edge][name], slews, loads, 8)
         lines.append("      }")
     for pin in cell.inputs:
-        arcs = data["arcs"]
         lines += ["      internal_power () {", f'        related_pin : "{pin}";']
         lines += table("rise_power", f"energy_7x7_{template}", arcs[pin, "rise"]["energy"], slews, loads, 8)
         lines += table("fall_power", f"energy_7x7_{template}", arcs[pin, "fall"]["energy"], slews, loads, 8)
@@ -177,9 +193,26 @@ def logic_cell(cell, area, data):
             f"      rise_capacitance_range ({joined(caps['rise_range'])});",
             f"      fall_capacitance : {figure(caps['fall'])};",
             f"      fall_capacitance_range ({joined(caps['fall_range'])});",
-            "    }",
         ]
+        lines += held_power(cell, pin, data["held"], slews)
+        lines.append("    }")
     lines.append("  }")
+    return lines
+
+
+def held_power(cell, pin, held, slews):
+    """The energy of this pin's edges that leave the output held, one group per side state."""
+    lines = []
+    for (edge_pin, side, state), by_edge in held.items():
+        if edge_pin != pin:
+            continue
+        terms = [name if level else f"!{name}" for name, level in side]
+        terms.append(cell.output if state else f"!{cell.output}")
+        lines += ["      internal_power () {", f'        when : "{"&".join(terms)}";']
+        for edge in ("rise", "fall"):
+            if edge in by_edge:
+                lines += table(f"{edge}_power", "passive_energy_7", by_edge[edge], slews, None, 8)
+        lines.append("      }")
     return lines
 
 
@@ -187,7 +220,7 @@ def plain_cell(cell, area):
     lines = [
         f"  cell ({cell.name}) {{",
         f"    area : {figure(area)};",
-        f'    cell_footprint : "{cell.kind}";',
+        f'    cell_footprint : "{footprint(cell)}";',
         "    cell_leakage_power : 0;",
         "    dont_touch : true;",
         "    dont_use : true;",
@@ -206,6 +239,8 @@ def library(corner, entries, grid=decks.GRID):
     for drive in drives:
         loads = grid.scaled(next(cell for cell, _, data in entries if data and cell.drive == drive))
         lines.append(TEMPLATES.format(drive=drive, slews=joined(grid.slews), loads=joined(loads)))
+    if any(data and data["held"] for _, _, data in entries):
+        lines.append(PASSIVE.format(slews=joined(grid.slews)))
     body = []
     for cell, area, data in entries:
         body += logic_cell(cell, area, data) if cell.logic else plain_cell(cell, area)

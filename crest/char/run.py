@@ -40,6 +40,8 @@ class Job:
     def label(self):
         if self.kind == "timing":
             return self.point.name
+        if self.kind == "held":
+            return f"held_t{self.point.slew}"
         return f"leak_{''.join(str(value) for value in self.vector)}_{self.state}"
 
 
@@ -47,6 +49,9 @@ def jobs(cell, corner, grid=decks.GRID):
     found = [Job(cell.name, corner.name, "leakage", state=state, vector=tuple(vector[pin] for pin in cell.inputs))
              for vector, state in cell.states()]
     found += [Job(cell.name, corner.name, "timing", point) for point in grid.points()]
+    if cell.held_edges():
+        found += [Job(cell.name, corner.name, "held", decks.Point(slew, grid.held_load, grid))
+                  for slew in range(len(grid.slews))]
     return found
 
 
@@ -90,6 +95,10 @@ def run_job(job, out, extracted=EXTRACTED):
         vector = dict(zip(cell.inputs, job.vector))
         deck = decks.leakage_deck(cell, corner, vector, job.state, ports, netlist.name)
         return simulate(folder, deck, corner.temp, decks.leakage_names(cell))
+
+    if job.kind == "held":
+        deck, sequence, _ = decks.held_deck(cell, corner, job.point, ports, netlist.name)
+        return simulate(folder, deck, corner.temp, decks.held_names(sequence))
 
     deck, sequence, _ = decks.timing_deck(cell, corner, job.point, ports, netlist.name)
     return simulate(folder, deck, corner.temp, decks.timing_names(sequence))

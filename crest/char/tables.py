@@ -130,6 +130,42 @@ def edges(cell, corner, point, values, leaks):
     return found
 
 
+def held(cell, corner, jobs, results, leaks, grid=decks.GRID):
+    """Energy of every held edge at each input transition, in pJ, keyed by the
+    pin, the other inputs and the held output, then by edge."""
+    runs = {job.point.slew: values for job, values in zip(jobs, results) if job.kind == "held"}
+    edges = cell.held_edges()
+    if not edges:
+        return {}
+    missing = [f"t{slew}" for slew in range(len(grid.slews)) if slew not in runs]
+    if missing:
+        raise TableError(f"{cell.name} {corner.name}: no held-edge run at {', '.join(missing)}")
+
+    found = {}
+    for slew in range(len(grid.slews)):
+        point = decks.Point(slew, grid.held_load, grid)
+        window = decks.window_ns(cell, point) * NS
+        where = f"{cell.name} {corner.name} held_t{slew}"
+        values = runs[slew]
+        vector = {pin: 0 for pin in cell.inputs}
+        for index, step in enumerate(decks.held_steps(cell, point)):
+            vector[step.pin] = step.value
+            settled(values[f"h{index}_end"], step.after, corner.vdd, f"{where} edge {index}")
+            if not step.held:
+                continue
+            _, supply = leaks[tuple(vector[pin] for pin in cell.inputs), step.after]
+            energy = -values[f"h{index}_q"] * corner.vdd - supply * window
+            key = step.held.pin, step.held.side, step.held.state
+            found.setdefault(key, {}).setdefault("rise" if step.value else "fall", []).append(energy / PJ)
+
+    taken = sorted((edge.pin, edge.side, edge.state, "rise" if edge.value else "fall") for edge in edges)
+    measured = sorted((*key, edge) for key, by_edge in found.items() for edge in by_edge)
+    if taken != measured or any(len(values) != len(grid.slews) for by_edge in found.values()
+                                for values in by_edge.values()):
+        raise TableError(f"{cell.name} {corner.name}: held edges {measured} measured, {taken} wanted")
+    return found
+
+
 def reduce(cell, corner, jobs, results, grid=decks.GRID):
     """Tables, capacitances and leakage of one cell at one corner."""
     leaks = leakage(cell, corner, jobs, results)
@@ -170,4 +206,5 @@ def reduce(cell, corner, jobs, results, grid=decks.GRID):
             entry[f"{sense}_range"] = (min(cap for cap, _ in values) / PF, max(cap for cap, _ in values) / PF)
         entry["mean"] = (entry["rise"] + entry["fall"]) / 2
         pins[pin] = entry
-    return {"arcs": tables, "pins": pins, "leakage": leaks, "grid": grid}
+    return {"arcs": tables, "pins": pins, "leakage": leaks, "held": held(cell, corner, jobs, results, leaks, grid),
+            "grid": grid}
