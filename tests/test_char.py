@@ -603,6 +603,17 @@ def test_energy_check_holds_each_term_to_five_percent(factor, fails):
         check.compare_energy(terms, moved)
 
 
+@pytest.mark.parametrize("name, value, fails", [("z5", 1.2 - 0.0239, False), ("z5", 1.2 - 0.0241, True),
+                                               ("z11", 0.0239, False), ("z15", 0.0241, True), ("z13", 0.0, True)])
+def test_energy_probe_output_settles_at_each_edge(name, value, fails):
+    levels = {"z5": 1.2, "z11": 0.0, "z13": 1.2, "z15": 0.0} | {name: value}
+    if fails:
+        with pytest.raises(check.CheckError, match=f"{name}: output at"):
+            check.output_levels(levels, 1.2)
+    else:
+        check.output_levels(levels, 1.2)
+
+
 def exchanged(text, first, second):
     """The Liberty text with two table groups' names exchanged."""
     return text.replace(first, "@").replace(second, first).replace("@", second)

@@ -138,6 +138,15 @@ def agree(second, table, name, limit, positive=True):
     return difference
 
 
+def output_levels(terms, vdd):
+    """Z settled at the end of each output edge's window of the energy probe."""
+    for name, level in LEVELS:
+        try:
+            tables.settled(terms[name], level, vdd, f"{ENERGY_PROBE.name} {name}")
+        except tables.TableError as error:
+            raise CheckError(str(error)) from None
+
+
 def compare_energy(second, table):
     """Every term on its own; the lines of the report, or the first miss raised."""
     lines = []
@@ -184,11 +193,7 @@ def check(out, lib=None, extracted=run.EXTRACTED):
     second = second_run(Path(out) / "run", PROBE, corner, netlist, [name for name, *_ in PAIRS])
     terms = second_run(Path(out) / "energy", ENERGY_PROBE, corner, netlist,
                        [name for name, *_ in TERMS] + [name for name, _ in LEVELS])
-    for name, level in LEVELS:
-        try:
-            tables.settled(terms[name], level, corner.vdd, f"{ENERGY_PROBE.name} {name}")
-        except tables.TableError as error:
-            raise CheckError(str(error)) from None
+    output_levels(terms, corner.vdd)
 
     lines = [f"{'figure':<21} {'second':>10} {'Liberty':>10} {'difference':>10}"]
     for name, pin, group, _, limit in PAIRS:
