@@ -86,7 +86,8 @@ lib: build/lib/.done
 
 verilog: build/verilog/.done
 
-# one grid point of the typical Liberty against a second simulation
+# one grid point and every energy term of the typical Liberty against
+# second simulations
 char-check: build/lib/.done $(VENV)/.done
 	$(VENV_PYTHON) -m crest.char check
 

@@ -40,6 +40,31 @@ crest_tap_1 and the fill cells have no pins but the rails. Their Liberty
 entries give the area, no leakage, dont_touch and dont_use, and the fills are
 marked is_filler_cell. Their Verilog modules are empty.
 
+Each cell's footprint names its structure, which is the cell name less its
+drive (crest_inv, crest_c2, crest_tap, crest_fill). No kit cell carries one of
+these footprints. The libraries set ``in_place_swap_mode : match_footprint``,
+as the kit's do, and a resizer swaps only cells of one footprint. With the kit's
+"inv" footprint, OpenROAD offered sg13g2_inv_1 and sg13g2_inv_2, cells of
+another row height, in place of crest_inv_1. The pseudo-dynamic and resettable
+C-elements will take footprints of their own (crest_c2pd, crest_c2rn), so
+that a resizer cannot trade hardness for speed.
+
+The views are read by the tools of a block flow in the tests below. Each
+runs on the committed files in ``make test``.
+
+====================================  =========================================
+Tool and read                         Must hold
+====================================  =========================================
+Yosys, ``abc -liberty`` with the      A two-input NAND maps without error
+kit's typical Liberty and this one
+OpenSTA, ``report_lib_cell``          No port of direction unknown
+OpenROAD, ``report_equiv_cells        Every cell lists only crest cells of its
+-match_cell_footprint``, with the     own structure
+kit's Liberty and LEF loaded
+Icarus Verilog, every C-element       Z as the statetable gives it, x where an
+model                                 input at x or z could change the state
+====================================  =========================================
+
 2. Tables
 =========
 
@@ -80,9 +105,37 @@ output takes.
 
 Internal energy is the supply's energy over the edge's window, less the
 supply's leakage over the window and, on a rising output, less the load's
-C VDD^2. It is written as rise_power and fall_power of each arc, in pJ. The
-energy of an input edge that leaves the output unchanged is not written, as in
-the kit's combinational cells.
+C VDD^2. It is written as rise_power and fall_power of each arc, in pJ.
+
+An input edge that leaves the output unchanged still moves charge, and in a
+four-phase handshake the first input of a C-element makes such an edge in
+every phase. These held edges are written on the input pin, as the kit writes
+the data pin of its latches. Each pin has one ``internal_power`` group for
+each held side state, with a ``when`` that names the other inputs and the held
+output, and a rise_power and fall_power by input transition alone (template
+passive_energy_7). crest_c2_1 has eight held edges, four on each input. A
+held edge does not depend on the output load, so it is taken at the second
+load of the index and at each of the seven transitions. All held edges of a
+cell at one transition are taken in one run, in a window each, with the edges
+that lead from one to the next. That is seven more runs for each C-element
+and corner.
+
+The held edges of crest_c2_1 at typ_1p20V_25C and 0.0966 ns are listed below.
+A rising input draws less from the supply than the leakage, because it pushes
+charge back through the gate overlap of the devices that it turns on.
+
+======  ==========  =================  =================
+Input   Held state  Rise energy (fJ)   Fall energy (fJ)
+======  ==========  =================  =================
+A       !B & !Z     -4.457             4.654
+A       B & Z       -3.172             3.488
+B       !A & !Z     -3.996             4.380
+B       A & Z       -3.137             3.708
+======  ==========  =================  =================
+
+In one four-phase cycle at this point (A rises, B rises and sets Z, A falls,
+B falls and clears Z), the Liberty gives -4.457 + 13.473 + 3.488 + 22.819 =
+35.32 fJ. Without the held edges, the two arcs alone would give 36.29 fJ.
 
 The fall energy of an inverter can be slightly negative at light loads. The
 rising input pushes charge into VDD through the PMOS gate overlap, and the
@@ -101,8 +154,10 @@ figure is their mean.
 4. C-elements
 =============
 
-A C-element is written with a statetable group and the internal node IQ, and
-the function of Z is IQ. The rows of crest_c2_1 are listed below.
+A C-element is written in the kit's form for state-holding cells, as the kit
+writes sg13g2_lgcp_1. It has a statetable group on the internal node IQ, an
+internal pin IQ with ``direction : internal`` and ``internal_node : "IQ"``,
+and ``state_function : "IQ"`` on Z. The rows of crest_c2_1 are listed below.
 
 ======  ======  ==========  =========
 A       B       IQ before   IQ after
@@ -113,10 +168,42 @@ L       H       any         held
 H       L       any         held
 ======  ======  ==========  =========
 
-The Verilog model holds IQ in a reg that an always block sets when every input
-agrees, and carries no user-defined primitive. Its ``specify`` delays are the
-typ_1p20V_25C tables' values at the middle grid point (0.3294 ns, 0.0648 pF for
-a drive of 1).
+A bare ``function : "IQ"`` on Z with IQ declared nowhere is not used. abc
+stops on it (``Mio_ParseFormula(): The parser cannot find var "IQ)"``), even
+beside the kit's Liberty, and OpenSTA and OpenROAD list IQ as a port of
+unknown direction. Yosys reads the library with ``read_liberty -lib``, and,
+as with the kit's sg13g2_lgcp_1, refuses it without ``-lib``.
+
+This form stops OpenSTA's activity propagation at a C-element output. Z has
+no activity unless it is set, by ``set_power_activity -pins`` or from a VCD of
+a testbench, and nothing that Z drives switches either. An OpenSTA power
+figure of a block of crest cells must therefore set the activity of every
+C-element output. No form was found that both abc and OpenSTA accept. The
+run of benches/probes/sta_c2_activity.tcl on the views of this commit shows
+the effect for crest_c2_1 driving crest_inv_1, with an activity of 0.1 on A
+and B against a 10 ns clock.
+
+====================  ==================  ====================
+Activity set on       crest_c2_1 (W)      crest_inv_1 (W)
+====================  ==================  ====================
+A and B               1.89e-09 internal   0 internal
+A, B and Z            1.79e-07 internal   2.02e-08 internal
+====================  ==================  ====================
+
+The Verilog model holds IQ in a reg and carries no user-defined primitive.
+Three wires say which rows of the statetable some value of an unknown input
+could select (may_clear, may_set and may_hold). The node is cleared or set
+where only that row can be selected, holds where it cannot change, and goes to
+x where an input at x or z could change it. With Z low and B high, A at x gives
+x, and with B low Z stays low. At power-up Z is x until a row sets it. The
+always block waits on the three wires rather than the inputs, because a block
+woken by an input would read them before they follow it.
+
+The ``specify`` delays are the typ_1p20V_25C tables' values at the second
+transition and second load of the index (0.0966 ns and 23.4 fF for a drive of
+1), near a fan-out of four with some wire. The middle grid point (0.3294 ns,
+64.8 fF), used at first, gave about twice the delay that OpenSTA finds for
+crest_c2_1 driving crest_inv_1.
 
 5. Figures
 ==========
@@ -209,30 +296,66 @@ Z fall energy from B (fJ)          23.92       23.81    -0.45 %
 The load's C VDD^2 at this point is 56 fJ, four times the rise energy, so
 energy charged to the wrong edge would show at once.
 
+signoff judges only each pin's rise plus fall energy, and a sum over a cycle
+cannot see two terms exchanged. The same command therefore runs
+benches/probes/char_c2_energy.sp, a second hand-written deck at 0.0966 ns into
+23.4 fF. It switches the four output arcs and the eight held edges of
+crest_c2_1 in another order than the characteriser, each in a 4 ns window of
+its own, and takes the leakage from the last nanosecond of each window rather
+than from an operating point. Each term must lie within 5 % of the Liberty's
+and have the same sign. The figures of its run on the views of this commit
+are below.
+
+===================================  ==========  =======  ==========
+Term (fJ)                            Second run  Liberty  Difference
+===================================  ==========  =======  ==========
+Z rises, A last                      13.351      13.372   +0.16 %
+Z falls, A last                      22.883      23.054   +0.74 %
+Z rises, B last                      13.454      13.473   +0.14 %
+Z falls, B last                      22.809      22.819   +0.04 %
+A rises, B low, Z held low           -4.471      -4.457   +0.32 %
+A falls, B low, Z held low           4.646       4.654    +0.17 %
+B rises, A low, Z held low           -4.032      -3.996   +0.87 %
+B falls, A low, Z held low           4.357       4.380    +0.54 %
+A rises, B high, Z held high         -3.191      -3.172   +0.60 %
+A falls, B high, Z held high         3.498       3.488    -0.26 %
+B rises, A high, Z held high         -3.161      -3.137   +0.76 %
+B falls, A high, Z held high         3.710       3.708    -0.03 %
+===================================  ==========  =======  ==========
+
+An exchange of a rising and a falling arc (13.4 against 22.8 fJ) or of a
+rising and a falling held edge (which differ in sign) is far past the limit,
+and so is an exchange of the held edges of A and B with Z low (10 % apart).
+The held rising edges of A and B with Z high differ by 1 %, so an exchange of
+those two is within the limit and would not be seen. Their energies differ by
+less than the check's own error, so such an exchange would move no figure that
+a user reads by more than that.
+
 8. Run cost
 ===========
 
 ``make lib`` runs every cell at every corner in one pool of ``nproc`` ngspice
-runs, one thread each, with the C-elements first. A corner takes 157 runs,
-49 timing runs for each cell and a leakage run for each held state (6 for
-crest_c2_1, 2 for each inverter). Each run has its own folder
-under build/char/CORNER/CELL/, and the kit's .spiceinit, a fixed random seed
-and the extracted netlist are copied into it.
+runs, one thread each, with the C-elements first. A corner takes 164 runs: 49
+timing runs for each cell, a leakage run for each held state (6 for
+crest_c2_1, 2 for each inverter) and 7 held-edge runs for crest_c2_1. Each run
+has its own folder under build/char/CORNER/CELL/, and the kit's .spiceinit, a
+fixed random seed and the extracted netlist are copied into it.
 
-The cost of characterisation and of signoff's own runs was measured on this
-machine, 8 cores, with nothing else running, on the sources of the commit
-that added the characteriser. Core-minutes are the CPU time of every process.
+The held edges were measured for their cost with ``python3 -m crest.char lib``
+on this machine, 8 cores, once on the sources of 41dc47e and once on those of
+this commit, each from the same extracted netlists. Core-minutes are the CPU
+time of every process.
 
-====================================  ==========  ============  =================
-Step                                  Wall        Core-minutes  Plan, core-minutes
-====================================  ==========  ============  =================
-``make lib``, four corners            1 min 14 s  9.7           60
-ngspice alone, each corner                        2.3 to 2.6
-``signoff run signoff/crest.toml``    4 min 6 s   29.7          80
-====================================  ==========  ============  =================
+=======================  ======  ============  =======================
+Sources                  Wall    Core-minutes  ngspice, each corner
+=======================  ======  ============  =======================
+41dc47e, no held edges   53 s    6.98          1.64 to 1.85
+this commit, held edges  67 s    7.62          1.79 to 1.97
+=======================  ======  ============  =======================
 
-The plan's 60 core-minutes include crest_c24_1, about 31 of them, which is not
-drawn yet. In the clean-clone CI run of 10b0387, which builds and checks
-everything from scratch, ngspice took 2.65 to 2.69 core-minutes at each corner
-of the characterisation, and the whole run 8 min 41 s wall and 46.5
-core-minutes.
+The held edges add 0.64 core-minutes, 9 %, all of them crest_c2_1's 28 runs.
+The plan's 60 core-minutes for characterisation include crest_c24_1, about 31
+of them, which is not drawn yet. In the clean-clone CI run of 10b0387, which
+builds and checks everything from scratch, ngspice took 2.65 to 2.69
+core-minutes at each corner of the characterisation, and the whole run 8 min
+41 s wall and 46.5 core-minutes.

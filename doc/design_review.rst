@@ -88,8 +88,9 @@ The table below keeps the serious findings.
      - Budget in core-minutes, critical charge by 10 bisection steps.
      - The closing note of each issue gives its measured core-minutes.
        Characterisation of the three cells with logic at four corners takes
-       about 10 core-minutes of ngspice (doc/characterisation.rst, section
-       7), against 60 in the plan, of which 31 were for crest_c24_1.
+       about 8 core-minutes of ngspice, held edges included
+       (doc/characterisation.rst, section 8), against 60 in the plan, of
+       which 31 were for crest_c24_1.
 
 2. Minor findings of the first review
 =====================================
@@ -542,3 +543,81 @@ document has rows of the same names for another review.
        keys.
      - tests/test_study.py, with a report missing one value, a row noted as
        not measured, a row absent, a garbled value and a missing report.
+
+7. Review of the view changes after characterisation
+====================================================
+
+The Liberty and Verilog views of 41dc47e were read as a library user reads
+them, with Yosys and abc, OpenSTA, OpenROAD and Icarus Verilog. signoff passed
+every model check, yet abc refused the library, OpenROAD offered the kit's
+inverters in place of crest_inv_1, the energy of input edges that leave Z
+unchanged was missing, and the C2 model held Z at 0 with A at x and B high.
+The plan was changed (its review, section 5), and the rows below keep that
+review's findings V1 to V5 with the tests and runs that now cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - V1
+     - In the kit's form for state-holding cells OpenSTA gives every
+       C-element output no activity, so crest_c2_1's internal power and
+       that of everything downstream read near 0 in ``report_power``.
+     - serious
+     - The form stays, because abc needs it. doc/characterisation.rst,
+       section 4, says that an OpenSTA power figure must set the activity
+       of every C-element output, with the run of
+       benches/probes/sta_c2_activity.tcl beside it (1.89e-09 W against
+       1.79e-07 W for crest_c2_1).
+     - The block's power script does not exist yet, so the test that it
+       leaves no C-element output without activity stands on
+       signoff/pending (plan:review4:V1_power_activity).
+   * - V2
+     - A check of one cycle's energy cannot see two terms exchanged.
+       Swapping crest_c2_1's 13.47 and 22.82 fJ arcs, or its -4.45 and
+       +3.50 fJ held edges, leaves the sum as it was.
+     - serious
+     - Held edges are written on each input pin, one ``internal_power``
+       group for each held side state. benches/probes/char_c2_energy.sp
+       compares each of the twelve terms of crest_c2_1 with its own window
+       in one run, within 5 % and of the same sign.
+     - ``make char-check`` in ``make test``. tests/test_char.py,
+       test_energy_check_fails_on_two_exchanged_terms (arcs, held edges by
+       edge, held edges by side state) and the limit either side of 5 %
+       in both signs.
+   * - V3
+     - A footprint shared by two structures lets a resizer swap them. With
+       the kit's "inv", OpenROAD offered sg13g2_inv_1 and sg13g2_inv_2 for
+       crest_inv_1.
+     - serious
+     - Footprints of the library's own, naming the structure (crest_inv,
+       crest_c2, crest_tap, crest_fill). dont_touch on the C-elements,
+       crest_buf_1 and crest_inv_2 of a block goes in the block scripts.
+     - tests/test_readers.py runs ``report_equiv_cells
+       -match_cell_footprint`` on every crest cell with the kit's Liberty
+       and LEF loaded. The block's dont_touch waits for the block
+       (plan:review4:V3_dont_touch).
+   * - V4
+     - abc beside the kit's Liberty was the reason for the abc read, but
+       kit cells cannot be placed on crest rows, and abc cannot map onto the
+       crest Liberty alone.
+     - serious
+     - Crest blocks are crest-only, and the crest mapping refuses any cell
+       besides C-elements, inverters, buffers and the row cells. The abc
+       read stays as a reader test.
+     - tests/test_readers.py maps a two-input NAND with the kit's and the
+       committed crest Liberty, and refuses a case in the earlier form. The
+       mapping's refusal waits for the block (plan:review4:V4_mapping).
+   * - V5
+     - Held edges were not budgeted. crest_c24_1 has 96 of them, against 8
+       for crest_c2_1.
+     - minor
+     - A held edge is taken at the seven input transitions and one load,
+       and all held edges of a cell at one transition share one run, so a
+       C-element costs seven more runs at each corner.
+     - ``make lib`` before and after, doc/characterisation.rst, section 8.

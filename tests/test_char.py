@@ -198,6 +198,11 @@ def test_held_tour_takes_every_held_edge_once_from_every_input_low():
     assert sorted(named, key=repr) == sorted(C2.held_edges(), key=repr)
 
 
+def test_held_tour_refuses_an_edge_that_no_input_sequence_reaches():
+    with pytest.raises(cells.CellError, match="no input sequence reaches"):
+        C2.path({"A": 0, "B": 0}, 0, [cells.Held("A", 1, (("B", 0),), 1)])
+
+
 def test_held_runs_take_every_transition_at_the_second_load():
     held = [job for job in run.jobs(C2, TYP) if job.kind == "held"]
     assert [job.label for job in held] == [f"held_t{slew}" for slew in range(7)]

@@ -4,7 +4,7 @@
 """python3 -m crest.char cells                                    the library cells that have logic
 python3 -m crest.char lib [--corner NAME]... [--cell NAME]...   build/lib/CORNER/crest.lib
 python3 -m crest.char verilog                                  build/verilog/CELL.v from the typical Liberty
-python3 -m crest.char check                                    one grid point against a second simulation
+python3 -m crest.char check                                    one grid point and each energy term, simulated again
 python3 -m crest.char kit                                      the kit's inverters against the kit's tables"""
 
 import argparse
