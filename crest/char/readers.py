@@ -42,8 +42,10 @@ def run(command, folder, name):
     """Run COMMAND in FOLDER; its output is kept as NAME.log and returned with the exit code."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    # a failed abc leaves its scratch folder behind, so keep it in the run's own
+    environment = dict(os.environ, TMPDIR=str(folder.resolve()))
     try:
-        done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+        done = subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True)
     except OSError as error:
         raise ReaderError(f"{command[0]}: {error}") from None
     log = done.stdout + done.stderr
