@@ -544,6 +544,16 @@ def test_check_agrees_within_its_limit(table, fails):
         check.agree(100.0, table, "delay", 2.0)
 
 
+@pytest.mark.parametrize("name, limit", [("check_rise_ps", 2), ("check_rslew_ps", 2), ("check_fall_ps", 2),
+                                         ("check_fslew_ps", 2), ("check_rise_fj", 5), ("check_fall_fj", 5)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_timing_probe_holds_each_figure_to_its_own_limit(name, limit, sign):
+    second = {pair[0]: 100.0 for pair in check.PAIRS}
+    check.compare_timing(second, dict(second, **{name: 100 + sign * (limit - 0.01)}))
+    with pytest.raises(check.CheckError, match=f"{name}: .* more than {limit} %"):
+        check.compare_timing(second, dict(second, **{name: 100 + sign * (limit + 0.01)}))
+
+
 def test_check_refuses_a_liberty_without_the_cell_or_table():
     from liberty.parser import parse_liberty
     with pytest.raises(check.CheckError, match="0 cell groups named crest_c2_1"):

@@ -147,6 +147,15 @@ def output_levels(terms, vdd):
             raise CheckError(str(error)) from None
 
 
+def compare_timing(second, table):
+    """Every figure of the timing probe within its own limit."""
+    lines = []
+    for name, _, _, _, limit in PAIRS:
+        difference = agree(second[name], table[name], name, limit)
+        lines.append(f"{name:<21} {second[name]:10.3f} {table[name]:10.3f} {difference:+9.2f}%")
+    return lines
+
+
 def compare_energy(second, table):
     """Every term on its own; the lines of the report, or the first miss raised."""
     lines = []
@@ -196,10 +205,7 @@ def check(out, lib=None, extracted=run.EXTRACTED):
     output_levels(terms, corner.vdd)
 
     lines = [f"{'figure':<21} {'second':>10} {'Liberty':>10} {'difference':>10}"]
-    for name, pin, group, _, limit in PAIRS:
-        difference = agree(second[name], timing[name], name, limit)
-        lines.append(f"{name:<21} {second[name]:10.3f} {timing[name]:10.3f} {difference:+9.2f}%")
-    lines += compare_energy(terms, energy)
+    lines += compare_timing(second, timing) + compare_energy(terms, energy)
 
     shown = lib.relative_to(ROOT) if lib.is_relative_to(ROOT) else lib
     lines += ["", f"{CELL} alone at {corner.name} against {shown}: check_ figures at {SLEW_NS:g} ns into "

@@ -65,7 +65,7 @@ def statetable_rows(group):
                 or parts[2] not in (["L"], ["H"], ["N"]) or not set(parts[0]) <= {"L", "H", "-"}:
             raise VerilogError(f"statetable row {row!r} is not one this writer reads")
         rows.append((dict(zip(inputs, parts[0])), parts[2][0]))
-    return inputs, rows
+    return rows
 
 
 def could(rows, outcome):
@@ -83,7 +83,7 @@ def statetable_body(group):
     the node. The node goes to x where an input at x or z could change it.
     The block waits on the three wires, not on the inputs, because a block
     woken by an input would read them before they follow it."""
-    _, rows = statetable_rows(group)
+    rows = statetable_rows(group)
     node = text(group.args[1])
     return [
         f"  wire   may_clear = {could(rows, 'L')};",
