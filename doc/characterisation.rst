@@ -355,7 +355,8 @@ this commit, held edges  67 s    7.62          1.79 to 1.97
 
 The held edges add 0.64 core-minutes, 9 %, all of them crest_c2_1's 28 runs.
 The plan's 60 core-minutes for characterisation include crest_c24_1, about 31
-of them, which is not drawn yet. In the clean-clone CI run of 10b0387, which
-builds and checks everything from scratch, ngspice took 2.65 to 2.69
-core-minutes at each corner of the characterisation, and the whole run 8 min
-41 s wall and 46.5 core-minutes.
+of them, which is not drawn yet. In a clean-clone run of ``bash .ci/run`` on
+405afd2, on this machine with an empty HOME, which builds and checks
+everything from scratch, ngspice took 1.78 to 2.14 core-minutes at each corner
+of the characterisation, and the whole run 5 min 10 s wall and 24.0
+core-minutes.
