@@ -250,6 +250,20 @@ def test_held_energy_refuses_a_missing_run_or_a_moved_output():
         tables.held(C2, TYP, [job], [c2_held_values(unsettled=2)], c2_leaks(), HELD_GRID)
 
 
+def test_held_energy_refuses_a_tour_that_misses_an_edge(monkeypatch):
+    import dataclasses
+    steps = decks.held_steps
+
+    def short(cell, point):
+        found = steps(cell, point)
+        return found[:-1] + [dataclasses.replace(found[-1], held=None)]
+
+    monkeypatch.setattr(decks, "held_steps", short)
+    job = run.Job("crest_c2_1", TYP.name, "held", decks.Point(0, 1, HELD_GRID))
+    with pytest.raises(tables.TableError, match="held edges .* measured, .* wanted"):
+        tables.held(C2, TYP, [job], [c2_held_values()], c2_leaks(), HELD_GRID)
+
+
 def test_held_deck_measures_the_supply_over_each_held_window():
     deck, sequence, window = decks.held_deck(C2, TYP, decks.Point(1, 1), ("A", "B", "Z", "VDD", "VSS"), "c2.spice")
     assert "cload z 0 0.0234p" in deck
