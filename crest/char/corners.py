@@ -2,6 +2,7 @@
 #  crest/char/corners.py    specification corners and the kit they run on
 # =============================================================================
 
+import os
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -55,6 +56,11 @@ def corner(name, path=LIMITS):
     if name not in known:
         raise CornerError(f"corner {name!r} is not in the specification ({', '.join(known)})")
     return known[name]
+
+
+def kit_stdcell():
+    """The kit's standard-cell views, whose Liberty and LEF the crest views are held against."""
+    return Path(os.environ.get("PDK_ROOT", "")) / KIT / "libs.ref" / "sg13g2_stdcell"
 
 
 def kit_models():

@@ -2,7 +2,6 @@
 #  crest/char/kit.py    the kit's inverters through the crest characteriser
 # =============================================================================
 
-import os
 import statistics
 from pathlib import Path
 
@@ -22,8 +21,7 @@ class KitError(CharError):
 
 
 def kit_library(corner):
-    path = (Path(os.environ.get("PDK_ROOT", "")) / corners.KIT / "libs.ref" / "sg13g2_stdcell" / "lib"
-            / f"sg13g2_stdcell_{corner}.lib")
+    path = corners.kit_stdcell() / "lib" / f"sg13g2_stdcell_{corner}.lib"
     try:
         return parse_liberty(path.read_text())
     except OSError as error:

@@ -96,7 +96,8 @@ def footprint(cell):
 #  Cells
 # -----------------------------------------------------------------------------
 def when(cell, vector, state):
-    terms = [pin if vector[pin] else f"!{pin}" for pin in cell.inputs]
+    """The condition of the inputs in VECTOR, in the cell's order, and of a C-element's output."""
+    terms = [pin if vector[pin] else f"!{pin}" for pin in cell.inputs if pin in vector]
     if cell.kind == "celement":
         terms.append(cell.output if state else f"!{cell.output}")
     return "&".join(terms)
@@ -206,9 +207,7 @@ def held_power(cell, pin, held, slews):
     for (edge_pin, side, state), by_edge in held.items():
         if edge_pin != pin:
             continue
-        terms = [name if level else f"!{name}" for name, level in side]
-        terms.append(cell.output if state else f"!{cell.output}")
-        lines += ["      internal_power () {", f'        when : "{"&".join(terms)}";']
+        lines += ["      internal_power () {", f'        when : "{when(cell, dict(side), state)}";']
         for edge in ("rise", "fall"):
             if edge in by_edge:
                 lines += table(f"{edge}_power", "passive_energy_7", by_edge[edge], slews, None, 8)

@@ -24,12 +24,8 @@ class ReaderError(CharError):
 # -----------------------------------------------------------------------------
 #  Kit views and tool runs
 # -----------------------------------------------------------------------------
-def kit_folder():
-    return Path(os.environ.get("PDK_ROOT", "")) / corners.KIT / "libs.ref" / "sg13g2_stdcell"
-
-
 def kit_lib():
-    return kit_folder() / "lib" / f"sg13g2_stdcell_{CORNER}.lib"
+    return corners.kit_stdcell() / "lib" / f"sg13g2_stdcell_{CORNER}.lib"
 
 
 def need(*paths):
@@ -171,7 +167,7 @@ def equiv_offences(blocks):
 
 def equiv_cells(folder=OUT / "equiv", lib=CREST_LIB, names=None, lef=LEF):
     names = list(names or library.cells())
-    kit, lib, lef = kit_folder(), Path(lib).resolve(), Path(lef).resolve()
+    kit, lib, lef = corners.kit_stdcell(), Path(lib).resolve(), Path(lef).resolve()
     lefs = [kit / "lef" / "sg13g2_tech.lef", kit / "lef" / "sg13g2_stdcell.lef", lef / "crest_site.lef",
             *[lef / f"{name}.lef" for name in library.cells()]]
     need(*lefs, kit_lib(), lib)
