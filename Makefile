@@ -4,10 +4,10 @@
 
 PYTHON ?= python3
 
-# library cells, as listed once in signoff/crest.toml
-CELLS := $(shell $(PYTHON) -m crest.library)
-ifeq ($(strip $(CELLS)),)
-$(error no library cells; $(PYTHON) -m crest.library must print the [library] cells of signoff/crest.toml)
+# library cells, as listed once in signoff/crest.toml; a refusal is passed on as it stands
+CELLS := $(shell $(PYTHON) -m crest.library 2>&1)
+ifneq ($(.SHELLSTATUS),0)
+$(error $(CELLS))
 endif
 
 VENV          := build/venv
@@ -20,15 +20,16 @@ SITE_LEF := crest_site.lef
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 
-# cells with logic, C-elements first, characterised on their extracted netlists
-CHAR_CELLS := $(shell $(PYTHON) -m crest.char cells)
-EXTRACTED  := $(CHAR_CELLS:%=build/extracted/%.spice)
-ifeq ($(strip $(CHAR_CELLS)),)
-$(error no cells to characterise; $(PYTHON) -m crest.char cells must print the library cells with logic)
+# cells with logic, C-elements first, characterised on their extracted netlists;
+# the sources are read and their descriptions checked here, before any run
+CHAR_CELLS := $(shell $(PYTHON) -m crest.char cells 2>&1)
+ifneq ($(.SHELLSTATUS),0)
+$(error $(CHAR_CELLS))
 endif
+EXTRACTED := $(CHAR_CELLS:%=build/extracted/%.spice)
 
 .PHONY: all layouts lef benches views signoff study test unit extracted lib verilog char-check \
-        kit-char kit-cells sizing kit-check split clean
+        kit-char kit-cells sizing kit-check split drawn clean
 
 all: signoff
 
@@ -53,6 +54,10 @@ build/gds/%.gds: sticks/%.stick cells/%.spice $(wildcard crest/*.py crest/layout
 
 build/lef/%.lef: build/gds/%.gds
 	$(VENV_PYTHON) -m crest.layout.lef $*
+
+sticks/%.stick:
+	@echo "make: $@ is missing; write the stick of $* (commands: the docstring of crest/layout/stick.py)" >&2
+	@exit 1
 
 layouts: $(GDS)
 
@@ -107,6 +112,20 @@ views: netlists benches
 	for corner in build/lib/*/; do mkdir -p lib/$$(basename $$corner); cp $$corner/crest.lib lib/$$(basename $$corner)/; done
 	mkdir -p verilog
 	cp build/verilog/*.v verilog/
+
+# one cell's netlist, layout and LEF, its committed copies refreshed, then
+# signoff's drawn group on every cell
+ifneq ($(filter drawn,$(MAKECMDGOALS)),)
+ifneq ($(words $(CELL)) $(filter $(CELL),$(CELLS)),1 $(CELL))
+$(error drawn takes CELL=NAME, one of the [library] cells of signoff/crest.toml: $(CELLS))
+endif
+endif
+
+drawn: built-netlists
+	cp build/netlists/$(CELL).spice cells/
+	$(MAKE) build/lef/$(CELL).lef
+	cp build/lef/$(CELL).lef lef/
+	signoff run signoff/crest.toml --only drawn
 
 # ----------------------------------------------------------------------------
 # Sign-off

@@ -65,7 +65,54 @@ Icarus Verilog, every C-element       Z as the statetable gives it, x where an
 model                                 input at x or z could change the state
 ====================================  =========================================
 
-2. Tables
+2. Cell kinds
+=============
+
+Each cell is described once, beside its schematic in crest/netlists/sources,
+by its kind, its pins and its drive. The characteriser and the view writers
+read that description, and a cell of no known kind, or whose pins do not fit
+its kind, is refused with its source file before any netlist is written or any
+run started. The kinds and what each is given are listed below.
+
+==========  ===============  ==============================================
+Kind        Pins             Runs and Liberty
+==========  ===============  ==============================================
+inverter    one input, one   leakage in both states, timing on the 7 x 7
+            output           grid, ``function`` "!A", negative_unate
+buffer      one input, one   as an inverter, ``function`` "A",
+            output           positive_unate
+celement    two or more      leakage in every held state, timing, held
+            inputs, one      edges, statetable with state_function "IQ",
+            output, an       positive_unate; the reset clears IQ whatever
+            optional reset   the other inputs are
+tie         outputs HI and   one leakage run with no input, ``function``
+            LO, no input     "1" and "0", cell_leakage_power only
+tap, fill   rails only       no run; area, dont_touch and dont_use
+==========  ===============  ==============================================
+
+A C-element with a reset (``reset = "RN"``, active low) starts each timing
+run with RN low, which clears it, and releases RN as the first edge. After the
+other inputs have each risen and fallen last, they rise together and set Z,
+RN falls and clears Z, and RN rises and sets Z again, because A and B are
+still high. RN therefore has a rising and a falling arc, both positive_unate.
+Its edges that leave Z low (RN rising with A and B not both high, RN falling
+with Z already low) are held edges on RN.
+
+A tie has no input edge, so it has no timing run and no arc. Its one leakage
+run checks that HI settles within 2 % of VDD and LO within 2 % of ground, as
+the kit's sg13g2_tiehi and sg13g2_tielo are written but for their
+``driver_type``, which is left out. Its Verilog model assigns 1'b1 and 1'b0.
+
+No cell of the library is a buffer, a tie or a C-element with reset yet. The
+test file tests/test_kinds.py runs the characteriser itself on one case cell
+of each (tests/cases/sources_kinds: a two-inverter buffer, a cross-tied tie
+and a C2 with RN), with their schematic netlists in place of extracted ones,
+at typ_1p20V_25C on the first two transitions and loads of the index. It
+checks the Liberty entries above, simulates the tie's model, and runs the
+reset C-element's model through every held state with each input at x and at
+z against the exact answer.
+
+3. Tables
 =========
 
 Each table is 7 x 7, input transition by output load, on the kit's own index.
@@ -100,7 +147,7 @@ one is taken, with its transition and energy. For the C-elements of this
 release each arc has one side state, every other input at the level that the
 output takes.
 
-3. Energy, capacitance and leakage
+4. Energy, capacitance and leakage
 ==================================
 
 Internal energy is the supply's energy over the edge's window, less the
@@ -151,7 +198,7 @@ DC operating point of each held state. A C-element has six such states, the
 two settled ones and each mixed input vector with either output. The cell's
 figure is their mean.
 
-4. C-elements
+5. C-elements
 =============
 
 A C-element is written in the kit's form for state-holding cells, as the kit
@@ -205,7 +252,7 @@ transition and second load of the index (0.0966 ns and 23.4 fF for a drive of
 64.8 fF), used at first, gave about twice the delay that OpenSTA finds for
 crest_c2_1 driving crest_inv_1.
 
-5. Figures
+6. Figures
 ==========
 
 The table below gives each cell's figures at the middle grid point. A delay is
@@ -232,7 +279,7 @@ slow_0p81V_m40C    crest_c2_1    1136       1325       16.7         5.74    3.26
 crest_c2_1 is compared with the kit's gate-loop C2 in doc/sizing.rst, from the
 kit_c2 bench.
 
-6. Against the kit's inverters
+7. Against the kit's inverters
 ==============================
 
 ``make kit-char`` extracts sg13g2_inv_1 and sg13g2_inv_2 with ``signoff
@@ -265,7 +312,7 @@ are within 1 % of the kit's in delay and equal in leakage, and take 11 to 27 %
 more energy and 15 to 27 % more input capacitance, from the longer gate and
 drain wiring of the 6.72 um row.
 
-7. Checks
+8. Checks
 =========
 
 signoff simulates the Liberty again at each corner. Its logic check drives
@@ -331,7 +378,7 @@ those two is within the limit and would not be seen. Their energies differ by
 less than the check's own error, so such an exchange would move no figure that
 a user reads by more than that.
 
-8. Run cost
+9. Run cost
 ===========
 
 ``make lib`` runs every cell at every corner in one pool of ``nproc`` ngspice

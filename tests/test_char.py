@@ -2,6 +2,7 @@
 #  tests/test_char.py    characteriser, Liberty and Verilog writers
 # =============================================================================
 
+import io
 import re
 from pathlib import Path
 
@@ -309,7 +310,7 @@ def test_c2_holds_in_six_states():
 
 
 def test_unknown_cell_and_bad_views_fail():
-    with pytest.raises(cells.CellError, match="no characterisation entry"):
+    with pytest.raises(cells.CellError, match="crest_nand9_1 has no source in crest/netlists/sources"):
         cells.cell("crest_nand9_1")
     with pytest.raises(cells.CellError, match="no readable SIZE"):
         cells.area("lef_no_size", CASES)
@@ -708,6 +709,20 @@ def test_run_all_names_the_first_failure(tmp_path):
     with pytest.raises(run.RunError, match=r"3 of 3 runs failed; first: crest_inv_1 typ_1p20V_25C leak_0_1: "
                                            r".*no extracted netlist"):
         run.run_all(jobs, tmp_path / "char", run.ReverseExecutor(), extracted=tmp_path)
+
+
+def test_progress_line_as_each_cell_and_corner_completes():
+    grid = decks.Grid((decks.SLEWS_NS[0],), (decks.LOADS_PF[0],))
+    slow = corners.corner("slow_1p08V_125C")
+    jobs = run.jobs(INV, TYP, grid) + run.jobs(INV, slow, grid)
+    stream = io.StringIO()
+    progress = run.Progress(jobs, stream)
+    for job in jobs[3:] + jobs[:3]:
+        progress.done(job)
+    assert stream.getvalue().splitlines() == [
+        "char: crest_inv_1 at slow_1p08V_125C, 3 runs; 3 of 6 done",
+        "char: crest_inv_1 at typ_1p20V_25C, 3 runs; 6 of 6 done",
+    ]
 
 
 # -----------------------------------------------------------------------------

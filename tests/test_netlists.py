@@ -15,6 +15,7 @@ from crest.netlists.read import Device, read_subckt
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
+LIBRARY_SOURCES = CASES / "library_sources"
 CELLS = ROOT / "cells"
 HDL21_VENV = ROOT / "build" / "venv-hdl21"
 IN_CI = os.environ.get("CI") == "true"
@@ -306,27 +307,31 @@ def test_library_list_refused(case, message):
 
 
 @pytest.mark.parametrize("case, message", [
-    ("library_unknown_cell.toml", "crest_nand_9 has no source"),
-    ("library_short.toml", "crest_fill_4 has a source but is not in \\[library\\] cells"),
+    ("library_unknown_cell.toml", "crest_nand_9 has no source in tests/cases/library_sources"),
+    ("library_short.toml", "crest_fill_1 has a source but is not in \\[library\\] cells"),
 ])
 def test_library_against_sources_refused(case, message):
     with pytest.raises(library.LibraryError, match=message):
-        write.cells(CASES / case)
+        write.cells(CASES / case, LIBRARY_SOURCES)
 
 
 def test_library_order_is_kept():
-    assert [cell.name for cell, _ in write.cells(CASES / "library_reordered.toml")][:2] == ["crest_c2_1", "crest_inv_1"]
+    assert [cell.name for cell, _ in write.cells(CASES / "library_reordered.toml", LIBRARY_SOURCES)] == \
+        ["crest_c2_1", "crest_inv_1", "crest_fill_1", "crest_tap_1"]
 
 
-def test_cell_defined_twice_refused(tmp_path, monkeypatch):
-    package = tmp_path / "twice"
-    package.mkdir()
-    (package / "__init__.py").write_text("")
+def test_library_cases_read_their_own_sources():
+    assert sorted(sources.defined(LIBRARY_SOURCES)) == ["crest_c2_1", "crest_fill_1", "crest_inv_1", "crest_tap_1"]
+    with pytest.raises(sources.SourceError, match="no folder of cell sources"):
+        sources.defined(CASES / "library_absent")
+
+
+def test_cell_defined_twice_refused(tmp_path):
     for name in ("first", "second"):
-        (package / f"{name}.py").write_text('from crest.netlists.devices import Cell\ncrest_x_1 = Cell("crest_x_1")\n')
-    monkeypatch.syspath_prepend(str(tmp_path))
-    with pytest.raises(ValueError, match="crest_x_1 is defined in both twice.first and twice.second"):
-        sources.defined("twice", [str(package)])
+        (tmp_path / f"{name}.py").write_text('from crest.netlists.devices import Cell\n'
+                                             'crest_x_1 = Cell("crest_x_1", kind="tap")\n')
+    with pytest.raises(ValueError, match=r"crest_x_1 is defined in both \S*first.py and \S*second.py"):
+        sources.defined(tmp_path)
 
 
 def test_library_command_prints_the_list():

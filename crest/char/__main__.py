@@ -13,26 +13,38 @@ from pathlib import Path
 
 from crest import library
 from crest.char import CharError, cells, corners, decks, liberty, run, tables
+from crest.netlists import sources
 
 ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build"
 
 
-def ordered(names):
+def ordered(names, folder=None):
     """C-elements first: they take most of the runs."""
-    found = [cells.cell(name) for name in names]
+    found = [cells.cell(name, folder) for name in names]
     return sorted(found, key=lambda cell: cell.kind != "celement")
 
 
-def characterise(corner_names, cell_names, out=BUILD, executor=None, grid=decks.GRID):
+def library_cells():
+    """The library's cells, each with a source whose description is sound."""
+    try:
+        return [source.name for source, _ in sources.listed()]
+    except sources.SourceError as error:
+        raise cells.CellError(str(error)) from None
+
+
+def characterise(corner_names, cell_names, out=BUILD, executor=None, grid=decks.GRID,
+                 extracted=run.EXTRACTED, folder=None, lef=ROOT / "lef"):
+    """Liberty of CELL_NAMES at each corner; FOLDER and LEF give sources and
+    abstracts other than the library's."""
     picked = [corners.corner(name) for name in corner_names]
-    chosen = ordered(cell_names)
+    chosen = ordered(cell_names, folder)
     job_list = []
     for corner in picked:
         for cell in (cell for cell in chosen if cell.logic):
             job_list += run.jobs(cell, corner, grid)
 
-    results = run.run_all(job_list, Path(out) / "char", executor)
+    results = run.run_all(job_list, Path(out) / "char", executor, extracted, folder)
 
     written = []
     for corner in picked:
@@ -44,7 +56,7 @@ def characterise(corner_names, cell_names, out=BUILD, executor=None, grid=decks.
                 mine = [(job, values) for job, values in zip(job_list, results)
                         if job.cell == cell.name and job.corner == corner.name]
                 data = tables.reduce(cell, corner, [job for job, _ in mine], [values for _, values in mine], grid)
-            entries.append((cell, cells.area(cell.name), data))
+            entries.append((cell, cells.area(cell.name, lef), data))
         path = Path(out) / "lib" / corner.name / "crest.lib"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(liberty.library(corner, entries, grid))
@@ -63,10 +75,10 @@ def main(argv=None):
 
     try:
         if args.command == "cells":
-            print(" ".join(cell.name for cell in ordered(library.cells()) if cell.logic))
+            print(" ".join(cell.name for cell in ordered(library_cells()) if cell.logic))
         elif args.command == "lib":
             corner_names = args.corner or [corner.name for corner in corners.corners()]
-            characterise(corner_names, args.cell or library.cells(), Path(args.out))
+            characterise(corner_names, args.cell or library_cells(), Path(args.out))
         elif args.command == "verilog":
             from crest.char import verilog
             verilog.write_all(Path(args.out))

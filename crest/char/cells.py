@@ -7,6 +7,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from crest.char import CharError
+from crest.netlists import sources
+from crest.netlists.devices import TIE_LEVELS
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -18,42 +20,87 @@ class CellError(CharError):
 # -----------------------------------------------------------------------------
 #  Cells
 # -----------------------------------------------------------------------------
-# A C-element's output follows its inputs when they agree and holds otherwise.
+# A crest cell is described once, beside its schematic in
+# crest/netlists/sources; this is the characteriser's view of it. A
+# C-element's output follows its inputs when they agree and holds otherwise,
+# and its reset, active low, clears it.
+LOGIC = ("inverter", "buffer", "tie", "celement")
+
+
 @dataclass(frozen=True)
 class Cell:
     name: str
     kind: str
     inputs: tuple = ()
-    output: str = ""
+    outputs: tuple = ()
     drive: int = 1
+    reset: str = ""
+
+    @property
+    def output(self):
+        return self.outputs[0] if self.outputs else ""
 
     @property
     def logic(self):
-        return self.kind in ("inverter", "celement")
+        return self.kind in LOGIC
+
+    @property
+    def timed(self):
+        """A cell with input-to-output arcs."""
+        return self.logic and self.kind != "tie"
+
+    @property
+    def holds(self):
+        return self.kind == "celement"
+
+    @property
+    def data_inputs(self):
+        return tuple(pin for pin in self.inputs if pin != self.reset)
 
     @property
     def function(self):
-        return f"!{self.inputs[0]}" if self.kind == "inverter" else "IQ"
+        if self.kind == "inverter":
+            return f"!{self.inputs[0]}"
+        if self.kind == "buffer":
+            return self.inputs[0]
+        return "IQ"
+
+    def level(self, pin):
+        """The constant level of a tie's output."""
+        return TIE_LEVELS[pin]
 
     def settle(self, vector, state):
         if self.kind == "inverter":
             return 1 - vector[self.inputs[0]]
-        values = {vector[pin] for pin in self.inputs}
+        if self.kind == "buffer":
+            return vector[self.inputs[0]]
+        if self.reset and not vector[self.reset]:
+            return 0
+        values = {vector[pin] for pin in self.data_inputs}
         return values.pop() if len(values) == 1 else state
 
     def sequence(self):
-        """Input edges from every input low: each input rises and falls last once."""
-        if self.kind == "inverter":
+        """Input edges from every input low: each input rises and falls last once.
+
+        A reset cell's sequence first releases its reset, then sets the
+        output, clears it by the reset and sets it again by the reset's release."""
+        if self.kind in ("inverter", "buffer"):
             return [(self.inputs[0], 1), (self.inputs[0], 0)]
-        steps = []
-        for last in self.inputs:
-            others = [pin for pin in self.inputs if pin != last]
+        steps = [(self.reset, 1)] if self.reset else []
+        for last in self.data_inputs:
+            others = [pin for pin in self.data_inputs if pin != last]
             steps += [(pin, 1) for pin in others] + [(last, 1)]
             steps += [(pin, 0) for pin in others] + [(last, 0)]
+        if self.reset:
+            steps += [(pin, 1) for pin in self.data_inputs] + [(self.reset, 0), (self.reset, 1)]
+            steps += [(pin, 0) for pin in self.data_inputs]
         return steps
 
     def states(self):
-        """Every input vector with each output value that it can hold."""
+        """Every input vector with each output value that it can hold; a tie
+        has one state, its outputs at their levels, given as state 1."""
+        if self.kind == "tie":
+            return [({}, 1)]
         found = []
         for vector in vectors(self.inputs):
             for state in (0, 1):
@@ -138,30 +185,29 @@ def levels(pins, vector):
     return tuple((pin, vector[pin]) for pin in pins)
 
 
-CELLS = {cell.name: cell for cell in (
-    Cell("crest_inv_1", "inverter", ("A",), "Y", 1),
-    Cell("crest_inv_2", "inverter", ("A",), "Y", 2),
-    Cell("crest_c2_1",  "celement", ("A", "B"), "Z", 1),
-    Cell("crest_tap_1", "tap"),
-    Cell("crest_fill_1", "fill"),
-    Cell("crest_fill_2", "fill"),
-    Cell("crest_fill_4", "fill"),
-)}
-
-
 # the kit's inverters, run through the same characteriser for comparison
 KIT_CELLS = {cell.name: cell for cell in (
-    Cell("sg13g2_inv_1", "inverter", ("A",), "Y", 1),
-    Cell("sg13g2_inv_2", "inverter", ("A",), "Y", 2),
+    Cell("sg13g2_inv_1", "inverter", ("A",), ("Y",), 1),
+    Cell("sg13g2_inv_2", "inverter", ("A",), ("Y",), 2),
 )}
 
 
-def cell(name):
-    if name in CELLS:
-        return CELLS[name]
+def described(source):
+    """The characteriser's view of a cell of the sources."""
+    return Cell(source.name, source.kind, tuple(source.inputs), tuple(source.outputs), source.drive, source.reset)
+
+
+def cell(name, folder=None):
+    """A crest cell from its source, or one of the kit's cells above."""
     if name in KIT_CELLS:
         return KIT_CELLS[name]
-    raise CellError(f"no characterisation entry for {name!r}")
+    try:
+        found = sources.defined(folder)
+    except sources.SourceError as error:
+        raise CellError(str(error)) from None
+    if name not in found:
+        raise CellError(f"{name} has no source in {sources.shown(folder) if folder else 'crest/netlists/sources'}")
+    return described(found[name][0])
 
 
 # -----------------------------------------------------------------------------

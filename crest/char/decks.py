@@ -240,23 +240,25 @@ def held_names(sequence):
 #  Leakage deck
 # -----------------------------------------------------------------------------
 # One operating point per held state; the nodeset picks the stored value.
+# A tie has no input and one state, each output at its level.
 def leakage_deck(cell, corner, vector, state, ports, netlist):
-    out = cell.output.lower()
     code = "".join(str(vector[pin]) for pin in cell.inputs)
-    lines = header(f"{cell.name} {corner.name} leakage {code} {cell.output}={state}", corner, netlist)
+    outputs = [f"{pin}={cell.level(pin) if cell.kind == 'tie' else state}" for pin in cell.outputs]
+    lines = header(" ".join([cell.name, corner.name, "leakage"] + ([code] if code else []) + outputs), corner, netlist)
     for pin in cell.inputs:
         lines.append(f"vin_{pin.lower()} {pin.lower()} 0 {vector[pin] * corner.vdd:g}")
+    lines.append(instance(cell, ports))
+    if cell.kind != "tie":
+        lines.append(f".nodeset v({cell.output.lower()})={state * corner.vdd:g}")
     lines += [
-        instance(cell, ports),
-        f".nodeset v({out})={state * corner.vdd:g}",
         "",
         ".control",
         "op",
         "let supply_a = -i(vvdd)",
     ]
     lines += [f"let in_{pin.lower()}_a = -i(vin_{pin.lower()})" for pin in cell.inputs]
+    lines += [f"let {name} = v({pin.lower()})" for name, pin in zip(output_names(cell), cell.outputs)]
     lines += [
-        f"let out_v = v({out})",
         f"print {' '.join(leakage_names(cell))}",
         ".endc",
         ".end",
@@ -265,5 +267,11 @@ def leakage_deck(cell, corner, vector, state, ports, netlist):
     return "\n".join(lines)
 
 
+def output_names(cell):
+    if cell.kind == "tie":
+        return [f"out_{pin.lower()}_v" for pin in cell.outputs]
+    return ["out_v"]
+
+
 def leakage_names(cell):
-    return ["supply_a"] + [f"in_{pin.lower()}_a" for pin in cell.inputs] + ["out_v"]
+    return ["supply_a"] + [f"in_{pin.lower()}_a" for pin in cell.inputs] + output_names(cell)

@@ -2,7 +2,7 @@
 #  crest/char/liberty.py    Liberty writer of the crest library
 # =============================================================================
 
-from crest.char import decks
+from crest.char import cells, decks
 
 # -----------------------------------------------------------------------------
 #  Library header
@@ -98,7 +98,7 @@ def footprint(cell):
 def when(cell, vector, state):
     """The condition of the inputs in VECTOR, in the cell's order, and of a C-element's output."""
     terms = [pin if vector[pin] else f"!{pin}" for pin in cell.inputs if pin in vector]
-    if cell.kind == "celement":
+    if cell.holds:
         terms.append(cell.output if state else f"!{cell.output}")
     return "&".join(terms)
 
@@ -125,11 +125,13 @@ STATETABLE = """\
 
 
 def statetable(cell):
-    width = len(cell.inputs)
-    rows = [" ".join(["L"] * width) + " : - : L", " ".join(["H"] * width) + " : - : H"]
-    for code in range(1, 2 ** width - 1):
-        levels = ["H" if (code >> place) & 1 else "L" for place in reversed(range(width))]
-        rows.append(" ".join(levels) + " : - : N")
+    """Rows that clear, set and hold the node, each in input order."""
+    found = {"L": [], "H": [], "N": []}
+    for vector in cells.vectors(cell.inputs):
+        low, high = cell.settle(vector, 0), cell.settle(vector, 1)
+        outcome = "N" if low != high else "H" if low else "L"
+        found[outcome].append(" ".join("H" if vector[pin] else "L" for pin in cell.inputs) + f" : - : {outcome}")
+    rows = found["L"] + found["H"] + found["N"]
     return STATETABLE.format(inputs=" ".join(cell.inputs), rows=", \\\n               ".join(rows))
 
 
@@ -152,14 +154,14 @@ def logic_cell(cell, area, data):
                   "    }"]
 
     # state-holding cells in the kit's form: abc refuses a bare function of IQ
-    if cell.kind == "celement":
+    if cell.holds:
         lines += [statetable(cell),
                   "    pin (IQ) {",
                   '      direction : "internal";',
                   '      internal_node : "IQ";',
                   "    }"]
     sense = "negative_unate" if cell.kind == "inverter" else "positive_unate"
-    function = "state_function" if cell.kind == "celement" else "function"
+    function = "state_function" if cell.holds else "function"
     lines += [
         f"    pin ({cell.output}) {{",
         '      direction : "output";',
@@ -215,6 +217,24 @@ def held_power(cell, pin, held, slews):
     return lines
 
 
+def tie_cell(cell, area, data):
+    """Constant outputs, as the kit writes its ties, and the one leakage state."""
+    (power, _), = data["leakage"].values()
+    lines = [
+        f"  cell ({cell.name}) {{",
+        f"    area : {figure(area)};",
+        f'    cell_footprint : "{footprint(cell)}";',
+        f"    cell_leakage_power : {figure(power / 1e-12)};",
+    ]
+    for pin in cell.outputs:
+        lines += [f"    pin ({pin}) {{",
+                  '      direction : "output";',
+                  f'      function : "{cell.level(pin)}";',
+                  "    }"]
+    lines.append("  }")
+    return lines
+
+
 def plain_cell(cell, area):
     lines = [
         f"  cell ({cell.name}) {{",
@@ -232,15 +252,18 @@ def plain_cell(cell, area):
 
 def library(corner, entries, grid=decks.GRID):
     """The Liberty text of one corner; entries are (cell, area, reduced data or None)."""
-    drives = sorted({cell.drive for cell, _, data in entries if data})
+    drives = sorted({cell.drive for cell, _, data in entries if data and cell.timed})
     lines = [BANNER.format(corner=corner.name), HEADER.format(name=library_name(corner), slew_max=grid.slews[-1], delay=decks.DELAY_PCT,
                            low=decks.SLEW_LOW_PCT, high=decks.SLEW_HIGH_PCT, temp=corner.temp, vdd=corner.vdd)]
     for drive in drives:
-        loads = grid.scaled(next(cell for cell, _, data in entries if data and cell.drive == drive))
+        loads = grid.scaled(next(cell for cell, _, data in entries if data and cell.timed and cell.drive == drive))
         lines.append(TEMPLATES.format(drive=drive, slews=joined(grid.slews), loads=joined(loads)))
     if any(data and data["held"] for _, _, data in entries):
         lines.append(PASSIVE.format(slews=joined(grid.slews)))
     body = []
     for cell, area, data in entries:
-        body += logic_cell(cell, area, data) if cell.logic else plain_cell(cell, area)
+        if cell.kind == "tie":
+            body += tie_cell(cell, area, data)
+        else:
+            body += logic_cell(cell, area, data) if cell.logic else plain_cell(cell, area)
     return "".join(lines) + "\n".join(body) + "\n}\n"

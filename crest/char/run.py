@@ -48,7 +48,8 @@ class Job:
 def jobs(cell, corner, grid=decks.GRID):
     found = [Job(cell.name, corner.name, "leakage", state=state, vector=tuple(vector[pin] for pin in cell.inputs))
              for vector, state in cell.states()]
-    found += [Job(cell.name, corner.name, "timing", point) for point in grid.points()]
+    if cell.timed:
+        found += [Job(cell.name, corner.name, "timing", point) for point in grid.points()]
     if cell.held_edges():
         found += [Job(cell.name, corner.name, "held", decks.Point(slew, grid.held_load, grid))
                   for slew in range(len(grid.slews))]
@@ -80,8 +81,8 @@ def simulate(folder, deck, temp, names):
     return values
 
 
-def run_job(job, out, extracted=EXTRACTED):
-    cell = cells.cell(job.cell)
+def run_job(job, out, extracted=EXTRACTED, sources=None):
+    cell = cells.cell(job.cell, sources)
     corner = corners.corner(job.corner)
     folder = Path(out) / job.corner / job.cell / job.label
     folder.mkdir(parents=True, exist_ok=True)
@@ -112,30 +113,36 @@ def workers():
 
 
 class Progress:
-    """One line once every run of a cell at a corner is back."""
+    """One line once every run of a cell at a corner is back, with the runs
+    done out of all."""
 
     def __init__(self, job_list, stream=sys.stdout):
         self.left = {}
         for job in job_list:
             self.left[job.cell, job.corner] = self.left.get((job.cell, job.corner), 0) + 1
         self.total = dict(self.left)
+        self.runs = len(job_list)
+        self.finished = 0
         self.stream = stream
 
     def done(self, job):
         key = job.cell, job.corner
         self.left[key] -= 1
+        self.finished += 1
         if not self.left[key]:
-            print(f"char: {job.cell} at {job.corner}, {self.total[key]} runs", file=self.stream, flush=True)
+            print(f"char: {job.cell} at {job.corner}, {self.total[key]} runs; {self.finished} of {self.runs} done",
+                  file=self.stream, flush=True)
 
 
-def run_all(job_list, out, executor=None, extracted=EXTRACTED):
+def run_all(job_list, out, executor=None, extracted=EXTRACTED, sources=None):
     """Every job's figures in submission order; any failure is raised after all are back."""
     executor = executor or ProcessPoolExecutor(max_workers=workers())
     progress = Progress(job_list)
+    print(f"char: {progress.runs} runs of {len(progress.total)} cells and corners on {workers()} workers", flush=True)
     with executor as pool:
         futures = []
         for job in job_list:
-            future = pool.submit(run_job, job, str(out), str(extracted))
+            future = pool.submit(run_job, job, str(out), str(extracted), sources and str(sources))
             future.add_done_callback(lambda _, job=job: progress.done(job))
             futures.append(future)
 

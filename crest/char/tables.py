@@ -81,7 +81,11 @@ def leakage(cell, corner, jobs, results):
         if job.kind != "leakage":
             continue
         where = f"{cell.name} {corner.name} {job.label}"
-        settled(values["out_v"], job.state, corner.vdd, where)
+        if cell.kind == "tie":
+            for pin, name in zip(cell.outputs, decks.output_names(cell)):
+                settled(values[name], cell.level(pin), corner.vdd, f"{where} {pin}")
+        else:
+            settled(values["out_v"], job.state, corner.vdd, where)
         supply = values["supply_a"] * corner.vdd
         power = supply + sum(values[f"in_{pin.lower()}_a"] * level * corner.vdd
                              for pin, level in zip(cell.inputs, job.vector))
@@ -169,6 +173,8 @@ def held(cell, corner, jobs, results, leaks, grid=decks.GRID):
 def reduce(cell, corner, jobs, results, grid=decks.GRID):
     """Tables, capacitances and leakage of one cell at one corner."""
     leaks = leakage(cell, corner, jobs, results)
+    if not cell.timed:
+        return {"arcs": {}, "pins": {}, "leakage": leaks, "held": {}, "grid": grid}
     runs = {job.point: values for job, values in zip(jobs, results) if job.kind == "timing"}
     missing = [point.name for point in grid.points() if point not in runs]
     if missing:

@@ -43,7 +43,10 @@ TOKEN = re.compile(r"\s*([A-Za-z_]\w*|[!&|^()'*+]|\S)")
 
 
 def expression(function):
-    """A Liberty function as a Verilog expression; only ! & | ^ and brackets."""
+    """A Liberty function as a Verilog expression; only ! & | ^, brackets and
+    a constant 0 or 1."""
+    if function.strip() in ("0", "1"):
+        return f"1'b{function.strip()}"
     out = []
     for word in TOKEN.findall(function):
         if re.fullmatch(r"[A-Za-z_]\w*", word) or word in "()":

@@ -12,6 +12,10 @@ from crest.row import GATE_LENGTH as LENGTH
 INPUT, OUTPUT, SUPPLY = "input", "output", "supply"
 SUPPLIES = ("VDD", "VSS")
 
+# kinds of cell, as the characteriser and the view writers take them
+KINDS = ("inverter", "buffer", "tie", "celement", "tap", "fill")
+TIE_LEVELS = {"HI": 1, "LO": 0}
+
 
 @dataclass(frozen=True)
 class Mos:
@@ -28,9 +32,16 @@ class Mos:
 
 @dataclass
 class Cell:
+    """A cell's schematic and its description: kind, pins and drive.
+
+    A C-element's reset is one of its inputs, active low, and clears the
+    output. A tie's outputs are named HI (1) and LO (0)."""
     name: str
     inputs: tuple = ()
     outputs: tuple = ()
+    kind: str = ""
+    drive: int = 1
+    reset: str = ""
     devices: list = field(default_factory=list)
 
     @property
@@ -38,6 +49,30 @@ class Cell:
         """(name, direction) in netlist order: inputs, outputs, then VDD and VSS."""
         return ([(name, INPUT) for name in self.inputs] + [(name, OUTPUT) for name in self.outputs]
                 + [(name, SUPPLY) for name in SUPPLIES])
+
+    def problems(self):
+        """What is wrong with the description, one phrase each."""
+        if self.kind not in KINDS:
+            return [f"kind {self.kind!r} is not one of {', '.join(KINDS)}"]
+        found = []
+        inputs, outputs = len(self.inputs), len(self.outputs)
+        if self.kind in ("inverter", "buffer") and (inputs, outputs) != (1, 1):
+            found.append(f"kind {self.kind} has one input and one output, not {inputs} and {outputs}")
+        if self.kind == "celement" and (inputs - bool(self.reset) < 2 or outputs != 1):
+            found.append(f"kind celement has two or more inputs besides its reset and one output, "
+                         f"not {inputs} and {outputs}")
+        if self.kind == "tie" and (inputs or not outputs or not set(self.outputs) <= set(TIE_LEVELS)):
+            found.append(f"kind tie has no input and its outputs are HI or LO, not {self.inputs} and {self.outputs}")
+        if self.kind in ("tap", "fill") and (inputs or outputs):
+            found.append(f"kind {self.kind} has no input or output")
+        if self.reset and (self.kind != "celement" or self.reset not in self.inputs):
+            found.append(f"reset {self.reset} is not an input of a kind celement")
+        if not isinstance(self.drive, int) or isinstance(self.drive, bool) or self.drive < 1:
+            found.append(f"drive {self.drive!r} is not a whole number from 1")
+        pins = (*self.inputs, *self.outputs, *SUPPLIES)
+        if len(set(pins)) != len(pins):
+            found.append("a pin is named twice")
+        return found
 
     def nmos(self, name, d, g, s, w, b="VSS", l=LENGTH, ng=1):
         self.devices.append(Mos(name, "nmos", d, g, s, b, w, l, ng))

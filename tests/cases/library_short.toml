@@ -1,3 +1,3 @@
-# library that leaves out a cell with a source
+# library that leaves out a cell of tests/cases/library_sources
 [library]
-cells = ["crest_inv_1", "crest_inv_2", "crest_tap_1", "crest_fill_1", "crest_fill_2", "crest_c2_1"]
+cells = ["crest_inv_1", "crest_c2_1", "crest_tap_1"]

@@ -22,7 +22,7 @@ WPZ = 2.24    # output inverter PMOS, two fingers
 # order, to halve the charge that zb shares with a stack node
 # ("Designing robust asynchronous circuit components", section 4).
 
-crest_c2_1 = Cell("crest_c2_1", inputs=("A", "B"), outputs=("Z",))
+crest_c2_1 = Cell("crest_c2_1", inputs=("A", "B"), outputs=("Z",), kind="celement", drive=1)
 
 # switching stacks
 crest_c2_1.nmos("mna1", d="zb", g="A", s="n1", w=WNS)

@@ -4,7 +4,7 @@
 
 from crest.netlists.devices import Cell
 
-crest_tap_1 = Cell("crest_tap_1")
-crest_fill_1 = Cell("crest_fill_1")
-crest_fill_2 = Cell("crest_fill_2")
-crest_fill_4 = Cell("crest_fill_4")
+crest_tap_1  = Cell("crest_tap_1", kind="tap")
+crest_fill_1 = Cell("crest_fill_1", kind="fill")
+crest_fill_2 = Cell("crest_fill_2", kind="fill")
+crest_fill_4 = Cell("crest_fill_4", kind="fill")
