@@ -29,7 +29,7 @@ endif
 EXTRACTED := $(CHAR_CELLS:%=build/extracted/%.spice)
 
 .PHONY: all layouts lef benches views signoff study test unit extracted lib verilog char-check \
-        kit-char kit-cells sizing kit-check split drawn clean
+        kit-char kit-cells sizing kit-check split drawn pictures clean
 
 all: signoff
 
@@ -60,6 +60,10 @@ sticks/%.stick:
 	@exit 1
 
 layouts: $(GDS)
+
+# each cell's layout in the kit's colours, with its markers from the last DRC run
+pictures: layouts
+	$(VENV_PYTHON) -m crest.layout.pictures $(CELLS)
 
 lef: $(LEF)
 
@@ -121,7 +125,7 @@ $(error drawn takes CELL=NAME, one of the [library] cells of signoff/crest.toml:
 endif
 endif
 
-drawn: built-netlists
+drawn: sticks/$(CELL).stick built-netlists
 	cp build/netlists/$(CELL).spice cells/
 	$(MAKE) build/lef/$(CELL).lef
 	cp build/lef/$(CELL).lef lef/
@@ -164,4 +168,4 @@ split: layouts
 
 clean:
 	rm -rf build/gds build/lef build/netlists build/benches build/signoff build/extracted build/sizing \
-	    build/char build/lib build/verilog
+	    build/char build/lib build/verilog build/pictures

@@ -82,31 +82,53 @@ def test_unknown_kind_names_the_source_file_and_the_kinds():
         cells.cell("crest_inv_1", UNKNOWN)
 
 
+def project_copy(folder):
+    """The Makefile and what it reads as it starts, without sticks or views."""
+    for name in ("Makefile", "mk", "crest", "signoff"):
+        copy = shutil.copytree if (ROOT / name).is_dir() else shutil.copy
+        copy(ROOT / name, folder / name)
+
+
+def make(folder, *arguments):
+    return subprocess.run(["make", *arguments, f"PYTHON={sys.executable}"], cwd=folder,
+                          capture_output=True, text=True, timeout=60)
+
+
 def test_make_passes_the_refusal_on_before_any_run(tmp_path):
     """A copy of the project with a source of unknown kind: make stops as it
     reads the Makefile, with the characteriser's own message."""
-    for name in ("Makefile", "mk", "crest", "signoff"):
-        copy = shutil.copytree if (ROOT / name).is_dir() else shutil.copy
-        copy(ROOT / name, tmp_path / name)
+    project_copy(tmp_path)
     (tmp_path / "crest" / "netlists" / "sources" / "nand.py").write_text(
         'from crest.netlists.devices import Cell\ncrest_nand_1 = Cell("crest_nand_1", ("A", "B"), ("Y",), kind="nand")\n')
-    done = subprocess.run(["make", "-n", "views", f"PYTHON={sys.executable}"], cwd=tmp_path,
-                          capture_output=True, text=True, timeout=60)
+    done = make(tmp_path, "-n", "views")
     assert done.returncode != 0
     assert "crest.char: crest/netlists/sources/nand.py: crest_nand_1: kind 'nand' is not one of" in done.stderr
     assert "crest.layout" not in done.stdout and "signoff" not in done.stdout
 
 
 def test_make_names_the_toml_for_a_source_that_is_not_listed(tmp_path):
-    for name in ("Makefile", "mk", "crest", "signoff"):
-        copy = shutil.copytree if (ROOT / name).is_dir() else shutil.copy
-        copy(ROOT / name, tmp_path / name)
+    project_copy(tmp_path)
     (tmp_path / "crest" / "netlists" / "sources" / "extra.py").write_text(
         'from crest.netlists.devices import Cell\ncrest_buf_1 = Cell("crest_buf_1", ("A",), ("X",), kind="buffer")\n')
-    done = subprocess.run(["make", "-n", "views", f"PYTHON={sys.executable}"], cwd=tmp_path,
-                          capture_output=True, text=True, timeout=60)
+    done = make(tmp_path, "-n", "views")
     assert done.returncode != 0
     assert "signoff/crest.toml: crest_buf_1 has a source but is not in [library] cells" in done.stderr
+
+
+@pytest.mark.parametrize("cell", ["", "crest_nand_1", "crest_inv_1 crest_c2_1"])
+def test_make_drawn_takes_one_library_cell(tmp_path, cell):
+    project_copy(tmp_path)
+    done = make(tmp_path, "-n", "drawn", f"CELL={cell}")
+    assert done.returncode != 0
+    assert "drawn takes CELL=NAME, one of the [library] cells of signoff/crest.toml: crest_inv_1" in done.stderr
+
+
+def test_make_drawn_names_a_missing_stick_before_any_build(tmp_path):
+    project_copy(tmp_path)
+    done = make(tmp_path, "drawn", "CELL=crest_inv_1")
+    assert done.returncode != 0
+    assert "sticks/crest_inv_1.stick is missing; write the stick of crest_inv_1" in done.stderr
+    assert not (tmp_path / "build").exists()
 
 
 # -----------------------------------------------------------------------------

@@ -104,6 +104,9 @@ def test_abc_counts_refuse_a_failed_or_garbled_log(log, code, message):
 # -----------------------------------------------------------------------------
 EQUIV = (CASES / "readers_equiv.txt").read_text()
 
+# the cells that the captured reports of tests/cases were taken on
+CASE_CELLS = ["crest_inv_1", "crest_inv_2", "crest_tap_1", "crest_fill_1", "crest_fill_2", "crest_fill_4", "crest_c2_1"]
+
 
 def test_committed_lib_swaps_only_within_a_structure(tmp_path):
     blocks = readers.equiv_cells(tmp_path, LIB)
@@ -122,7 +125,7 @@ def test_bare_footprint_inv_swaps_with_the_kit(tmp_path, form, offences):
 
 
 def test_equiv_report_of_the_old_lib():
-    blocks = readers.equiv_blocks(EQUIV, library.cells())
+    blocks = readers.equiv_blocks(EQUIV, CASE_CELLS)
     assert blocks["crest_inv_2"] == ["sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_inv_4", "crest_inv_1", "crest_inv_2"]
     assert len(readers.equiv_offences(blocks)) == 5
 
@@ -138,7 +141,7 @@ def test_equiv_report_of_the_old_lib():
 def test_equiv_report_garbled_fails(old, new, message):
     assert old in EQUIV
     with pytest.raises(readers.ReaderError, match=message):
-        readers.equiv_blocks(EQUIV.replace(old, new, 1), library.cells())
+        readers.equiv_blocks(EQUIV.replace(old, new, 1), CASE_CELLS)
 
 
 @pytest.mark.parametrize("blocks, offences", [
@@ -169,7 +172,7 @@ def test_bare_function_iq_leaves_iq_unknown(tmp_path, form, unknown):
 
 
 def test_ports_report_of_the_old_lib():
-    ports = readers.sta_ports(PORTS, library.cells())
+    ports = readers.sta_ports(PORTS, CASE_CELLS)
     assert ports["crest_inv_1"] == {"Y": "output", "A": "input"} and ports["crest_tap_1"] == {}
     assert readers.unknown_ports(ports) == [("crest_c2_1", "IQ")]
 
@@ -181,7 +184,7 @@ def test_ports_report_of_the_old_lib():
 ], ids=["direction", "missing", "exit"])
 def test_ports_report_garbled_fails(old, new, code, message):
     with pytest.raises(readers.ReaderError, match=message):
-        readers.sta_ports(PORTS.replace(old, new, 1), library.cells(), code)
+        readers.sta_ports(PORTS.replace(old, new, 1), CASE_CELLS, code)
 
 
 # -----------------------------------------------------------------------------

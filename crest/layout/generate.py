@@ -3,6 +3,7 @@
 # =============================================================================
 """python -m crest.layout.generate CELL [CELL ...] [--sticks DIR] [--cells DIR] [--out DIR]"""
 
+import hashlib
 import math
 import re
 import sys
@@ -533,6 +534,14 @@ class CellLayout:
         options.gds2_write_timestamps = False
         layout.write(str(path), options)
 
+    def write_origins(self, path, digest):
+        """Every shape as added, before merging, with the stick line that drew it."""
+        rows = [f"stick {self.stick.source} sha256={digest}"]
+        for layer, box, line in self.origins:
+            corners = " ".join(f"{edge * row.DBU:8.3f}" for edge in (box.left, box.bottom, box.right, box.top))
+            rows.append(f"{layer:<11} {corners} {line:4d}")
+        Path(path).write_text("\n".join(rows) + "\n")
+
 
 # ----------------------------------------------------------------------------
 # Schematic check
@@ -598,13 +607,15 @@ def check_devices(stick, subckt):
 
 
 def generate(cell, stick_dir="sticks", cells_dir="cells", out_dir="build/gds"):
-    stick = sticks.read(Path(stick_dir) / f"{cell}.stick")
+    source = Path(stick_dir) / f"{cell}.stick"
+    stick = sticks.read(source)
     if stick.cell != cell:
         raise LayoutError(f"{stick.source}:{stick.cell_line}: names cell {stick.cell}, not {cell}")
     subckt = schematic.read_subckt(Path(cells_dir) / f"{cell}.spice", cell)
     check_devices(stick, subckt)
     layout = CellLayout(stick).build()
     layout.write_gds(Path(out_dir) / f"{cell}.gds")
+    layout.write_origins(Path(out_dir) / f"{cell}.origins", hashlib.sha256(source.read_bytes()).hexdigest())
     return layout
 
 

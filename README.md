@@ -50,8 +50,8 @@ Each C-element is compared with the kit's gate loop of its own function (for cre
 | crest/row.py | the row, site, bands, tracks and tap policy |
 | crest/library.py | reads the one cell list, [library] cells of signoff/crest.toml |
 | crest/netlists/ | both netlist paths, the SPICE writer and reader, and the netlist comparer |
-| crest/netlists/sources/ | cell sources, one Python module per cell family |
-| crest/layout/ | stick parser, layout generator and LEF writer |
+| crest/netlists/sources/ | cell sources, one Python module per cell family: each cell's schematic with its kind, pins and drive |
+| crest/layout/ | stick parser, layout generator and LEF writer, the DRC marker look-up (where) and the cell pictures |
 | crest/sizing.py | schematic sizing study of the C-elements, and the coupling split of the extracted C2 |
 | crest/kitloop.py | the kit gate-loop comparison decks and their post step |
 | crest/study.py | the study step: every kit comparison row measured at every corner |
@@ -83,11 +83,37 @@ The first release holds the cells below. The ones that are not drawn yet stand o
 
 ## Adding a cell
 
-A cell is named once, in the `cells` list of the `[library]` table of signoff/crest.toml. The Makefile, the netlist writer and signoff read that list. The steps are listed below.
+A cell is described once, beside its schematic, and named once, in the `cells` list of the `[library]` table of signoff/crest.toml. The Makefile, the netlist writer, the characteriser and signoff read those two. Adding a cell touches its source, its stick and the list, and no test case. The steps are given in the order that works.
 
-1. Define the cell as a module-level `Cell` in a module of crest/netlists/sources/, either an existing one or a new one. Every module of that folder is read.
-2. Add its name to `[library] cells` in signoff/crest.toml. The netlist writer refuses a listed cell that has no source, and a source that is not listed.
-3. Write sticks/CELL.stick. The commands and the row names are given in the docstring of crest/layout/stick.py (`python3 -c "import crest.layout.stick as s; print(s.__doc__)"`) and in the crest row datasheet, section 3, which also gives X0, the contact pads and the default wire widths. A stick line that names a net the schematic lacks, or a device that differs from it, is refused with its file and line.
-4. Give a cell with logic an entry in `CELLS` of crest/char/cells.py: its kind (inverter or celement), inputs, output and drive. A cell with none is refused by the characteriser.
-5. Run `make views`. It writes the netlists to cells/, lays out every cell and copies the LEF files to lef/, then extracts the cells with logic, characterises them at every corner and copies the Liberty files to lib/ and the Verilog models to verilog/. Commit all of them, with the stick.
+1. Define the cell as a module-level `Cell` in a module of crest/netlists/sources/, either an existing one or a new one. Every module of that folder is read. Give it its kind, pins and drive, then its devices, as in crest/netlists/sources/inverter.py. The kinds are listed below.
+
+   | Kind | Pins | Example |
+   |---|---|---|
+   | inverter | one input, one output | `Cell("crest_inv_2", inputs=("A",), outputs=("Y",), kind="inverter", drive=2)` |
+   | buffer | one input, one output | `Cell("crest_buf_1", inputs=("A",), outputs=("X",), kind="buffer")` |
+   | tie | outputs HI (1) and LO (0), no input | `Cell("crest_tie_1", outputs=("HI", "LO"), kind="tie")` |
+   | celement | two or more inputs and one output, with an optional active-low reset among the inputs | `Cell("crest_c2rn_1", inputs=("A", "B", "RN"), outputs=("Z",), kind="celement", reset="RN")` |
+   | tap, fill | rails only | `Cell("crest_fill_8", kind="fill")` |
+
+   A cell of another kind, or whose pins do not fit its kind, is refused with its source file as soon as `make` reads the Makefile, before anything is built (`crest.char: crest/netlists/sources/nand.py: crest_nand_1: kind 'nand' is not one of inverter, buffer, tie, celement, tap, fill`).
+2. Add its name to `[library] cells` in signoff/crest.toml. A listed cell with no source and a source that is not listed are both refused with the file and the cell.
+3. Write sticks/CELL.stick. The commands and the row names are given in the docstring of crest/layout/stick.py (`python3 -c "import crest.layout.stick as s; print(s.__doc__)"`) and in the crest row datasheet, section 3, which also gives X0, the contact pads and the default wire widths. A missing stick is named by make. A stick line that names a net the schematic lacks, or a device that differs from it, is refused with its file and line.
+4. Run `make drawn CELL=NAME` until it passes. It writes the netlists, lays out the cell, writes its LEF, copies cells/NAME.spice and lef/NAME.lef, and runs `signoff run signoff/crest.toml --only drawn` (drc, abutment, lvs, pex, lef and original on every cell). Its last line is `SIGNOFF PARTIAL` while routed stays open. On a drc fail, `python3 -m crest.layout.where NAME` prints each marker with its rule, its place in the cell and the stick lines whose shapes lie under it, and `make pictures` draws every cell with the kit's layer colours and its markers to build/pictures/CELL.png.
+5. Run `make views`. It writes every committed view afresh: cells/, lef/, the extracted cells characterised at every corner into lib/, and the Verilog models into verilog/. A cell with logic is characterised by its kind.
 6. Run `make test`. signoff's rebuilt check holds cells/, lef/, lib/ and verilog/ to the build, its drc, lvs and abutment checks take the new cell from the list, and its logic, liberty and arcs checks simulate the new views again.
+7. Commit the source, the stick, the list and the views.
+
+`python3 -m crest.layout.where` needs the klayout module, which this machine's python3 has; `build/venv/bin/python -m crest.layout.where` works anywhere after `make`. It reads the run folder build/signoff/crest and the generator's build/gds/NAME.origins, and it refuses a stick that has changed since the layout was drawn, or a layout that has changed since the run.
+
+## Run times
+
+The times below were measured on this machine (8 cores) with the commands run one after another. The characteriser prints a line as each cell completes at a corner, with the runs done out of all.
+
+| Command | Time | What runs |
+|---|---|---|
+| `make` on a fresh clone | TIME_MAKE | venvs, netlists, layouts, extraction, characterisation, the whole signoff |
+| `make test` after `make` | TIME_TEST | netlists, unit tests, characterisation check, the whole signoff, study check |
+| `make drawn CELL=crest_tie_1` | TIME_DRAWN | netlists, one layout and LEF, signoff's drawn group |
+| `make views` with a new cell | TIME_VIEWS | every view, the characterisation of every cell at every corner |
+
+A fresh clone today ends with `SIGNOFF OPEN crest ...`: every failing item of signoff/pending stands open with its reason, and the library is not released.
