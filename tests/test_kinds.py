@@ -94,25 +94,23 @@ def make(folder, *arguments):
                           capture_output=True, text=True, timeout=60)
 
 
-def test_make_passes_the_refusal_on_before_any_run(tmp_path):
-    """A copy of the project with a source of unknown kind: make stops as it
-    reads the Makefile, with the characteriser's own message."""
+@pytest.mark.parametrize("module, cell, message", [
+    ("nand.py", 'Cell("crest_nand_1", ("A", "B"), ("Y",), kind="nand")',
+     "crest.char: crest/netlists/sources/nand.py: crest_nand_1: kind 'nand' is not one of"),
+    ("extra.py", 'Cell("crest_buf_1", ("A",), ("X",), kind="buffer")',
+     "crest.char: signoff/crest.toml: crest_buf_1 has a source but is not in [library] cells"),
+])
+def test_make_passes_the_refusal_on_before_any_run(tmp_path, module, cell, message):
+    """A copy of the project with a source of unknown kind, or one not listed:
+    make stops as it reads the Makefile, with the characteriser's own message."""
     project_copy(tmp_path)
-    (tmp_path / "crest" / "netlists" / "sources" / "nand.py").write_text(
-        'from crest.netlists.devices import Cell\ncrest_nand_1 = Cell("crest_nand_1", ("A", "B"), ("Y",), kind="nand")\n')
+    name = cell.split('"')[1]
+    (tmp_path / "crest" / "netlists" / "sources" / module).write_text(
+        f"from crest.netlists.devices import Cell\n{name} = {cell}\n")
     done = make(tmp_path, "-n", "views")
     assert done.returncode != 0
-    assert "crest.char: crest/netlists/sources/nand.py: crest_nand_1: kind 'nand' is not one of" in done.stderr
+    assert message in done.stderr
     assert "crest.layout" not in done.stdout and "signoff" not in done.stdout
-
-
-def test_make_names_the_toml_for_a_source_that_is_not_listed(tmp_path):
-    project_copy(tmp_path)
-    (tmp_path / "crest" / "netlists" / "sources" / "extra.py").write_text(
-        'from crest.netlists.devices import Cell\ncrest_buf_1 = Cell("crest_buf_1", ("A",), ("X",), kind="buffer")\n')
-    done = make(tmp_path, "-n", "views")
-    assert done.returncode != 0
-    assert "signoff/crest.toml: crest_buf_1 has a source but is not in [library] cells" in done.stderr
 
 
 @pytest.mark.parametrize("cell", ["", "crest_nand_1", "crest_inv_1 crest_c2_1"])

@@ -113,7 +113,7 @@ def test_origins_cover_every_shape_of_the_gds(tmp_path, cell):
     for layer in row.LAYERS:
         if layer == "Metal1.text":
             continue
-        assert (where.region(layout, top, layer) ^ drawn.get(layer, db.Region())).is_empty(), layer
+        assert (lef.layer_region(layout, top, layer) ^ drawn.get(layer, db.Region())).is_empty(), layer
 
 
 def test_row_shapes_carry_the_cell_line_and_guards_their_own(tmp_path):

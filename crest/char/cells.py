@@ -206,7 +206,7 @@ def cell(name, folder=None):
     except sources.SourceError as error:
         raise CellError(str(error)) from None
     if name not in found:
-        raise CellError(f"{name} has no source in {sources.shown(folder) if folder else 'crest/netlists/sources'}")
+        raise CellError(f"{name} has no source in {sources.named(folder)}")
     return described(found[name][0])
 
 

@@ -67,6 +67,12 @@ def cell_class(name):
     return "CORE"
 
 
+def layer_region(layout, top, name):
+    """Every shape of a kit layer under TOP, flat; empty where the layout lacks the layer."""
+    index = layout.find_layer(*row.LAYERS[name])
+    return db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
+
+
 def abstract(gds, cell, subckt):
     layout = db.Layout()
     layout.read(str(gds))
@@ -78,8 +84,7 @@ def abstract(gds, cell, subckt):
     dbu = layout.dbu
 
     def region(name):
-        index = layout.find_layer(*row.LAYERS[name])
-        return db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
+        return layer_region(layout, top, name)
 
     boundary = region("prBoundary").bbox()
     if boundary.empty():

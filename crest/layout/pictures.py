@@ -13,6 +13,7 @@ import klayout.lay as lay
 
 from crest import library, row
 from crest.layout import where
+from crest.layout.lef import layer_region
 
 KIT_LYP = Path("ihp-sg13g2") / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
 
@@ -43,7 +44,7 @@ def kit_lyp():
 # Markers
 # ----------------------------------------------------------------------------
 def gds_regions(layout, top):
-    return {name: where.region(layout, top, name) for name in row.LAYERS}
+    return {name: layer_region(layout, top, name) for name in row.LAYERS}
 
 
 def read_gds(path):

@@ -16,6 +16,7 @@ import klayout.db as db
 import klayout.rdb as rdb
 
 from crest import row
+from crest.layout.lef import layer_region
 
 DECKS = ("front", "back", "extra")
 TOP = "checked"
@@ -254,11 +255,6 @@ def read_checked(path):
     return layout, top
 
 
-def region(layout, top, layer):
-    index = layout.find_layer(*row.LAYERS[layer])
-    return db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
-
-
 def place_of(path, layout, top, cells, cell):
     """The box of CELL's own instance in the checked array."""
     index = layout.find_layer(*row.LAYERS["prBoundary"])
@@ -289,7 +285,7 @@ def check_place(path, layout, top, box, drawn, source, cell):
     bound = db.Region(box)
     boundary = drawn.get("prBoundary", db.Region()).bbox().transformed(shift)
     if boundary != box or any(not ((drawn.get(layer, db.Region()).transformed(shift) & bound)
-                                   ^ (region(layout, top, layer) & bound)).is_empty() for layer in MATCHED):
+                                   ^ (layer_region(layout, top, layer) & bound)).is_empty() for layer in MATCHED):
         raise WhereError(f"{path}: the place of {cell} does not hold the shapes of {source}; "
                          "the GDS changed after the run, so run signoff again")
 

@@ -23,6 +23,11 @@ def shown(path):
     return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
 
 
+def named(folder):
+    """The sources folder as a message names it."""
+    return shown(folder) if folder else "crest/netlists/sources"
+
+
 def modules(folder):
     """(file, module) of every source module, this package's or those of another FOLDER."""
     if folder is None:
@@ -65,11 +70,10 @@ def listed(config=library.CONFIG, folder=None):
     """(Cell, module name) of each library cell, in the order the library lists them."""
     names = library.cells(config)
     found = defined(folder)
-    where = shown(folder) if folder else "crest/netlists/sources"
     unknown = [name for name in names if name not in found]
     if unknown:
-        raise library.LibraryError(f"{config}: {', '.join(unknown)} has no source in {where}")
+        raise library.LibraryError(f"{shown(config)}: {', '.join(unknown)} has no source in {named(folder)}")
     unlisted = sorted(set(found) - set(names))
     if unlisted:
-        raise library.LibraryError(f"{config}: {', '.join(unlisted)} has a source but is not in [library] cells")
+        raise library.LibraryError(f"{shown(config)}: {', '.join(unlisted)} has a source but is not in [library] cells")
     return [found[name] for name in names]

@@ -107,7 +107,7 @@ A cell is described once, beside its schematic, and named once, in the `cells` l
 
 ## Run times
 
-The times below were measured on this machine (8 cores) at commit bf58fe8, in a fresh clone with an empty HOME, with the commands run one after another. The views time was taken in a scratch clone with crest_tie_1 added as in the steps above. The characteriser prints a line as each cell completes at a corner, with the runs done out of all.
+The times below were measured on this machine (8 cores) at commit bf58fe8, in a fresh clone with an empty HOME, with the commands run one after another. The views time was taken in a scratch clone of 3bced24 with crest_tie_1 added as in the steps above. The characteriser prints a line as each cell completes at a corner, with the runs done out of all.
 
 | Command | Time | What runs |
 |---|---|---|
