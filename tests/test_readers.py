@@ -13,6 +13,7 @@ ROOT       = Path(__file__).resolve().parents[1]
 CASES      = Path(__file__).parent / "cases"
 LIB        = ROOT / "lib" / "typ_1p20V_25C" / "crest.lib"
 HOLD       = CASES / "readers_c2_hold.v"
+WIRES      = {"crest_c2_1": CASES / "readers_c2_wires.v", "crest_c2rn_1": CASES / "readers_c2rn_wires.v"}
 C2         = cells.cell("crest_c2_1")
 C_ELEMENTS = [name for name in library.cells() if cells.cell(name).kind == "celement"]
 NAND       = {"sg13g2_nand2_1": 1}
@@ -204,6 +205,63 @@ def test_a_model_that_holds_through_an_unknown_input_fails(tmp_path):
         "A=1 B=x held 0: Z 0, x wanted", "A=x B=0 held 1: Z 1, x wanted"]
     assert readers.tour_mismatches(tmp_path / "z", HOLD, C2, "z", ("A",)) == [
         "A=z B=1 held 0: Z 0, x wanted", "A=z B=0 held 1: Z 1, x wanted"]
+
+
+@pytest.mark.parametrize("name", C_ELEMENTS)
+def test_committed_c_element_gives_the_exact_output_when_two_inputs_change_in_one_step(tmp_path, name):
+    assert readers.pair_mismatches(tmp_path, ROOT / "verilog" / f"{name}.v", cells.cell(name)) == []
+
+
+# the models committed with crest_c2rn_1 woke on three continuous wires, and
+# these steps caught the block between one wire and the next
+@pytest.mark.parametrize("name, missed", [
+    ("crest_c2_1", ["A=0 B=0 held 0, A=x then B=1: Z 1, x wanted",
+                    "A=1 B=1 held 1, A=x then B=0: Z 0, x wanted",
+                    "A=0 B=0 held 0, B=x then A=1: Z 1, x wanted"]),
+    ("crest_c2rn_1", ["A=1 B=1 RN=0 held 0, RN=1 then B=x: Z 1, x wanted"]),
+])
+def test_a_model_woken_by_condition_wires_fails_two_inputs_in_one_step(tmp_path, name, missed):
+    found = readers.pair_mismatches(tmp_path, WIRES[name], cells.cell(name))
+    assert [label for label in missed if label not in found] == []
+
+
+def test_pair_tour_sets_both_inputs_in_both_orders_from_every_stored_state():
+    steps, wanted, labels = readers.pair_tour(C2)
+    changes = steps[2::3]
+    assert len(changes) == len(C2.states()) * 2 * 16
+    assert [list(change) for change in changes[:16]] == [["A", "B"]] * 16
+    assert [list(change) for change in changes[16:32]] == [["B", "A"]] * 16
+    assert {(change["A"], change["B"]) for change in changes[:16]} == {(a, b) for a in "01xz" for b in "01xz"}
+    assert "B = 1'bx; A = 1'b1;" in readers.testbench(C2, [{"B": "x", "A": "1"}])
+    assert labels[2] == "A=0 B=0 held 0, A=0 then B=0" and wanted[2] == "0"
+
+
+@pytest.mark.parametrize("name, levels, state, output", [
+    ("crest_c2_1", {"A": "x", "B": "1"}, 0, "x"),
+    ("crest_c2_1", {"A": "1", "B": "x"}, 0, "x"),
+    ("crest_c2_1", {"A": "x", "B": "0"}, 0, "0"),
+    ("crest_c2_1", {"A": "0", "B": "z"}, 1, "x"),
+    ("crest_c2_1", {"A": "x", "B": "z"}, 1, "x"),
+    ("crest_c2_1", {"A": "1", "B": "1"}, 0, "1"),
+    ("crest_c2rn_1", {"A": "x", "B": "z", "RN": "0"}, 1, "0"),
+    ("crest_c2rn_1", {"A": "0", "B": "0", "RN": "x"}, 0, "0"),
+    ("crest_c2rn_1", {"A": "1", "B": "1", "RN": "x"}, 1, "x"),
+    ("crest_c2rn_1", {"A": "1", "B": "x", "RN": "1"}, 1, "1"),
+])
+def test_exact_output_is_the_one_value_of_every_completion(name, levels, state, output):
+    assert readers.exact(cells.cell(name), levels, state) == output
+
+
+@pytest.mark.parametrize("levels", [{"A": "q", "B": "1"}, {"A": "1"}, {"A": "1", "B": "1", "C": "0"}],
+                         ids=["garbled", "short", "extra"])
+def test_exact_output_refuses_a_garbled_or_partial_vector(levels):
+    with pytest.raises(readers.ReaderError, match="is not every input of crest_c2_1"):
+        readers.exact(C2, levels, 0)
+
+
+def test_pair_tour_refuses_a_missing_model(tmp_path):
+    with pytest.raises(readers.ReaderError, match="no such file"):
+        readers.pair_mismatches(tmp_path, CASES / "missing.v", C2)
 
 
 def test_simulate_reads_every_step(tmp_path):

@@ -2,6 +2,7 @@
 #  crest/char/readers.py    crest views as outside tools read them
 # =============================================================================
 
+import itertools
 import os
 import re
 import subprocess
@@ -328,29 +329,67 @@ def simulate(folder, model, cell, steps):
 # -----------------------------------------------------------------------------
 #  C-elements with unknown inputs
 # -----------------------------------------------------------------------------
-def exact(cell, vector, state, pin):
-    """The stored state if both completions of PIN keep it, else x."""
-    kept = {cell.settle(dict(vector, **{pin: value}), state) for value in (0, 1)}
-    return str(state) if kept == {state} else "x"
+def exact(cell, levels, state):
+    """The output after LEVELS (0 1 x or z by input) from STATE: the one value
+    that every completion of the unknown inputs settles to, else x."""
+    if sorted(levels) != sorted(cell.inputs) or not set(levels.values()) <= set(LEVELS):
+        raise ReaderError(f"{named(levels)} is not every input of {cell.name} at 0, 1, x or z")
+    unknown = [pin for pin in cell.inputs if levels[pin] in ("x", "z")]
+    settled = set()
+    for values in itertools.product((0, 1), repeat=len(unknown)):
+        vector = {pin: int(levels[pin]) for pin in cell.inputs if pin not in unknown}
+        settled.add(cell.settle(dict(vector, **dict(zip(unknown, values))), state))
+    return str(settled.pop()) if len(settled) == 1 else "x"
 
 
-def unknown_tour(cell, level="x", pins=None):
-    """Steps to every stored state, then one input at LEVEL; with the output each wants."""
+def named(levels):
+    return " ".join(f"{pin}={value}" for pin, value in levels.items())
+
+
+def tour(cell, changes):
+    """Steps to every stored state, then one step of inputs from CHANGES(levels,
+    state), which yields each step with its label; with the output each wants."""
     steps, wanted, labels = [], [], []
     for vector, state in cell.states():
         levels = {pin: str(vector[pin]) for pin in cell.inputs}
-        held = " ".join(f"{pin}={value}" for pin, value in levels.items())
-        for pin in pins or cell.inputs:
-            unknown = " ".join(f"{other}={level if other == pin else value}" for other, value in levels.items())
-            steps += [{other: str(state) for other in cell.inputs}, levels, {pin: level}]
-            wanted += [str(state), str(state), exact(cell, vector, state, pin)]
-            labels += [f"start {state}", f"{held} held {state}", f"{unknown} held {state}"]
+        held = named(levels)
+        for change, label in changes(levels, state):
+            steps += [{pin: str(state) for pin in cell.inputs}, levels, change]
+            wanted += [str(state), str(state), exact(cell, dict(levels, **change), state)]
+            labels += [f"start {state}", f"{held} held {state}", label]
     return steps, wanted, labels
 
 
-def tour_mismatches(folder, model, cell, level="x", pins=None):
-    """Steps of the tour at which the model's output is not the exact one."""
-    steps, wanted, labels = unknown_tour(cell, level, pins)
+def unknown_tour(cell, level="x", pins=None):
+    """Every stored state, then one input at LEVEL."""
+    def changes(levels, state):
+        for pin in pins or cell.inputs:
+            yield {pin: level}, f"{named(dict(levels, **{pin: level}))} held {state}"
+    return tour(cell, changes)
+
+
+def pair_tour(cell):
+    """Every stored state, then two inputs set in one time step, in both
+    orders, each to 0, 1, x or z."""
+    def changes(levels, state):
+        for first, second in itertools.permutations(cell.inputs, 2):
+            for one, two in itertools.product(LEVELS, repeat=2):
+                yield {first: one, second: two}, f"{named(levels)} held {state}, {first}={one} then {second}={two}"
+    return tour(cell, changes)
+
+
+def mismatches(folder, model, cell, steps, wanted, labels):
+    """Steps at which the model's output is not the one wanted."""
     found = simulate(folder, model, cell, steps)
     return [f"{label}: {cell.output} {got}, {want} wanted"
             for label, want, got in zip(labels, wanted, found) if got != want]
+
+
+def tour_mismatches(folder, model, cell, level="x", pins=None):
+    """Steps of the unknown-input tour at which the model's output is not the exact one."""
+    return mismatches(folder, model, cell, *unknown_tour(cell, level, pins))
+
+
+def pair_mismatches(folder, model, cell):
+    """Steps of the two-input tour at which the model's output is not the exact one."""
+    return mismatches(folder, model, cell, *pair_tour(cell))
