@@ -62,7 +62,8 @@ OpenROAD, ``report_equiv_cells        Every cell lists only crest cells of its
 -match_cell_footprint``, with the     own structure
 kit's Liberty and LEF loaded
 Icarus Verilog, every C-element       Z as the statetable gives it, x where an
-model                                 input at x or z could change the state
+model                                 input at x or z could change the state,
+                                      with one input or two set in a time step
 ====================================  =========================================
 
 2. Cell kinds
@@ -242,13 +243,15 @@ A, B and Z            1.78e-07 internal   2.02e-08 internal
 ====================  ==================  ====================
 
 The Verilog model holds IQ in a reg and carries no user-defined primitive.
-Three wires say which rows of the statetable some value of an unknown input
-could select (may_clear, may_set and may_hold). The node is cleared or set
-where only that row can be selected, holds where it cannot change, and goes to
-x where an input at x or z could change it. With Z low and B high, A at x gives
-x, and with B low Z stays low. At power-up Z is x until a row sets it. The
-always block waits on the three wires rather than the inputs, because a block
-woken by an input would read them before they follow it.
+Its always block wakes on the inputs and first works out which rows of the
+statetable some value of an unknown input could select (may_clear, may_set and
+may_hold). The node is cleared or set where only that row can be selected,
+holds where it cannot change, and goes to x where an input at x or z could
+change it. With Z low and B high, A at x gives x, and with B low Z stays low.
+At power-up Z is x until a row sets it. Every wake assigns IQ with a
+nonblocking assignment, from its value at the start of the time step, so
+inputs that change in one time step give the same Z in any order, also when
+they reach the cell in different delta cycles.
 
 The ``specify`` delays are the typ_1p20V_25C tables' values at the second
 transition and second load of the index (0.0966 ns and 23.4 fF for a drive of

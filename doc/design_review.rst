@@ -632,3 +632,9 @@ review's findings V1 to V5 with the tests and runs that now cover them.
        and all held edges of a cell at one transition share one run, so a
        C-element costs seven more runs at each corner.
      - ``make lib`` before and after, doc/characterisation.rst, section 8.
+   * - V6
+     - Two inputs set in one time step, one to x, gave Z at 0 or 1 where x
+       was due.
+     - minor
+     - The always block wakes on the inputs and assigns IQ without blocking.
+     - tests/test_readers.py, two-input tour, both orders.

@@ -368,7 +368,7 @@ def test_every_verilog_delay_is_the_second_transition_and_second_load():
 def test_verilog_reads_the_state_function_of_a_c_element():
     _, text = verilog.module(committed_library().get_group("cell", "crest_c2_1"))
     assert "module crest_c2_1 (Z, A, B);" in text and "assign Z = IQ;" in text
-    assert "always @(may_clear or may_set or may_hold)" in text
+    assert "always @(A or B) begin" in text
 
 
 SIMPLE = ('library (x) {{ cell (c) {{ {table} pin (Z) {{ direction : "output"; {function} '
@@ -418,11 +418,11 @@ def model_node(body, vector, node):
 
     wires = {}
     for line in body:
-        match = re.fullmatch(r"\s*wire\s+(\w+)\s*=\s*(.+);", line)
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(.+);", line)
         if match:
             wires[match[1]] = value(match[2])
     for line in body:
-        match = re.fullmatch(r"\s*(?:else )?if \((.+)\) IQ = 1'b(\w);", line)
+        match = re.fullmatch(r"\s*(?:else )?if \((.+)\) IQ <= 1'b(\w);", line)
         if match and value(match[1]):
             return match[2]
     return node
@@ -450,12 +450,14 @@ def test_model_reading_fails_on_a_model_that_holds_through_x():
 
 def test_model_conditions_name_the_rows_that_an_unknown_input_could_select():
     body = "\n".join(verilog.statetable_body(c2_statetable()))
+    assert "always @(A or B) begin" in body
     assert "may_clear = (A !== 1'b1 && B !== 1'b1);" in body
     assert "may_set   = (A !== 1'b0 && B !== 1'b0);" in body
     assert "may_hold  = (A !== 1'b1 && B !== 1'b0) || (A !== 1'b0 && B !== 1'b1);" in body
-    assert "if (!may_set && !may_hold) IQ = 1'b0;" in body
-    assert "else if (!may_clear && !may_hold) IQ = 1'b1;" in body
-    assert "else if (may_clear && IQ !== 1'b0 || may_set && IQ !== 1'b1) IQ = 1'bx;" in body
+    assert "if (!may_set && !may_hold) IQ <= 1'b0;" in body
+    assert "else if (!may_clear && !may_hold) IQ <= 1'b1;" in body
+    assert "else if (may_clear && IQ !== 1'b0 || may_set && IQ !== 1'b1) IQ <= 1'bx;" in body
+    assert "else IQ <= IQ;" in body
 
 
 # every figure distinct: transition in the tenths, load in the hundredths,

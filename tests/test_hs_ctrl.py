@@ -11,6 +11,7 @@ from pathlib import Path
 import pytest
 
 from crest import library
+from tests import planted
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCK = ROOT / "block"
@@ -59,24 +60,7 @@ def simulate(tmp_path, sources, options=()):
 
 def patched(tmp_path, patch):
     """A copy of block/hs_ctrl.v in tmp_path with one planted bug applied."""
-    if not patch.is_file():
-        pytest.fail(f"{patch.name} not found", pytrace=False)
-    if not patch.read_text().startswith("Deliberate test bug"):
-        pytest.fail(f"{patch.name} does not begin by saying it is a deliberate test bug", pytrace=False)
-
-    copy = tmp_path / "block" / "hs_ctrl.v"
-    copy.parent.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(RTL, copy)
-
-    # Fuzz is refused so that a patch left stale by a change to the block
-    # fails here instead of planting its bug somewhere else.
-    run = subprocess.run(
-        [tool("patch"), "-p1", "-d", str(tmp_path), "--force", "--fuzz=0", "--no-backup-if-mismatch",
-         "-i", str(patch)], stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=60)
-    if run.returncode != 0:
-        output = " ".join((run.stdout + run.stderr).split())
-        pytest.fail(f"{patch.name} does not apply cleanly to block/hs_ctrl.v: {output}", pytrace=False)
-    return copy
+    return planted.patched(tmp_path, patch, RTL)
 
 
 def instances(netlist):

@@ -312,3 +312,4 @@ def test_reset_c_element_model_against_its_logic_with_unknown_inputs(characteris
     out, _ = characterised
     for level in ("x", "z"):
         assert readers.tour_mismatches(tmp_path / level, out / "verilog" / "crest_c2rn_1.v", C2RN, level) == []
+    assert readers.pair_mismatches(tmp_path / "pairs", out / "verilog" / "crest_c2rn_1.v", C2RN) == []

@@ -2,15 +2,18 @@
 #  tests/test_readers.py    crest views through yosys, OpenROAD, OpenSTA, Icarus
 # =============================================================================
 
+import importlib.util
 from pathlib import Path
 
 import pytest
 
 from crest import library
 from crest.char import cells, readers
+from tests import planted
 
 ROOT       = Path(__file__).resolve().parents[1]
 CASES      = Path(__file__).parent / "cases"
+FAULTS     = Path(__file__).parent / "faults"
 LIB        = ROOT / "lib" / "typ_1p20V_25C" / "crest.lib"
 HOLD       = CASES / "readers_c2_hold.v"
 WIRES      = {"crest_c2_1": CASES / "readers_c2_wires.v", "crest_c2rn_1": CASES / "readers_c2rn_wires.v"}
@@ -207,9 +210,10 @@ def test_a_model_that_holds_through_an_unknown_input_fails(tmp_path):
         "A=z B=1 held 0: Z 0, x wanted", "A=z B=0 held 1: Z 1, x wanted"]
 
 
+@pytest.mark.parametrize("split", [False, True], ids=["together", "delta"])
 @pytest.mark.parametrize("name", C_ELEMENTS)
-def test_committed_c_element_gives_the_exact_output_when_two_inputs_change_in_one_step(tmp_path, name):
-    assert readers.pair_mismatches(tmp_path, ROOT / "verilog" / f"{name}.v", cells.cell(name)) == []
+def test_committed_c_element_gives_the_exact_output_when_two_inputs_change_in_one_step(tmp_path, name, split):
+    assert readers.pair_mismatches(tmp_path, ROOT / "verilog" / f"{name}.v", cells.cell(name), split) == []
 
 
 # the models committed with crest_c2rn_1 woke on three continuous wires, and
@@ -223,6 +227,23 @@ def test_committed_c_element_gives_the_exact_output_when_two_inputs_change_in_on
 def test_a_model_woken_by_condition_wires_fails_two_inputs_in_one_step(tmp_path, name, missed):
     found = readers.pair_mismatches(tmp_path, WIRES[name], cells.cell(name))
     assert [label for label in missed if label not in found] == []
+
+
+def planted_models(tmp_path, patch):
+    """Models written from the committed Liberty by a copy of the Verilog
+    writer with one planted bug."""
+    source = planted.patched(tmp_path / "source", FAULTS / patch, ROOT / "crest" / "char" / "verilog.py")
+    spec = importlib.util.spec_from_file_location(f"planted_{source.stem}", source)
+    writer = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(writer)
+    writer.write_all(tmp_path, LIB)
+    return tmp_path / "verilog"
+
+
+@pytest.mark.parametrize("patch", ["verilog_blocking.patch", "verilog_last_branch.patch"])
+def test_a_model_whose_last_wake_does_not_decide_fails_the_split_pair_tour(tmp_path, patch):
+    found = readers.pair_mismatches(tmp_path / "run", planted_models(tmp_path, patch) / "crest_c2_1.v", C2, True)
+    assert "A=0 B=1 held 0, A=1 then B=0: Z 1, 0 wanted" in found
 
 
 def test_pair_tour_sets_both_inputs_in_both_orders_from_every_stored_state():

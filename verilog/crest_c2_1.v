@@ -9,15 +9,17 @@ module crest_c2_1 (Z, A, B);
   input  A;
   input  B;
   reg    IQ;
+  reg    may_clear, may_set, may_hold;
 
-  wire   may_clear = (A !== 1'b1 && B !== 1'b1);
-  wire   may_set   = (A !== 1'b0 && B !== 1'b0);
-  wire   may_hold  = (A !== 1'b1 && B !== 1'b0) || (A !== 1'b0 && B !== 1'b1);
-
-  always @(may_clear or may_set or may_hold)
-    if (!may_set && !may_hold) IQ = 1'b0;
-    else if (!may_clear && !may_hold) IQ = 1'b1;
-    else if (may_clear && IQ !== 1'b0 || may_set && IQ !== 1'b1) IQ = 1'bx;
+  always @(A or B) begin
+    may_clear = (A !== 1'b1 && B !== 1'b1);
+    may_set   = (A !== 1'b0 && B !== 1'b0);
+    may_hold  = (A !== 1'b1 && B !== 1'b0) || (A !== 1'b0 && B !== 1'b1);
+    if (!may_set && !may_hold) IQ <= 1'b0;
+    else if (!may_clear && !may_hold) IQ <= 1'b1;
+    else if (may_clear && IQ !== 1'b0 || may_set && IQ !== 1'b1) IQ <= 1'bx;
+    else IQ <= IQ;
+  end
 
   assign Z = IQ;
 

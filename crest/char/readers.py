@@ -269,8 +269,9 @@ def longest_delay(model):
     return max(delays, default=0.0)
 
 
-def testbench(cell, steps):
-    """A bench that applies each step, waits, and prints the output."""
+def testbench(cell, steps, split=False):
+    """A bench that applies each step, waits, and prints the output. SPLIT sets
+    each input of a step after the first one delta cycle later, by #0."""
     pins = ", ".join(f".{pin}({pin})" for pin in (cell.output, *cell.inputs))
     lines = ["`timescale 1ns/1ps",
              "module crest_bench;",
@@ -285,7 +286,7 @@ def testbench(cell, steps):
             if pin not in cell.inputs or level not in LEVELS:
                 raise ReaderError(f"step {number}: {pin} = {level!r} is not an input of {cell.name} "
                                   f"set to 0, 1, x or z")
-        settings = " ".join(f"{pin} = 1'b{level};" for pin, level in step.items())
+        settings = (" #0 " if split else " ").join(f"{pin} = 1'b{level};" for pin, level in step.items())
         lines.append(f'    {settings} #{WAIT_NS} $display("step {number} %b", {cell.output});')
     lines += ["    $finish;", "  end", "endmodule", ""]
     return "\n".join(lines)
@@ -304,7 +305,7 @@ def sim_values(log, count):
     return [found[number] for number in range(count)]
 
 
-def simulate(folder, model, cell, steps):
+def simulate(folder, model, cell, steps, split=False):
     """The output of CELL's model after each step, as 0 1 x or z."""
     model = Path(model).resolve()
     need(model)
@@ -315,7 +316,7 @@ def simulate(folder, model, cell, steps):
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "bench.v").write_text(testbench(cell, steps))
+    (folder / "bench.v").write_text(testbench(cell, steps, split))
 
     # iverilog drops specify paths unless told -gspecify, and the bench's wait is set against them
     log, code = run(["iverilog", "-g2012", "-gspecify", "-o", "bench.vvp", "bench.v", str(model)], folder, "iverilog")
@@ -378,9 +379,9 @@ def pair_tour(cell):
     return tour(cell, changes)
 
 
-def mismatches(folder, model, cell, steps, wanted, labels):
+def mismatches(folder, model, cell, steps, wanted, labels, split=False):
     """Steps at which the model's output is not the one wanted."""
-    found = simulate(folder, model, cell, steps)
+    found = simulate(folder, model, cell, steps, split)
     return [f"{label}: {cell.output} {got}, {want} wanted"
             for label, want, got in zip(labels, wanted, found) if got != want]
 
@@ -390,6 +391,7 @@ def tour_mismatches(folder, model, cell, level="x", pins=None):
     return mismatches(folder, model, cell, *unknown_tour(cell, level, pins))
 
 
-def pair_mismatches(folder, model, cell):
-    """Steps of the two-input tour at which the model's output is not the exact one."""
-    return mismatches(folder, model, cell, *pair_tour(cell))
+def pair_mismatches(folder, model, cell, split=False):
+    """Steps of the two-input tour at which the model's output is not the exact
+    one; SPLIT sets the second input one delta cycle after the first."""
+    return mismatches(folder, model, cell, *pair_tour(cell), split)

@@ -84,19 +84,26 @@ def could(rows, outcome):
 def statetable_body(group):
     """The always block of a one-node statetable whose rows clear, set or hold
     the node. The node goes to x where an input at x or z could change it.
-    The block waits on the three wires, not on the inputs, because a block
-    woken by an input would read them before they follow it."""
+
+    The block wakes on the inputs and works out the three conditions itself,
+    so that no condition lags an input. Every wake assigns the node without
+    blocking, from its value at the start of the time step, so the last wake
+    of a step decides whatever order the inputs changed in."""
     rows = statetable_rows(group)
+    inputs = text(group.args[0]).split()
     node = text(group.args[1])
     return [
-        f"  wire   may_clear = {could(rows, 'L')};",
-        f"  wire   may_set   = {could(rows, 'H')};",
-        f"  wire   may_hold  = {could(rows, 'N')};",
+        "  reg    may_clear, may_set, may_hold;",
         "",
-        "  always @(may_clear or may_set or may_hold)",
-        f"    if (!may_set && !may_hold) {node} = 1'b0;",
-        f"    else if (!may_clear && !may_hold) {node} = 1'b1;",
-        f"    else if (may_clear && {node} !== 1'b0 || may_set && {node} !== 1'b1) {node} = 1'bx;",
+        f"  always @({' or '.join(inputs)}) begin",
+        f"    may_clear = {could(rows, 'L')};",
+        f"    may_set   = {could(rows, 'H')};",
+        f"    may_hold  = {could(rows, 'N')};",
+        f"    if (!may_set && !may_hold) {node} <= 1'b0;",
+        f"    else if (!may_clear && !may_hold) {node} <= 1'b1;",
+        f"    else if (may_clear && {node} !== 1'b0 || may_set && {node} !== 1'b1) {node} <= 1'bx;",
+        f"    else {node} <= {node};",
+        "  end",
     ]
 
 
@@ -124,7 +131,6 @@ def module(cell):
     tables = cell.get_groups("statetable")
     if tables:
         lines.append(f"  reg    {text(tables[0].args[1])};")
-        lines.append("")
         lines += statetable_body(tables[0])
     if outputs:
         lines.append("")
