@@ -216,8 +216,8 @@ def test_committed_c_element_gives_the_exact_output_when_two_inputs_change_in_on
     assert readers.pair_mismatches(tmp_path, ROOT / "verilog" / f"{name}.v", cells.cell(name), split) == []
 
 
-# the models committed with crest_c2rn_1 woke on three continuous wires, and
-# these steps caught the block between one wire and the next
+# the models of 268309c woke on three continuous wires, and these steps
+# caught the block between one wire and the next
 @pytest.mark.parametrize("name, missed", [
     ("crest_c2_1", ["A=0 B=0 held 0, A=x then B=1: Z 1, x wanted",
                     "A=1 B=1 held 1, A=x then B=0: Z 0, x wanted",
@@ -254,6 +254,7 @@ def test_pair_tour_sets_both_inputs_in_both_orders_from_every_stored_state():
     assert [list(change) for change in changes[16:32]] == [["B", "A"]] * 16
     assert {(change["A"], change["B"]) for change in changes[:16]} == {(a, b) for a in "01xz" for b in "01xz"}
     assert "B = 1'bx; A = 1'b1;" in readers.testbench(C2, [{"B": "x", "A": "1"}])
+    assert "B = 1'bx; #0 A = 1'b1;" in readers.testbench(C2, [{"B": "x", "A": "1"}], split=True)
     assert labels[2] == "A=0 B=0 held 0, A=0 then B=0" and wanted[2] == "0"
 
 
