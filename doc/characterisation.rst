@@ -250,8 +250,8 @@ holds where it cannot change, and goes to x where an input at x or z could
 change it. With Z low and B high, A at x gives x, and with B low Z stays low.
 At power-up Z is x until a row sets it. Every wake assigns IQ with a
 nonblocking assignment, from its value at the start of the time step, so
-inputs that change in one time step give the same Z in any order, also when
-they reach the cell in different delta cycles.
+two inputs that change in one time step give the same Z in either order, also
+when they reach the cell in different delta cycles.
 
 The ``specify`` delays are the typ_1p20V_25C tables' values at the second
 transition and second load of the index (0.0966 ns and 23.4 fF for a drive of
