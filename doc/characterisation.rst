@@ -104,9 +104,9 @@ run checks that HI settles within 2 % of VDD and LO within 2 % of ground, as
 the kit's sg13g2_tiehi and sg13g2_tielo are written but for their
 ``driver_type``, which is left out. Its Verilog model assigns 1'b1 and 1'b0.
 
-No cell of the library is a buffer, a tie or a C-element with reset yet. The
-test file tests/test_kinds.py runs the characteriser itself on one case cell
-of each (tests/cases/sources_kinds: a two-inverter buffer, a cross-tied tie
+No cell of the library is a buffer or a tie yet. The test file
+tests/test_kinds.py runs the characteriser itself on one case cell of each
+kind (tests/cases/sources_kinds: a two-inverter buffer, a cross-tied tie
 and a C2 with RN), with their schematic netlists in place of extracted ones,
 at typ_1p20V_25C on the first two transitions and loads of the index. It
 checks the Liberty entries above, simulates the tie's model, and runs the
@@ -148,9 +148,10 @@ fixed by its grid point, never by time.
 
 A C-element's arcs have no ``when``, so a delay must be that of the slowest side
 state. Where more than one side state sets an arc at a grid point, the slowest
-one is taken, with its transition and energy. For the C-elements of this
-release each arc has one side state, every other input at the level that the
-output takes.
+one is taken, with its transition and energy. Each arc of crest_c2_1, and
+each arc of crest_c2rn_1 but RN falling, has one side state, every other input
+at the level that the output takes. RN falling clears Z with A B at 11, 10 or
+01, and its table is taken at A = B = 1 alone.
 
 4. Energy, capacitance and leakage
 ==================================

@@ -1,9 +1,9 @@
 # =============================================================================
 #  tests/cases/sources_kinds/cells.py    one case cell of each new kind
 # =============================================================================
-# Schematics for the characteriser's own runs on the kinds that the library
-# has not drawn yet. They are plain and unsized; the library's cells of
-# these kinds come with their own layouts.
+# Schematics for the characteriser's own runs on a buffer, a tie and a C2
+# with RN. They are plain and unsized; the library's cells of these kinds
+# come with their own layouts.
 
 from crest.netlists.devices import Cell
 
